@@ -1,0 +1,59 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CONFIG := signoff/donvec.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+CODE ?= 0010
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+
+corner_tt := tt_027C_1v80
+corner_ss := ss_n40C_1v62
+corner_ff := ff_085C_1v98
+corner_all := tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ff_085C_1v98
+corner_name = $(or $(corner_$(CORNER)),$(CORNER))
+code_value = $(shell echo $$((2#$(CODE))))
+conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all logic tables phase sweep mc tester test pytest signoff clean
+
+all: logic
+
+logic: build/donvec_logic.spice
+
+build/donvec_logic.spice: rtl/donvec_logic.sv rtl/synth.ys tools/logic_netlist.py
+	mkdir -p build
+	ln -sf $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/sky130_fd_sc_hd.lib
+	TMPDIR=/tmp yosys -q -l build/synth.log -s rtl/synth.ys
+	$(PYTHON) tools/logic_netlist.py build/donvec_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --rename steering=steer
+
+tables:
+	$(PYTHON) tools/tables.py
+
+phase: logic
+	$(SIGNOFF) sim $(CONFIG) phase --corner $(corner_name) --at code=$(code_value) $(conditions)
+
+sweep: logic
+	$(SIGNOFF) sim $(CONFIG) sweep --corner $(corner_name) $(conditions)
+
+mc: logic
+	$(SIGNOFF) sim $(CONFIG) dc_test --corner ss_n40C_1v62 --samples 30
+
+tester: logic
+	$(SIGNOFF) sim $(CONFIG) dc_test --corner $(corner_name) $(conditions)
+	cat $$(ls -t $$(find build/signoff -name tester.txt) | head -n 1)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+test: logic pytest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+.subckt donvec_quad tp tn lop lon outp outn vss
+
+* switches of tail tp
+* lvt because nfet_01v8 leaves the tail below 0.55 v at the lo crossing at ss, 1.62 v, -40 c
+* w=12 keeps the crossing tail above 0.55 v at 13 units, l=0.15 for the least tail capacitance
+* drains outside, so the tail sees only the shared inner diffusion
+xtpp outn lop tp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+xtpn outp lon tp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+
+* switches of tail tn
+xtnp outp lop tn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+xtnn outn lon tn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+
+* estimated wiring
+ctp tp vss 5f $ estimated wiring, tail inside the quad
+ctn tn vss 5f $ estimated wiring, tail inside the quad
+coutp outp vss 10f $ estimated wiring, quad to loads
+coutn outn vss 10f $ estimated wiring, quad to loads
+
+.ends donvec_quad

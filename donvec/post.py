@@ -1,0 +1,128 @@
+"""Figures of the benches, from the waveforms that each deck writes into its run folder."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import phase, tester
+
+SWEEP_CODES = [(7 * n) % 16 for n in range(16)]
+SWEEP_FIRST_EDGE = 50e-9
+SYMBOL = 20e-9
+SETTLE = 10e-9
+
+DC_FIRST_EDGE = 70e-9
+DC_SYMBOL = 40e-9
+DC_AVERAGE = 4e-9
+DC_I_UNITS = [13, 12, 9, 5, 0, -5, -9, -12, -13]
+DC_Q_UNITS = [-13, -12, -9, -5, 0, 5, 9, 12, 13]
+
+
+def read_waves(path):
+    """{vector name: samples} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: the simulation wrote no waveforms")
+    with path.open() as stream:
+        names = stream.readline().split()
+        rows = np.loadtxt(stream, ndmin=2)
+    if not names or rows.shape[1] != len(names) or len(rows) < 10 or not np.all(np.isfinite(rows)):
+        raise SystemExit(f"{path} does not hold a readable table of {len(names)} columns")
+    return {name: rows[:, at] for at, name in enumerate(names)}
+
+
+def logged(folder, name):
+    """A value that the deck printed as 'name = number'."""
+    text = (Path(folder) / "run.log").read_text(errors="replace")
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise SystemExit(f"the run log does not give {name}")
+    return float(found[-1])
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v over [start, stop] from non-uniform samples."""
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise SystemExit(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def sweep(folder):
+    waves = read_waves(Path(folder) / "sweep.dat")
+    f_lo = logged(folder, "lo_hz")
+    vdd = logged(folder, "supply_v")
+    period = 1 / f_lo
+    t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
+
+    final, early = {}, {}
+    for n, code in enumerate(SWEEP_CODES):
+        edge = SWEEP_FIRST_EDGE + n * SYMBOL
+        final[code] = phase.fundamental(t, out, f_lo, edge + SYMBOL - period, edge + SYMBOL)
+        early[code] = phase.fundamental(t, out, f_lo, edge + SETTLE, edge + SETTLE + period)
+    phasors = [final[code] for code in range(16)]
+    result = phase.sweep_figures(phasors, [early[code] for code in range(16)])
+
+    start, stop = SWEEP_FIRST_EDGE, SWEEP_FIRST_EDGE + 16 * SYMBOL
+    supply = window_mean(t, waves["i(vvdd)"], start, stop)
+    inside = (t >= start) & (t <= stop)
+    tails = np.min([waves[f"v(xdut.{node})"][inside] for node in ("ip", "in", "qp", "qn")])
+
+    table = ["code  phase_deg  error_deg  amplitude_mvpp  settling_deg"]
+    for code in range(16):
+        table.append(f"{code:4d}  {math.degrees(np.angle(phasors[code])):9.3f}  {result['errors'][code]:9.3f}"
+                     f"  {2e3 * abs(phasors[code]):14.1f}  {result['settling'][code]:12.3f}")
+    (Path(folder) / "codes.txt").write_text("\n".join(table) + "\n")
+    print("\n".join(table))
+
+    print(f"codes_correct = {result['codes_correct']}")
+    print(f"max_phase_error_deg = {result['max_error']:.4f}")
+    print(f"amplitude_spread_db = {result['spread_db']:.4f}")
+    print(f"settling_error_deg = {result['max_settling']:.4f}")
+    print(f"power_mw = {-supply * vdd * 1e3:.4f}")
+    print(f"tail_min_v = {tails:.4f}")
+
+
+def phase_bench(folder):
+    waves = read_waves(Path(folder) / "phase.dat")
+    f_lo = logged(folder, "lo_hz")
+    t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
+    stop = t[-1]
+    phasor = phase.fundamental(t, out, f_lo, stop - 3 / f_lo, stop)
+    print(f"phase_deg = {phase.wrap(math.degrees(np.angle(phasor))):.4f}")
+    print(f"fundamental_mvpp = {2e3 * abs(phasor):.3f}")
+
+
+def dc_test(folder):
+    waves = read_waves(Path(folder) / "dc_test.dat")
+    t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
+    readings = []
+    for n in range(18):
+        edge = DC_FIRST_EDGE + n * DC_SYMBOL
+        high = window_mean(t, out, edge + DC_SYMBOL / 2 - DC_AVERAGE, edge + DC_SYMBOL / 2)
+        low = window_mean(t, out, edge + DC_SYMBOL - DC_AVERAGE, edge + DC_SYMBOL)
+        readings.append((high, low))
+    in_phase = dict(zip(DC_I_UNITS, readings[:9]))
+    quadrature = dict(zip(DC_Q_UNITS, readings[9:]))
+    result = tester.phases(in_phase, quadrature)
+
+    table = ["code  phase_deg  error_deg"]
+    for code in range(16):
+        table.append(f"{code:4d}  {result['phases'][code]:9.3f}  {result['errors'][code]:9.3f}")
+    (Path(folder) / "tester.txt").write_text("\n".join(table) + "\n")
+    print("\n".join(table))
+    print(f"max_phase_error_deg = {result['max_error']:.4f}")
+
+
+BENCHES = {"sweep": sweep, "phase": phase_bench, "dc_test": dc_test}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m donvec.post {'|'.join(BENCHES)}")
+    BENCHES[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
