@@ -62,7 +62,7 @@ con on 0 1p
 
 .control
 save v(op) v(on)
-tran 100p 790n 0 1n
+tran 100p 800n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata dc_test.dat v(op) v(on)

@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from donvec import post
+
+LO = 250e6
+ERRORS = np.array([0.3, -0.2, 0.1, 0.0, -0.4, 0.2, 0.0, 0.1, -0.1, 0.05, 0.0, -0.05, 0.15, 0.0, -0.1, 0.25])
+ROTATION = -48.0
+DELAY = 1e-9  # clock to steering, as in the circuit
+
+
+def write_run(folder, name, columns, lines):
+    names = list(columns)
+    table = np.column_stack([columns[key] for key in names])
+    with open(folder / name, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, table)
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def sweep_record(folder, late_code=None, late_deg=0.0):
+    t = np.linspace(0, 370e-9, 74001)
+    phase = np.full_like(t, 9 * 22.5)
+    amplitude = np.full_like(t, 0.18)
+    for n, code in enumerate(post.SWEEP_CODES):
+        edge = post.SWEEP_FIRST_EDGE + n * post.SYMBOL
+        inside = t >= edge + DELAY
+        phase[inside] = code * 22.5 + ROTATION + ERRORS[code]
+        amplitude[inside] = 0.18 * (1 + 0.01 * code)
+        if code == late_code:
+            phase[inside & (t < edge + 15e-9)] += late_deg
+    out = amplitude * np.cos(2 * np.pi * LO * t + np.radians(phase))
+    columns = {"time": t, "v(op)": 0.6 + out / 2, "v(on)": 0.6 - out / 2,
+               "v(xdut.ip)": np.full_like(t, 0.9), "v(xdut.in)": 0.8 + 0.001 * t / 370e-9,
+               "v(xdut.qp)": np.full_like(t, 0.7), "v(xdut.qn)": np.full_like(t, 0.95),
+               "i(vvdd)": np.full_like(t, -2e-3)}
+    write_run(folder, "sweep.dat", columns, [f"lo_hz = {LO:e}", "supply_v = 1.800000e+00"])
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_sweep_known_record(tmp_path, capsys):
+    sweep_record(tmp_path)
+    post.sweep(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["codes_correct"] == 16
+    centred = ERRORS - np.mean(ERRORS)
+    assert found["max_phase_error_deg"] == pytest.approx(np.max(np.abs(centred)), abs=2e-3)
+    assert found["amplitude_spread_db"] == pytest.approx(20 * np.log10(1.15), abs=1e-3)
+    assert found["settling_error_deg"] == pytest.approx(0, abs=1e-3)
+    assert found["power_mw"] == pytest.approx(3.6, rel=1e-6)
+    assert found["tail_min_v"] == pytest.approx(0.7, abs=1e-9)
+
+
+@pytest.mark.parametrize("code, late", [(3, 1.5), (12, -2.5)])
+def test_sweep_settling_picks_the_late_symbol(tmp_path, capsys, code, late):
+    sweep_record(tmp_path, code, late)
+    post.sweep(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["settling_error_deg"] == pytest.approx(abs(late), abs=2e-3)
+
+
+def test_sweep_missing_waveforms_fail(tmp_path):
+    (tmp_path / "run.log").write_text("lo_hz = 2.5e8\nsupply_v = 1.8\n")
+    with pytest.raises(SystemExit):
+        post.sweep(tmp_path)
+
+
+def test_garbled_waveforms_fail(tmp_path):
+    (tmp_path / "sweep.dat").write_text("time v(op) v(on)\n0 1\n1e-9 nan 2\n")
+    with pytest.raises((SystemExit, ValueError)):
+        post.read_waves(tmp_path / "sweep.dat")
+
+
+def test_missing_log_value_fails(tmp_path):
+    sweep_record(tmp_path)
+    (tmp_path / "run.log").write_text("lo_hz = 2.5e8\n")
+    with pytest.raises(SystemExit):
+        post.sweep(tmp_path)
+
+
+def test_window_mean_known_answer():
+    t = np.array([0, 1, 3, 4.0])
+    v = np.array([0, 1, 3, 4.0])
+    assert post.window_mean(t, v, 0.5, 3.5) == pytest.approx(2.0)
+    assert post.window_mean(t, np.array([2, 2, 6, 6.0]), 0, 4) == pytest.approx(4.0)
+    with pytest.raises(SystemExit):
+        post.window_mean(t, v, 1, 5)
+
+
+def dc_record(folder, scale=0.01, offset=0.05):
+    t = np.linspace(0, 800e-9, 80001)
+    out = np.full_like(t, offset)
+    units = post.DC_I_UNITS + post.DC_Q_UNITS
+    for n, count in enumerate(units):
+        edge = post.DC_FIRST_EDGE + n * post.DC_SYMBOL
+        high = (t >= edge + DELAY) & (t < edge + post.DC_SYMBOL / 2 + DELAY)
+        low = (t >= edge + post.DC_SYMBOL / 2 + DELAY) & (t < edge + post.DC_SYMBOL + DELAY)
+        out[high] = offset + scale * count
+        out[low] = offset - scale * count
+    write_run(folder, "dc_test.dat", {"time": t, "v(op)": 0.6 + out, "v(on)": np.full_like(t, 0.6)}, [])
+
+
+def test_dc_test_integer_weights(tmp_path, capsys):
+    # the weights 13, 12, 9, 5 alone leave atan2(5, 12) - 22.5 deg
+    dc_record(tmp_path)
+    post.dc_test(tmp_path)
+    found = figures(capsys.readouterr().out)
+    expected = np.degrees(np.arctan2(5, 12)) - 22.5
+    assert found["max_phase_error_deg"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_dc_test_dead_array_fails(tmp_path):
+    dc_record(tmp_path, scale=0.0)
+    with pytest.raises(Exception):
+        post.dc_test(tmp_path)
