@@ -42,7 +42,7 @@ mc: logic
 	$(SIGNOFF) sim $(CONFIG) dc_test --corner ss_n40C_1v62 --samples 30
 
 tester: logic
-	$(SIGNOFF) sim $(CONFIG) dc_test --corner $(corner_name) $(conditions)
+	$(SIGNOFF) sim $(CONFIG) dc_test --corner $(corner_name) --samples 0 $(conditions)
 	cat $$(ls -t $$(find build/signoff -name tester.txt) | head -n 1)
 
 pytest:
