@@ -28,7 +28,31 @@ sign-off run, from the schematic (every analog block as transistors, the
 logic as the kit's sky130_fd_sc_hd transistors, estimated wire loads). No
 layout is drawn yet, so no figure is from an extracted netlist.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| function_tt: codes within 11.25 deg at 250 MHz, typical | at least 16 | 16 codes | tt_027C_1v80 | schematic |
+| function: codes within 11.25 deg at 250 MHz, every corner | at least 16 | 16 codes | every corner | schematic |
+| dc_phase_error_tt: maximum phase error, test mode at DC | at most 1.2 deg | 0.215 deg | tt_027C_1v80 | schematic |
+| phase_error_250m: maximum phase error at 250 MHz | at most 3.0 deg | 0.189 deg | ss_n40C_1v62 | schematic (the specification asks for extracted, not drawn yet) |
+| dc_phase_error_mc: mean + 3 sigma of the DC maximum phase error, 30 seeds | at most 2.0 deg | 0.662 deg | ss_n40C_1v62 | schematic arrays (extracted arrays not drawn yet) |
+| amplitude_spread_250m: amplitude spread over the codes | at most 0.6 dB | 0.308 dB | ss_085C_1v62 | schematic |
+| fundamental_45: differential fundamental at the 45 deg code | at least 300 mVpp | 376 mVpp | ss_n40C_1v62 | schematic |
+| settling: phase 10 ns after the clock edge against its final value | at most 2 deg | 0.019 deg | ss_085C_1v62 | schematic |
+| power_tt: supply power over the sweep | at most 6 mW | 3.47 mW | tt_027C_1v80 | schematic |
+| model_agreement: model against transistors, each code | at most 0.3 deg | not measured | | model not built |
+| logic_bench, logic_reset | 0 failures, 0 unknown bits | not measured | | logic bench not built |
+| logic_route, logic_setup_slack, logic_hold_slack | 0 violations, slack at least 0 ns | not measured | | flow script not built |
+| phase_error_400m (stretch): maximum phase error at 400 MHz | at most 2.0 deg | 0.248 deg | ff_085C_1v98 | schematic |
+| model_yield (stretch) | at least 99 % | not measured | | model not built |
+
+The figures come from the run of `make test` (`signoff run signoff/donvec.toml`)
+on a clean clone of commit 220c209, which ended SIGNOFF OPEN with every
+unmet row in `signoff/pending`. The lowest tail voltage over the sweep
+(`tail_min_v`) was 0.616 V at ss_n40C_1v62 at 250 MHz and 0.568 V there at
+400 MHz, against the 0.55 V that the units need. A 250 MHz sweep took about
+4.6 CPU minutes, a 400 MHz sweep about 5.5 and a DC test-mode sample about
+1.2. The sweep's 50 ps step limit was checked against a 20 ps limit at
+typical, which moved the maximum phase error from 0.189 to 0.196 deg.
 
 ## Tools
 
