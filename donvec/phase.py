@@ -25,6 +25,14 @@ def _per_code(values, name):
     return _finite(values, name, CODES)
 
 
+def window(t, v, start, stop):
+    """The samples inside [start, stop], with both ends interpolated."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return times, values
+
+
 def fundamental(t, v, f, start, stop):
     """Phasor of v at f over [start, stop] against t = 0, so A cos(2 pi f t + phi) gives A exp(j phi).
 
@@ -48,10 +56,7 @@ def fundamental(t, v, f, start, stop):
     if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
         raise ValueError(f"window holds {periods:.6f} periods, not a whole number")
 
-    # clip to the window
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    times, values = window(t, v, start, stop)
 
     # ngspice can repeat a time point at a breakpoint
     step = np.diff(times)
@@ -142,5 +147,5 @@ def sweep_figures(final, early):
     phases = np.degrees(np.angle(final))
     result = summary(phases, np.abs(final))
     result["settling"] = settling(np.degrees(np.angle(early)), phases)
-    result["max_settling"] = float(np.max(np.abs(result["settling"])))
+    result["max_settling"] = settling_error(np.degrees(np.angle(early)), phases)
     return result

@@ -48,9 +48,7 @@ def window_mean(t, v, start, stop):
     """Time average of v over [start, stop] from non-uniform samples."""
     if start < t[0] or stop > t[-1] or stop <= start:
         raise SystemExit(f"window {start:g} to {stop:g} s lies outside the run")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    times, values = phase.window(t, v, start, stop)
     return float(np.trapezoid(values, times) / (stop - start))
 
 
