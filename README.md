@@ -46,7 +46,7 @@ layout is drawn yet, so no figure is from an extracted netlist.
 | model_yield (stretch) | at least 99 % | not measured | | model not built |
 
 The figures come from the run of `make test` (`signoff run signoff/donvec.toml`)
-on a clean clone of commit 220c209, which ended SIGNOFF OPEN with every
+on a clean clone of commit 6a11de3, which ended SIGNOFF OPEN with every
 unmet row in `signoff/pending`. The lowest tail voltage over the sweep
 (`tail_min_v`) was 0.616 V at ss_n40C_1v62 at 250 MHz and 0.568 V there at
 400 MHz, against the 0.55 V that the units need. A 250 MHz sweep took about
