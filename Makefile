@@ -17,7 +17,7 @@ corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 code_value = $(shell echo $$((2#$(CODE))))
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all logic tables phase sweep mc tester test pytest signoff clean
+.PHONY: all logic layout tables phase sweep mc tester test pytest signoff clean
 
 all: logic
 
@@ -28,6 +28,12 @@ build/donvec_logic.spice: rtl/donvec_logic.sv rtl/synth.ys tools/logic_netlist.p
 	ln -sf $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/sky130_fd_sc_hd.lib
 	TMPDIR=/tmp yosys -q -l build/synth.log -s rtl/synth.ys
 	$(PYTHON) tools/logic_netlist.py build/donvec_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --rename steering=steer
+
+layout: build/layout/donvec_dac.gds
+
+build/layout/donvec_dac.gds: layout/donvec_dac.py
+	mkdir -p build/layout
+	$(PYTHON) layout/donvec_dac.py $@
 
 tables:
 	$(PYTHON) tools/tables.py

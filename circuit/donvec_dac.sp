@@ -32,43 +32,36 @@ Xunit_q2_1 vbn vbc steer18 steer19 steer20 qp qn vdd vss donvec_unit
 Xunit_q2_2 vbn vbc steer18 steer19 steer20 qp qn vdd vss donvec_unit
 Xunit_q3_0 vbn vbc steer21 steer22 steer23 qp qn vdd vss donvec_unit
 
-* edge dummies, one at each end of the two unit rows
+* dummy units: a ring around the 3 x 9 array and one at its centre, 29 in all
 * all terminals but the dump drain sit at vss, so the dummies load neither the tails nor the bias lines
 Xdummy0 vss vss vss vss vss vss vss vdd vss donvec_unit
 Xdummy1 vss vss vss vss vss vss vss vdd vss donvec_unit
 Xdummy2 vss vss vss vss vss vss vss vdd vss donvec_unit
 Xdummy3 vss vss vss vss vss vss vss vdd vss donvec_unit
-
-* estimated wiring until the array is drawn, replace after extraction
-Cwire_ip ip vss 30f
-Cwire_in in vss 30f
-Cwire_qp qp vss 30f
-Cwire_qn qn vss 30f
-Cwire_vbn vbn vss 40f
-Cwire_vbc vbc vss 40f
-Cwire_steer0 steer0 vss 5f
-Cwire_steer1 steer1 vss 5f
-Cwire_steer2 steer2 vss 5f
-Cwire_steer3 steer3 vss 5f
-Cwire_steer4 steer4 vss 5f
-Cwire_steer5 steer5 vss 5f
-Cwire_steer6 steer6 vss 5f
-Cwire_steer7 steer7 vss 5f
-Cwire_steer8 steer8 vss 5f
-Cwire_steer9 steer9 vss 5f
-Cwire_steer10 steer10 vss 5f
-Cwire_steer11 steer11 vss 5f
-Cwire_steer12 steer12 vss 5f
-Cwire_steer13 steer13 vss 5f
-Cwire_steer14 steer14 vss 5f
-Cwire_steer15 steer15 vss 5f
-Cwire_steer16 steer16 vss 5f
-Cwire_steer17 steer17 vss 5f
-Cwire_steer18 steer18 vss 5f
-Cwire_steer19 steer19 vss 5f
-Cwire_steer20 steer20 vss 5f
-Cwire_steer21 steer21 vss 5f
-Cwire_steer22 steer22 vss 5f
-Cwire_steer23 steer23 vss 5f
+Xdummy4 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy5 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy6 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy7 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy8 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy9 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy10 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy11 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy12 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy13 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy14 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy15 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy16 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy17 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy18 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy19 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy20 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy21 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy22 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy23 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy24 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy25 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy26 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy27 vss vss vss vss vss vss vss vdd vss donvec_unit
+Xdummy28 vss vss vss vss vss vss vss vdd vss donvec_unit
 
 .ends donvec_dac
