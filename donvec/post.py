@@ -18,6 +18,7 @@ SETTLE = 10e-9
 DC_FIRST_EDGE = 70e-9
 DC_SYMBOL = 40e-9
 DC_AVERAGE = 4e-9
+EDGE_MARGIN = 1e-9
 DC_I_UNITS = [13, 12, 9, 5, 0, -5, -9, -12, -13]
 DC_Q_UNITS = [-13, -12, -9, -5, 0, 5, 9, 12, 13]
 
@@ -97,15 +98,24 @@ def phase_bench(folder):
     print(f"fundamental_mvpp = {2e3 * abs(phasor):.3f}")
 
 
-def dc_test(folder):
-    waves = read_waves(Path(folder) / "dc_test.dat")
+def dc_readings(path, first_edge):
+    """Mean output at each LO polarity of the 18 DC states, 40 ns each from first_edge."""
+    waves = read_waves(path)
     t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
+
+    # each window ends short of the next lo edge, whose ramp starts 62 ps early
     readings = []
     for n in range(18):
-        edge = DC_FIRST_EDGE + n * DC_SYMBOL
-        high = window_mean(t, out, edge + DC_SYMBOL / 2 - DC_AVERAGE, edge + DC_SYMBOL / 2)
-        low = window_mean(t, out, edge + DC_SYMBOL - DC_AVERAGE, edge + DC_SYMBOL)
+        edge = first_edge + n * DC_SYMBOL
+        middle, end = edge + DC_SYMBOL / 2, edge + DC_SYMBOL
+        high = window_mean(t, out, middle - EDGE_MARGIN - DC_AVERAGE, middle - EDGE_MARGIN)
+        low = window_mean(t, out, end - EDGE_MARGIN - DC_AVERAGE, end - EDGE_MARGIN)
         readings.append((high, low))
+    return readings
+
+
+def report_dc(folder, name, readings):
+    """Phase table of the 16 codes from the 18 DC reading pairs, I states first."""
     in_phase = dict(zip(DC_I_UNITS, readings[:9]))
     quadrature = dict(zip(DC_Q_UNITS, readings[9:]))
     result = tester.phases(in_phase, quadrature)
@@ -113,12 +123,20 @@ def dc_test(folder):
     table = ["code  phase_deg  error_deg"]
     for code in range(16):
         table.append(f"{code:4d}  {result['phases'][code]:9.3f}  {result['errors'][code]:9.3f}")
-    (Path(folder) / "tester.txt").write_text("\n".join(table) + "\n")
+    (Path(folder) / name).write_text("\n".join(table) + "\n")
     print("\n".join(table))
     print(f"max_phase_error_deg = {result['max_error']:.4f}")
 
 
-BENCHES = {"sweep": sweep, "phase": phase_bench, "dc_test": dc_test}
+def dc_test(folder):
+    report_dc(folder, "tester.txt", dc_readings(Path(folder) / "dc_test.dat", DC_FIRST_EDGE))
+
+
+def dac_dc(folder):
+    report_dc(folder, "phases.txt", dc_readings(Path(folder) / "dac_dc.dat", 0.0))
+
+
+BENCHES = {"sweep": sweep, "phase": phase_bench, "dc_test": dc_test, "dac_dc": dac_dc}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -116,3 +116,58 @@ def test_dc_test_dead_array_fails(tmp_path):
     dc_record(tmp_path, scale=0.0)
     with pytest.raises(Exception):
         post.dc_test(tmp_path)
+
+
+def dac_record(folder, doubled=None, stop=720e-9):
+    # lo edges start 62 ps before each half ends, and every level settles with a 0.5 ns time constant
+    t = np.linspace(0, stop, int(stop / 10e-12) + 1)
+    states = [("i", units) for units in post.DC_I_UNITS] + [("q", units) for units in post.DC_Q_UNITS]
+    levels, edges = [], []
+    for n, state in enumerate(states):
+        component = 0.014 * state[1] * (2 if state == doubled else 1)
+        levels += [0.03 + 1.05 * component, 0.03 - 0.95 * component]
+        edges += [n * post.DC_SYMBOL, (n + 0.5) * post.DC_SYMBOL]
+    out = np.full_like(t, levels[0])
+    for edge, before, after in zip(edges[1:], levels, levels[1:]):
+        late = t >= edge - 62.5e-12
+        out[late] = after + (before - after) * np.exp(-(t[late] - edge + 62.5e-12) / 0.5e-9)
+    write_run(folder, "dac_dc.dat", {"time": t, "v(op)": 0.6 + out / 2, "v(on)": 0.6 - out / 2}, [])
+
+
+def largest_error(i_units, q_units):
+    codes = np.arange(16)
+    phases = np.arctan2(q_units, i_units) - codes * np.pi / 8
+    rotation = np.angle(np.sum(np.exp(1j * phases)))
+    return np.max(np.abs(np.degrees(np.angle(np.exp(1j * (phases - rotation))))))
+
+
+def test_dac_dc_integer_weights(tmp_path, capsys):
+    dac_record(tmp_path)
+    post.dac_dc(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["max_phase_error_deg"] == pytest.approx(np.degrees(np.arctan2(5, 12)) - 22.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("doubled", [("i", 5), ("q", -12)])
+def test_dac_dc_doubled_state_is_caught(tmp_path, capsys, doubled):
+    dac_record(tmp_path, doubled)
+    post.dac_dc(tmp_path)
+    found = figures(capsys.readouterr().out)
+    cos_units = np.array([13, 12, 9, 5, 0, -5, -9, -12, -13, -12, -9, -5, 0, 5, 9, 12], dtype=float)
+    sin_units = np.roll(cos_units, 4)
+    units = cos_units if doubled[0] == "i" else sin_units
+    units[units == doubled[1]] *= 2
+    expected = largest_error(cos_units, sin_units)
+    assert expected > 10
+    assert found["max_phase_error_deg"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_dac_dc_missing_waveforms_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        post.dac_dc(tmp_path)
+
+
+def test_dac_dc_short_run_fails(tmp_path):
+    dac_record(tmp_path, stop=700e-9)
+    with pytest.raises(SystemExit):
+        post.dac_dc(tmp_path)
