@@ -1,0 +1,75 @@
+donvec bias: donvec_bias with both unit arrays dumped and the output stage sinks, levels and start-up from a supply ramp
+.include ../circuit/donvec_bias.sp
+.include ../circuit/donvec_dac.sp
+.include ../circuit/donvec_output.sp
+
+.param ramp_time=1u
+.csparam supply_v={vdd}
+.csparam ramp_s={ramp_time}
+
+* supply, dc level for the operating point, ramped from 0 v in the transient
+vvdd vdd 0 dc {vdd} pwl(0 0 {ramp_time} {vdd})
+iref vdd iref 20u
+riref vdd iref 1meg
+ciref vdd iref 1p
+
+* ammeters on the block supplies
+vbias_meter vdd bias_vdd 0
+vdump_meter vdd dac_vdd 0
+vout_meter vdd out_vdd 0
+vsink_meter out_vss 0 0
+
+xbias iref vbn vbc vbf bias_vdd 0 donvec_bias
+
+* every group to the dump, lines from the logic supply through 100 ohm
+xdac vbn vbc vdd vdd vdd vdd dac_vdd 0
++ steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
++ steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
++ donvec_dac
+rsteer0 steer0 0 100
+rsteer1 steer1 0 100
+rsteer2 steer2 vdd 100
+rsteer3 steer3 0 100
+rsteer4 steer4 0 100
+rsteer5 steer5 vdd 100
+rsteer6 steer6 0 100
+rsteer7 steer7 0 100
+rsteer8 steer8 vdd 100
+rsteer9 steer9 0 100
+rsteer10 steer10 0 100
+rsteer11 steer11 vdd 100
+rsteer12 steer12 0 100
+rsteer13 steer13 0 100
+rsteer14 steer14 vdd 100
+rsteer15 steer15 0 100
+rsteer16 steer16 0 100
+rsteer17 steer17 vdd 100
+rsteer18 steer18 0 100
+rsteer19 steer19 0 100
+rsteer20 steer20 vdd 100
+rsteer21 steer21 0 100
+rsteer22 steer22 0 100
+rsteer23 steer23 vdd 100
+
+* output stage with no quad current, its sinks return through vsink_meter
+xout outp outn vbf op on out_vdd out_vss donvec_output
+
+* next stage
+rop op 0 2k
+cop op 0 1p
+ron on 0 2k
+con on 0 1p
+
+.control
+save v(vbn) v(vbc) v(vbf) i(vdump_meter) i(vbias_meter) i(vsink_meter) @m.xbias.xfollower_ref.msky130_fd_pr__nfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+op
+let follower_ref = @m.xbias.xfollower_ref.msky130_fd_pr__nfet_01v8[id]
+wrdata bias_op.dat v(vbn) v(vbc) v(vbf) i(vdump_meter) i(vbias_meter) i(vsink_meter) follower_ref
+tran 2n 4u 0 2n
+wrdata bias_start.dat i(vdump_meter)
+print supply_v
+print ramp_s
+.endc
+.end

@@ -1,0 +1,91 @@
+donvec quad: one switching quad on 5, 9, 12 and 13 real units, lag of the output fundamental against the lo source
+.include ../circuit/donvec_bias.sp
+.include ../circuit/donvec_dac.sp
+.include ../circuit/donvec_quad.sp
+.include ../circuit/donvec_output.sp
+
+.param f_lo=250e6
+.param ramp=125p
+.csparam lo_hz={f_lo}
+
+* one slice: bias, both arrays, the i quad and the output stage with its next stage
+* the i groups are set through steer0..steer11, the q array stays in the dump
+.subckt quad_slice lo_ip_src lo_in_src op on vdd
++ set0 set1 set2 set3 set4 set5 set6 set7 set8 set9 set10 set11
+
+iref vdd iref 20u
+riref vdd iref 1meg
+ciref vdd iref 1p
+
+rloip lo_ip_src lo_ip 100
+rloin lo_in_src lo_in 100
+
+xbias iref vbn vbc vbf vdd 0 donvec_bias
+xdac vbn vbc ip in qp qn vdd 0
++ steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
++ steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
++ donvec_dac
+xquad ip in lo_ip lo_in outp outn 0 donvec_quad
+xout outp outn vbf op on vdd 0 donvec_output
+
+* q tails have no quad here, held at the supply
+rqp qp vdd 100
+rqn qn vdd 100
+
+rsteer0 steer0 set0 100
+rsteer1 steer1 set1 100
+rsteer2 steer2 set2 100
+rsteer3 steer3 set3 100
+rsteer4 steer4 set4 100
+rsteer5 steer5 set5 100
+rsteer6 steer6 set6 100
+rsteer7 steer7 set7 100
+rsteer8 steer8 set8 100
+rsteer9 steer9 set9 100
+rsteer10 steer10 set10 100
+rsteer11 steer11 set11 100
+rsteer12 steer12 0 100
+rsteer13 steer13 0 100
+rsteer14 steer14 vdd 100
+rsteer15 steer15 0 100
+rsteer16 steer16 0 100
+rsteer17 steer17 vdd 100
+rsteer18 steer18 0 100
+rsteer19 steer19 0 100
+rsteer20 steer20 vdd 100
+rsteer21 steer21 0 100
+rsteer22 steer22 0 100
+rsteer23 steer23 vdd 100
+
+* next stage
+rop op 0 2k
+cop op 0 1p
+ron on 0 2k
+con on 0 1p
+.ends quad_slice
+
+vvdd vdd 0 {vdd}
+
+* i lo as in the sweep, high at vdd, 0.5 v swing
+vloip lo_ip_src 0 pulse({vdd-0.5} {vdd} {0.75/f_lo-ramp/2} {ramp} {ramp} {0.5/f_lo-ramp} {1/f_lo})
+vloin lo_in_src 0 pulse({vdd} {vdd-0.5} {0.75/f_lo-ramp/2} {ramp} {ramp} {0.5/f_lo-ramp} {1/f_lo})
+
+* groups of 5, 4, 3 and 1 units on ip, each as (to ip, to in, to dump)
+xs5 lo_ip_src lo_in_src op5 on5 vdd vdd 0 0 0 0 vdd 0 0 vdd 0 0 vdd quad_slice
+xs9 lo_ip_src lo_in_src op9 on9 vdd vdd 0 0 vdd 0 0 0 0 vdd 0 0 vdd quad_slice
+xs12 lo_ip_src lo_in_src op12 on12 vdd vdd 0 0 vdd 0 0 vdd 0 0 0 0 vdd quad_slice
+xs13 lo_ip_src lo_in_src op13 on13 vdd vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 quad_slice
+
+.control
+save v(lo_ip_src) v(lo_in_src) v(op5) v(on5) v(op9) v(on9) v(op12) v(on12) v(op13) v(on13)
++ v(xs5.outp) v(xs5.outn) v(xs9.outp) v(xs9.outn) v(xs12.outp) v(xs12.outn) v(xs13.outp) v(xs13.outn)
++ v(xs5.ip) v(xs9.ip) v(xs12.ip) v(xs13.ip)
+tran 10p 22n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata quad.dat v(lo_ip_src) v(lo_in_src) v(op5) v(on5) v(op9) v(on9) v(op12) v(on12) v(op13) v(on13)
++ v(xs5.outp) v(xs5.outn) v(xs9.outp) v(xs9.outn) v(xs12.outp) v(xs12.outn) v(xs13.outp) v(xs13.outn)
++ v(xs5.ip) v(xs9.ip) v(xs12.ip) v(xs13.ip)
+print lo_hz
+.endc
+.end
