@@ -19,7 +19,7 @@ conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: all logic layout tables phase sweep mc tester test pytest signoff clean
 
-all: logic
+all: logic layout
 
 logic: build/donvec_logic.spice
 
@@ -38,23 +38,23 @@ build/layout/donvec_dac.gds: layout/donvec_dac.py
 tables:
 	$(PYTHON) tools/tables.py
 
-phase: logic
+phase: logic layout
 	$(SIGNOFF) sim $(CONFIG) phase --corner $(corner_name) --at code=$(code_value) $(conditions)
 
-sweep: logic
+sweep: logic layout
 	$(SIGNOFF) sim $(CONFIG) sweep --corner $(corner_name) $(conditions)
 
-mc: logic
+mc: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc_test --corner ss_n40C_1v62 --samples 30
 
-tester: logic
+tester: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc_test --corner $(corner_name) --samples 0 $(conditions)
 	cat $$(ls -t $$(find build/signoff -name tester.txt) | head -n 1)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: logic pytest signoff

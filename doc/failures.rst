@@ -50,3 +50,49 @@ includes these transitions, shows a settling error of 0.015 deg at 10 ns at
 typical, so the kick that these gaps leave on the bias lines has decayed by
 then. Drivers with a shifted crossing point in front of the switches are the
 fix if a later corner needs one.
+
+Thin fundamental at the low resistor corner
+-------------------------------------------
+
+The fundamental at the 45 deg code is 376 mVpp at ss, 1.62 V, -40 C with
+res_high_po at its high corner, but 308 mVpp at ss, 1.62 V, 85 C with res
+and cap low, 3 % above the 300 mVpp limit. The sheet resistance of
+res_high_po spans 277 to 370 ohm/sq between its corners, the unit current
+follows the bench reference and not the resistor, and the follower gain at
+250 MHz falls to 0.67 there. Three changes were tried on the output stage,
+with the static levels at op against the 0.35 to 0.9 V window as the
+bound. These were decks of donvec_output alone, driven by static currents
+and AC at seven corners and crossings, run once and not kept:
+
+1. A follower of twice the width, or an lvt follower, for more gain (0.67
+   to 0.73 at 250 MHz at the worst crossing). The level at op rises by 60
+   to 140 mV with it, which puts ff, 1.98 V above 0.9 V.
+2. More unit current or longer loads (up to 20 % more swing). At ss,
+   1.62 V, -40 C with res high the lowest level at op falls to 0.29 V.
+3. A follower sink reference fed from vdd through res_high_po, which draws
+   more sink current at high supply and low resistance and so narrows the
+   spread of the levels by 40 mV, together with a smaller shaping capacitor.
+   Within 4.5 mW at typical this gains at most 3 % at the worst crossing.
+
+None reaches the 375 mVpp that would leave 25 % over the limit, so the
+output stage is unchanged. The crossing is kept as row
+``fundamental_45_res_low`` of ``signoff/donvec.toml``, which holds it to the
+specification's 300 mVpp. A unit current that tracks res_high_po, or a wider
+output window, would be needed for more.
+
+Steering lines coupled onto the unit bias
+-----------------------------------------
+
+In the first drawing of donvec_dac the steering lines ran next to the bias
+tracks, and each steering net coupled 9 fF onto ``vbn``. A vdd track now
+runs between the steering lines and the tails and bias lines in every row,
+which cuts that coupling to about 2 fF.
+
+DC readings taken across the LO edge
+------------------------------------
+
+The DC benches averaged each reading over 4 ns that ended exactly on the
+next LO edge. The edge's ramp starts 62 ps earlier, so the last samples
+already moved toward the other polarity. A known-answer record read
+0.1308 deg where 0.1199 deg was right. Each window now ends 1 ns before the
+edge.
