@@ -12,13 +12,15 @@ Xcopy_cascode pgate iref copy_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=
 Xcopy_source copy_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as the unit source, a half copy reads 7 % low
 Xmirror_in pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt and wide for headroom at 1.62 v, long against the vds mismatch
 Xmirror_vbc vbc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 ua
-Xmirror_vbf vbf pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 ua
 
 * cascode gate, half unit cascode on a triode device
 Xgate_cascode vbc vbc gate_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same vgs and body effect as the unit cascode
 Xgate_set gate_mid vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets the source vds near 0.27 v
 
 * follower sink reference
+* fed from vdd through res_high_po, not from the mirror: the sinks then draw more at high supply
+* and low resistance, which keeps op inside 0.35 to 0.9 v at both ends of the supply range
+Xfeed_vbf vdd vbf vss sky130_fd_pr__res_high_po w=0.69 l=100 $ 22 ua at tt, 14 to 33 ua over the corners
 Xfollower_ref vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ exactly the sink device of the output stage
 
 * bypass
