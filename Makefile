@@ -12,12 +12,14 @@ TEMP ?=
 corner_tt := tt_027C_1v80
 corner_ss := ss_n40C_1v62
 corner_ff := ff_085C_1v98
-corner_all := tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ff_085C_1v98
+corner_all := tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ff_085C_1v98,ss_085C_1v62_rlow
+crossed := ss_n40C_1v62_rlow,ss_085C_1v62_rlow,ff_085C_1v62_rhigh,ff_n40C_1v98_rlow,sf_n40C_1v62,sf_085C_1v62,fs_n40C_1v62,fs_085C_1v62,tt_027C_1v62,tt_027C_1v98
+JOBS ?= 4
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 code_value = $(shell echo $$((2#$(CODE))))
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all logic layout tables phase sweep mc tester test pytest signoff clean
+.PHONY: all logic layout tables phase sweep mc tester test pytest signoff crossings clean
 
 all: logic layout
 
@@ -64,22 +66,11 @@ test: logic pytest signoff
 clean:
 	rm -rf build
 
-.PHONY: crossings
-crossings: logic
-	@mkdir -p build/crossings/runs
-	@echo "commit $$(git log -1 --format=%h), circuit/ changes: $$(git status --short circuit | tr '\n' ' ')" > build/crossings/table.txt
-	@failed=0; \
-	for corner in ss_n40C_1v62_rlow ss_085C_1v62_rlow ff_085C_1v62_rhigh ff_n40C_1v98_rlow \
-	    sf_n40C_1v62 sf_085C_1v62 fs_n40C_1v62 fs_085C_1v62 tt_027C_1v62 tt_027C_1v98; do \
-	  for run in bias quad output phase:0 phase:2; do \
-	    bench=$${run%%:*}; at=; name=$$bench; \
-	    if [ "$$run" != "$$bench" ]; then at="--at code=$${run#*:}"; name=$${bench}_code$${run#*:}; fi; \
-	    out=build/crossings/runs/$$corner.$$name; \
-	    echo "$(SIGNOFF) sim signoff/crossed/donvec_crossed.toml $$bench --corner $$corner $$at"; \
-	    if $(SIGNOFF) sim signoff/crossed/donvec_crossed.toml $$bench --corner $$corner $$at --out $$out > $$out.log 2>&1 \
-	        && grep "^$$bench $$corner" $$out.log >> build/crossings/table.txt; then :; \
-	    else echo "$$bench $$corner $$at: FAILED, see $$out.log" >> build/crossings/table.txt; failed=1; fi; \
-	  done; \
-	done; \
-	cat build/crossings/table.txt; \
-	exit $$failed
+crossings: logic layout
+	mkdir -p build/crossings
+	$(SIGNOFF) sim signoff/crossed/donvec_crossed.toml bias quad output sweep --corner $(crossed) \
+	  -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.txt; \
+	  status=$$?; cat build/crossings/blocks.txt; exit $$status
+	$(SIGNOFF) sim signoff/crossed/donvec_crossed.toml phase --corner $(crossed) --at code=0,2 \
+	  -j $(JOBS) --out build/crossings/phase > build/crossings/phase.txt; \
+	  status=$$?; cat build/crossings/phase.txt; exit $$status

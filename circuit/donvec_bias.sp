@@ -20,7 +20,7 @@ Xgate_set gate_mid vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.8 nf=1 ad=0.145
 * follower sink reference
 * fed from vdd through res_high_po, not from the mirror: the sinks then draw more at high supply
 * and low resistance, which keeps op inside 0.35 to 0.9 v at both ends of the supply range
-Xfeed_vbf vdd vbf vss sky130_fd_pr__res_high_po w=0.69 l=100 $ 22 ua at tt, 14 to 33 ua over the corners
+Xfeed_vbf vdd vbf vss sky130_fd_pr__res_high_po w=0.69 l=100 $ 20 ua at tt, 14 to 27 ua over the corners
 Xfollower_ref vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ exactly the sink device of the output stage
 
 * bypass

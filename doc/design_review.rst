@@ -25,8 +25,9 @@ says so and the part stands in ``signoff/pending``.
      - high
      - LO swing of 0.5 V with its high level at vdd, so the crossing is at
        vdd - 0.25 V. nfet_01v8_lvt switches are the fallback.
-     - ``sweep`` prints ``tail_min_v`` at every corner. Rows
-       ``phase_error_250m`` and ``function``.
+     - Row ``tail_headroom`` (``sweep.tail_min_v`` at least 0.55 V at
+       every corner). Bench ``quad`` prints the tail minimum at 5 to 13
+       units. Rows ``phase_error_250m`` and ``function``.
    * - R2
      - Typical, code 0: a 260 uA step into about 815 ohm behind a 500 MHz
        pole gives 0.66 V/ns at the quad output. Sizing the follower sinks for
@@ -45,9 +46,9 @@ says so and the part stands in ``signoff/pending``.
      - Dip at most 0.25 V (from R1) and at most 45 fF on a drawn tail, with
        the quads placed against the arrays. An equal keep-alive current in
        both tails of a quad is the fallback.
-     - Row ``phase_error_250m`` on the schematic now. The quad's lag against
-       tail current as a block simulation and the extracted tails are not
-       built yet (model and layout, in ``signoff/pending``).
+     - Bench ``quad`` prints the lag at 5, 9, 12 and 13 units. The drawn
+       tails carry 27.8 to 31.9 fF of wiring (see Drawn arrays). Row
+       ``phase_error_250m`` on the extracted arrays at every corner.
    * - R4
      - A reset that clears all 24 steering flops leaves every unit with no
        path. At the first edge the units release about 60 fC onto ``vbn``,
