@@ -37,7 +37,11 @@ says so and the part stands in ``signoff/pending``.
        0.8 and counts the 2 kohm load's own pull-down. The shaping pole sits
        between 1.5 and 2 times f_LO, and the followers get 2.0 mA.
      - Row ``power_tt``. ``sweep`` at ss, 1.62 V, -40 C for the output
-       floor.
+       floor. There, 5 ns or more after a symbol edge, the steepest fall
+       at op is 0.195 V/ns, which needs 0.23 mA into 1 pF with the 1.2
+       margin against 0.40 mA from the sink and the 2 kohm load (sign-off
+       run on commit 4d57f01). In the first nanoseconds after an edge it
+       reaches 0.40 V/ns.
    * - R3
      - With 70 fF on each tail and a 0.37 V dip at the crossing, the quad
        delay is about 100 ps at 13 units and 260 ps at 5, which spreads the
@@ -99,5 +103,206 @@ says so and the part stands in ``signoff/pending``.
      - The DC bench reads only the 18 distinct steering states, each at both
        LO polarities. The model's yield is arithmetic on its phase
        sensitivities.
-     - CI wall time printed by ``.ci/run``. The model yield is not built yet
-       (``signoff/pending``).
+     - CI wall time printed by ``.ci/run``, 554 s on 8 cores for commit
+       4d57f01. A DC test-mode sample takes 47 s on average and 52 s at
+       most. The model yield is not built yet (``signoff/pending``).
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with high resistance and fast devices
+with low resistance. The crossings below pair them the other way, skew the
+NMOS against the PMOS, and take typical devices to both supply ends. Each
+line is from ``make crossings`` (``signoff sim`` on
+``signoff/crossed/donvec_crossed.toml``) on the circuit of commit 4d57f01,
+with donvec_dac extracted from its layout and the other blocks as
+schematics. Phase errors are at 250 MHz and 400 MHz. The output levels are
+the lowest and highest of op and on in the whole-circuit sweep, the lowest
+taken 10 ns or more after a symbol edge, and the static figure is from bench
+``output`` with 18 units held on one side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase error (deg)
+     - Spread (dB)
+     - Settling (deg)
+     - Tail min (V)
+     - 45 deg code (mVpp)
+     - op in sweep (V)
+     - op static min (V)
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 0.197, 0.326
+     - 0.310
+     - 0.035
+     - 0.592
+     - 321
+     - 0.397 to 0.592
+     - 0.398
+   * - ss, 85 C, 1.62 V, res and cap low
+     - 0.182, 0.271
+     - 0.316
+     - 0.021
+     - 0.663
+     - 308
+     - 0.405 to 0.595
+     - 0.399
+   * - ff, 85 C, 1.62 V, res and cap high
+     - 0.197, 0.273
+     - 0.367
+     - 0.032
+     - 0.697
+     - 360
+     - 0.402 to 0.632
+     - 0.374
+   * - ff, -40 C, 1.98 V, res and cap low
+     - 0.206, 0.364
+     - 0.322
+     - 0.024
+     - 1.054
+     - 349
+     - 0.673 to 0.883
+     - 0.680
+   * - sf, -40 C, 1.62 V
+     - 0.198, 0.306
+     - 0.327
+     - 0.039
+     - 0.701
+     - 361
+     - 0.408 to 0.631
+     - 0.403
+   * - sf, 85 C, 1.62 V
+     - 0.185, 0.255
+     - 0.335
+     - 0.025
+     - 0.761
+     - 345
+     - 0.419 to 0.635
+     - 0.405
+   * - fs, -40 C, 1.62 V
+     - 0.204, 0.291
+     - 0.334
+     - 0.027
+     - 0.582
+     - 352
+     - 0.373 to 0.591
+     - 0.365
+   * - fs, 85 C, 1.62 V
+     - 0.195, 0.261
+     - 0.343
+     - 0.029
+     - 0.608
+     - 335
+     - 0.386 to 0.596
+     - 0.368
+   * - tt, 27 C, 1.62 V
+     - 0.194, 0.274
+     - 0.334
+     - 0.024
+     - 0.691
+     - 347
+     - 0.398 to 0.613
+     - 0.386
+   * - tt, 27 C, 1.98 V
+     - 0.194, 0.308
+     - 0.323
+     - 0.030
+     - 1.004
+     - 374
+     - 0.639 to 0.870
+     - 0.635
+
+Every crossing meets every row of the specification, and every block works
+at every crossing. The bias starts within 1.04 to 1.06 us of the start of a
+1 us supply ramp everywhere. The crossings found two weak points, which were
+mended or kept as rows:
+
+- With the follower sinks copied from the bias mirror, the output level
+  followed vdd, and the static level at op reached 0.3495 V at fs, 85 C and
+  at ff, 85 C with res high, and 0.896 V at ff, -40 C, 1.98 V (schematic
+  donvec_dac, before the layout). The sink reference is now fed from vdd
+  through res_high_po, so the sinks draw 14 uA a device at ss, 1.62 V and
+  27 uA at ff, 1.98 V with res low. The whole-circuit levels after a symbol
+  has settled now stay between 0.373 and 0.883 V at every crossing, and
+  between 0.365 and 0.871 V at the corners of the sign-off run. The static
+  bench is harsher: at ss, 1.62 V, -40 C with res high it reads 0.348 V
+  (``signoff sim signoff/donvec.toml output --corner ss_n40C_1v62`` on
+  commit 4d57f01), 2 mV under the window.
+- The 45 deg fundamental is least at ss, 85 C, 1.62 V with res and cap low
+  (308 mVpp against 300). That crossing is a corner of
+  ``signoff/donvec.toml`` and holds row ``fundamental_45_res_low``. The
+  attempts to raise it are in the design failures document.
+
+In the first nanoseconds after a symbol edge op falls below its settled
+level, to 0.331 V at fs, -40 C. The cause of this transient was not
+isolated. The phase 10 ns after the edge is not moved by it (settling at
+most 0.039 deg at any crossing).
+
+Settling and empty tails
+------------------------
+
+Codes 0, 4, 8 and 12 leave one array with no unit on either tail, and any
+code leaves the unused tail of each array empty. An empty tail floats up
+toward 1.0 V and is discharged when the next symbol puts units on it. No
+crossing moves the settling figure near its limit: it is 0.021 to 0.039 deg
+at the crossings and 0.03 to 0.06 deg at the locked corners with the drawn
+arrays, against 2 deg. The keep-alive current of finding R3 is therefore not
+fitted. It would also add a code-independent drop across the loads, which the
+output window cannot spare.
+
+Quad lag against the unit count
+-------------------------------
+
+Bench ``quad`` measures the lag of the quad's output fundamental behind the
+LO source with 5, 9, 12 and 13 units on one tail. The lag grows with the unit
+count, by 0.72 to 0.96 deg of the LO from 5 to 13 units at the crossings and
+0.72 to 0.95 deg at the locked corners (quad output, extracted arrays), which
+is the opposite sign to the C_T x dV / (m x Iu) estimate of R3. Its cause
+was not isolated. The spread is common to the I and Q quads, and the
+whole-circuit phase error stays at 0.18 to 0.21 deg. A model of the lag must
+allow it to rise with the unit count.
+
+Drawn arrays
+------------
+
+donvec_dac is drawn by ``layout/donvec_dac.py`` as a 3 by 9 array of units
+inside a ring of dummy units, 68.7 by 76.9 um (5284 um2). I and Q are point
+mirrors of each other about the centre, which holds a dummy. The groups of
+5, 4 and 3 units have their centroids exactly at the centre. The two
+single-unit groups sit one row pitch (17.4 um) below and above it. Each row
+carries the four tails as neighbouring met2 tracks, ordered so that every
+unit pin that crosses a tail crosses its I or Q twin too, with a vdd track
+between the tails and the steering lines.
+
+The extracted wiring capacitance of each tail is below, from
+``signoff extract signoff/donvec_dac.toml donvec_dac`` on commit a276909
+(Magic, capacitance only, summed over each net's capacitors to every other
+net). The switch drains add their junctions to it in simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Against 45 fF
+   * - ip
+     - 31.91
+     - met
+   * - qp
+     - 31.88
+     - met, 0.1 % from ip
+   * - in
+     - 28.50
+     - met
+   * - qn
+     - 27.82
+     - met, 2.4 % from in
+
+The I and Q tails of each sign agree within 2.4 %. The positive tails carry
+about 12 % more than the negative ones, so a code's lag depends slightly on
+the signs of its components. The whole-circuit phase error with the
+extracted arrays is 0.18 to 0.20 deg at the corners of the sign-off run on
+commit 4d57f01, against 0.18 to 0.19 deg on the schematic with 30 fF
+estimated on each tail (sign-off run on commit 6a11de3). ``vbn`` and
+``vbc`` carry 82.5 and 97.9 fF, and the whole array 698.5 fF of wiring.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix. Figures are from
-schematic simulation in ngspice.
+ngspice, on the schematic unless a note says that donvec_dac was extracted
+from its layout.
 
 Quad tail below the unit headroom
 ---------------------------------
@@ -74,11 +75,27 @@ and AC at seven corners and crossings, run once and not kept:
    spread of the levels by 40 mV, together with a smaller shaping capacitor.
    Within 4.5 mW at typical this gains at most 3 % at the worst crossing.
 
-None reaches the 375 mVpp that would leave 25 % over the limit, so the
-output stage is unchanged. The crossing is kept as row
+None reaches the 375 mVpp that would leave 25 % over the limit. The sink
+reference of the third change was kept for the output window (next note),
+without the smaller capacitor, and the fundamental there is 308 mVpp in the
+sign-off run on commit 4d57f01. The crossing is kept as row
 ``fundamental_45_res_low`` of ``signoff/donvec.toml``, which holds it to the
 specification's 300 mVpp. A unit current that tracks res_high_po, or a wider
 output window, would be needed for more.
+
+Output level at both ends of the window
+---------------------------------------
+
+With the follower sinks copied from the bias mirror at a fixed 20 uA a
+device, the level at op followed vdd almost one for one. Bench ``output``
+with 18 units held on one side read 0.3495 V at fs, 85 C, 1.62 V and at
+ff, 85 C, 1.62 V with res high, and 0.896 V at ff, -40 C, 1.98 V, so both
+ends of the 0.35 to 0.9 V window were used up (``make crossings``, schematic
+donvec_dac). The sink reference is now fed from vdd through res_high_po. The
+sinks draw 14 uA a device at ss, 1.62 V and up to 27 uA at ff, 1.98 V with
+res low, which lowers the top level by about 13 mV and raises the bottom by
+about 20 mV. The settled whole-circuit levels, with donvec_dac extracted,
+are now 0.365 to 0.883 V over the corners and crossings.
 
 Steering lines coupled onto the unit bias
 -----------------------------------------
