@@ -215,8 +215,8 @@ taken 10 ns or more after a symbol edge, and the static figure is from bench
 
 Every crossing meets every row of the specification, and every block works
 at every crossing. The bias starts within 1.04 to 1.06 us of the start of a
-1 us supply ramp everywhere. The crossings found two weak points, which were
-mended or kept as rows:
+1 us supply ramp everywhere. The crossings found three weak points, which
+were mended, kept as rows or listed:
 
 - With the follower sinks copied from the bias mirror, the output level
   followed vdd, and the static level at op reached 0.3495 V at fs, 85 C and
@@ -229,6 +229,11 @@ mended or kept as rows:
   bench is harsher: at ss, 1.62 V, -40 C with res high it reads 0.348 V
   (``signoff sim signoff/donvec.toml output --corner ss_n40C_1v62`` on
   commit 4d57f01), 2 mV under the window.
+- At sf and ss, -40 C, 1.62 V a group moving from a tail to the dump has no
+  steering line above half the supply for up to 1.12 ns, where the
+  schematic with 5 fF of estimated wiring a line showed up to 270 ps. The dump line comes from a set
+  flip-flop and now drives up to 47 fF of wiring. The settling row still
+  holds, and the gap is listed in ``signoff/pending``.
 - The 45 deg fundamental is least at ss, 85 C, 1.62 V with res and cap low
   (308 mVpp against 300). That crossing is a corner of
   ``signoff/donvec.toml`` and holds row ``fundamental_45_res_low``. The

@@ -52,6 +52,15 @@ typical, so the kick that these gaps leave on the bias lines has decayed by
 then. Drivers with a shifted crossing point in front of the switches are the
 fix if a later corner needs one.
 
+With the arrays drawn, each steering line carries 9.5 to 46.8 fF of extracted
+wiring, and the dump line of a group takes about 1.1 ns from the start of
+its rise to 1.2 V at ss, -40 C, 1.62 V. No line of the group is above half the supply for up to
+1.12 ns at sf, 1.10 ns at ss with res low and 0.47 ns at fs, 85 C. These
+figures come from the sweep deck of ``make crossings`` rerun by hand with the
+24 steering lines saved, at five crossings, on commit 4d57f01; that deck was
+not kept. The settling row still holds at 0.048 deg or less, so the gap
+stays open in ``signoff/pending``.
+
 Thin fundamental at the low resistor corner
 -------------------------------------------
 
