@@ -15,6 +15,7 @@ corner_ff := ff_085C_1v98
 corner_all := tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ff_085C_1v98,ss_085C_1v62_rlow
 crossed := ss_n40C_1v62_rlow,ss_085C_1v62_rlow,ff_085C_1v62_rhigh,ff_n40C_1v98_rlow,sf_n40C_1v62,sf_085C_1v62,fs_n40C_1v62,fs_085C_1v62,tt_027C_1v62,tt_027C_1v98
 JOBS ?= 4
+comma := ,
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 code_value = $(shell echo $$((2#$(CODE))))
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
@@ -66,11 +67,11 @@ test: logic pytest signoff
 clean:
 	rm -rf build
 
+# $(1) benches, $(2) run name, $(3) more options; the figures land in build/crossings/$(2).txt
+crossed_sim = $(SIGNOFF) sim signoff/crossed/donvec_crossed.toml $(1) --corner $(crossed) $(3) -j $(JOBS) \
+  --out build/crossings/$(2) > build/crossings/$(2).txt; status=$$?; cat build/crossings/$(2).txt; exit $$status
+
 crossings: logic layout
 	mkdir -p build/crossings
-	$(SIGNOFF) sim signoff/crossed/donvec_crossed.toml bias quad output sweep --corner $(crossed) \
-	  -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.txt; \
-	  status=$$?; cat build/crossings/blocks.txt; exit $$status
-	$(SIGNOFF) sim signoff/crossed/donvec_crossed.toml phase --corner $(crossed) --at code=0,2 \
-	  -j $(JOBS) --out build/crossings/phase > build/crossings/phase.txt; \
-	  status=$$?; cat build/crossings/phase.txt; exit $$status
+	$(call crossed_sim,bias quad output sweep,blocks)
+	$(call crossed_sim,phase,phase,--at code=0$(comma)2)
