@@ -17,7 +17,9 @@ crossed := ss_n40C_1v62_rlow,ss_085C_1v62_rlow,ff_085C_1v62_rhigh,ff_n40C_1v98_r
 JOBS ?= 4
 comma := ,
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
-code_value = $(shell echo $$((2#$(CODE))))
+# /bin/sh may be dash, which has no base notation such as 2#0010
+code_value = $(or $(shell $(PYTHON) -c 'import sys; print(int(sys.argv[1], 2) if len(sys.argv[1]) == 4 else "")' '$(CODE)' 2>/dev/null),\
+  $(error CODE must be four binary digits, not '$(CODE)'))
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: all logic layout model tables phase sweep mc tester logic_bench flow plots test pytest signoff crossings clean
@@ -37,11 +39,16 @@ $(ROUTED): rtl/donvec_logic.sv flow/config.mk flow/donvec_logic.sdc flow/run.sh
 build/donvec_logic.v: $(ROUTED)
 	cp $< $@
 
-build/donvec_logic.spice: build/donvec_logic.v tools/logic_netlist.py
+build/donvec_logic.spef: $(ROUTED)
+	cp $(dir $<)6_final.spef $@
+
+# each steering line also gets about 100 um of met2 from the logic to the arrays' steering edge
+build/donvec_logic.spice: build/donvec_logic.v build/donvec_logic.spef tools/logic_netlist.py
 	ln -sf $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/sky130_fd_sc_hd.lib
 	TMPDIR=/tmp yosys -q -p "read_liberty -lib build/sky130_fd_sc_hd.lib; read_verilog build/donvec_logic.v; hierarchy -check -top donvec_logic; write_json build/donvec_logic.json"
 	$(PYTHON) tools/logic_netlist.py build/donvec_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ \
-	  --rename steering=steer --order "clk rst_n sym test_en test_q steering"
+	  --rename steering=steer --order "clk rst_n sym test_en test_q steering" \
+	  --spef build/donvec_logic.spef --output-wire 10e-15
 
 model: build/donvec_model.osdi
 

@@ -25,6 +25,16 @@ export HOLD_SLACK_MARGIN = 0.1
 # The dump lines come from reset flops with an inverter instead.
 export DONT_USE_CELLS = sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* sky130_fd_sc_hd__dfbb*
 
+# port drive
+# The flops and the dump-line inverters drive the steering lines themselves, because port
+# buffers (24 buf_12) cost 720 transistors in every whole-circuit bench. Timing-driven placement
+# and the buffering moves of repair_timing would put a buf_12 or bufbuf_8 on each line again,
+# so the lines are repaired by sizing alone: the tail-line flops become dfrtp_2 and the dump
+# inverters inv_2.
+export DONT_BUFFER_PORTS = 1
+export GPL_TIMING_DRIVEN = 0
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap
+
 # clock
 # TritonCTS puts at least two buffers on clk, about 0.55 ns at the slow corner, which the 1.5 ns
 # steering budget can't carry. The hook that run.sh writes skips the tree, so the 24 flops

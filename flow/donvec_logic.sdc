@@ -13,9 +13,11 @@ set_input_delay -clock clk -max 15 $data_inputs
 set_input_delay -clock clk -min 15 $data_inputs
 
 # steering lines
-# Each line carries about 50 fF of switch gates and wiring and must settle within 1.5 ns
+# The heaviest line (steer14) carries 46.8 fF of drawn line in the extracted arrays, five
+# switch gates of about 2 fF and about 10 fF of wire from the logic to the arrays' steering
+# edge. The routed wire inside the logic comes on top. Each line must settle within 1.5 ns
 # of the clock edge at clk, so the budget is 20 - 1.5 ns and counts the clock network too.
-set_load 0.05 [all_outputs]
+set_load 0.067 [all_outputs]
 set_output_delay -clock clk -max 18.5 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
