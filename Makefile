@@ -22,7 +22,7 @@ code_value = $(or $(shell $(PYTHON) -c 'import sys; print(int(sys.argv[1], 2) if
   $(error CODE must be four binary digits, not '$(CODE)'))
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all logic layout model tables phase sweep mc tester logic_bench flow plots test pytest signoff crossings clean
+.PHONY: all logic layout model tables phase sweep mc tester logic_bench flow plots test pytest signoff crossings gap clean
 
 all: logic layout model
 
@@ -109,3 +109,9 @@ crossings: logic layout
 	mkdir -p build/crossings
 	$(call crossed_sim,bias quad output sweep,blocks)
 	$(call crossed_sim,phase,phase,--at code=0$(comma)2)
+
+# the one-hot gap of every steering group at the slow and skewed cold corners, into build/gap.txt
+gap: logic layout
+	mkdir -p build
+	$(SIGNOFF) sim signoff/crossed/donvec_crossed.toml gap --corner ss_n40C_1v62,sf_n40C_1v62 -j 2 --out build/gap > build/gap.txt; \
+	  status=$$?; cat build/gap.txt; exit $$status

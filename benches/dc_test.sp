@@ -30,21 +30,22 @@ vten test_en_src 0 {vdd}
 rten test_en_src test_en 100
 
 * i array alone for symbols 0 to 8, then q array alone for symbols 12 to 15 and 0 to 4
-* each set 5 ns after the falling edge and captured at 70 ns + 40 ns k
-vtq test_q_src 0 pwl(0 0 415n 0 415.125n {vdd}
+* each captured at 70 ns + 40 ns k and set on the falling edge before it, with the lo, so that
+* one burst of short steps serves both
+vtq test_q_src 0 pwl(0 0 410n 0 410.125n {vdd}
 + )
-vsym0 sym0_src 0 pwl(0 0 95n 0 95.125n {vdd} 135n {vdd} 135.125n 0 175n 0 175.125n {vdd} 215n {vdd} 215.125n 0
-+ 255n 0 255.125n {vdd} 295n {vdd} 295.125n 0 335n 0 335.125n {vdd} 375n {vdd} 375.125n 0
-+ 455n 0 455.125n {vdd} 495n {vdd} 495.125n 0 535n 0 535.125n {vdd} 575n {vdd} 575.125n 0
-+ 615n 0 615.125n {vdd} 655n {vdd} 655.125n 0 695n 0 695.125n {vdd} 735n {vdd} 735.125n 0
+vsym0 sym0_src 0 pwl(0 0 90n 0 90.125n {vdd} 130n {vdd} 130.125n 0 170n 0 170.125n {vdd} 210n {vdd} 210.125n 0
++ 250n 0 250.125n {vdd} 290n {vdd} 290.125n 0 330n 0 330.125n {vdd} 370n {vdd} 370.125n 0
++ 450n 0 450.125n {vdd} 490n {vdd} 490.125n 0 530n 0 530.125n {vdd} 570n {vdd} 570.125n 0
++ 610n 0 610.125n {vdd} 650n {vdd} 650.125n 0 690n 0 690.125n {vdd} 730n {vdd} 730.125n 0
 + )
-vsym1 sym1_src 0 pwl(0 0 135n 0 135.125n {vdd} 215n {vdd} 215.125n 0 295n 0 295.125n {vdd} 375n {vdd} 375.125n 0
-+ 495n 0 495.125n {vdd} 575n {vdd} 575.125n 0 655n 0 655.125n {vdd} 735n {vdd} 735.125n 0
+vsym1 sym1_src 0 pwl(0 0 130n 0 130.125n {vdd} 210n {vdd} 210.125n 0 290n 0 290.125n {vdd} 370n {vdd} 370.125n 0
++ 490n 0 490.125n {vdd} 570n {vdd} 570.125n 0 650n 0 650.125n {vdd} 730n {vdd} 730.125n 0
 + )
-vsym2 sym2_src 0 pwl(0 0 215n 0 215.125n {vdd} 375n {vdd} 375.125n 0 415n 0 415.125n {vdd} 575n {vdd} 575.125n 0
-+ 735n 0 735.125n {vdd}
+vsym2 sym2_src 0 pwl(0 0 210n 0 210.125n {vdd} 370n {vdd} 370.125n 0 410n 0 410.125n {vdd} 570n {vdd} 570.125n 0
++ 730n 0 730.125n {vdd}
 + )
-vsym3 sym3_src 0 pwl(0 0 375n 0 375.125n {vdd} 575n {vdd} 575.125n 0
+vsym3 sym3_src 0 pwl(0 0 370n 0 370.125n {vdd} 570n {vdd} 570.125n 0
 + )
 rtq test_q_src test_q 100
 rsym0 sym0_src sym0 100
@@ -60,11 +61,15 @@ cop op 0 1p
 ron on 0 2k
 con on 0 1p
 
+* nothing moves between the edges but the settling of the bias lines, so the step may grow to 5 ns
 .control
 save v(op) v(on)
-tran 100p 800n 0 1n
+tran 100p 800n 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata dc_test.dat v(op) v(on)
+let accepted_points = length(time)
+print accepted_points
+rusage trantime
 .endc
 .end

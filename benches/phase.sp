@@ -57,5 +57,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata phase.dat v(op) v(on)
 print lo_hz
+let accepted_points = length(time)
+print accepted_points
+rusage trantime
 .endc
 .end

@@ -6,6 +6,11 @@ donvec sweep: the sixteen codes in the order 7n mod 16, 20 ns each, at the LO fr
 .csparam lo_hz={f_lo}
 .csparam supply_v={vdd}
 
+* time step capped at a fortieth of the lo period (100 ps at 250 MHz). Against a 50 ps cap this
+* moves every code's phase by -0.06 to -0.09 deg at typical but each phase error by under
+* 0.02 deg. A 150 ps cap lets the phase error grow from 0.19 to 0.31 deg.
+.csparam step_max={1/(40*f_lo)}
+
 * supply and reference
 vvdd vdd 0 {vdd}
 iref vdd iref 20u
@@ -66,11 +71,14 @@ con on 0 1p
 
 .control
 save v(op) v(on) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) i(vvdd)
-tran 10p 370n 0 50p
+tran 10p 370n 0 $&step_max
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat v(op) v(on) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) i(vvdd)
 print lo_hz
 print supply_v
+let accepted_points = length(time)
+print accepted_points
+rusage trantime
 .endc
 .end

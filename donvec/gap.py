@@ -14,7 +14,7 @@ FIRST_EDGE = 12e-9
 PERIOD = 8e-9
 EDGES = 17
 RESET_EDGE = 146e-9
-WINDOW = 4e-9
+WINDOW = 3.5e-9
 
 
 def crossing(t, v, level, start, stop, rising):
