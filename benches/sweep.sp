@@ -7,8 +7,9 @@ donvec sweep: the sixteen codes in the order 7n mod 16, 20 ns each, at the LO fr
 .csparam supply_v={vdd}
 
 * time step capped at a fortieth of the lo period (100 ps at 250 MHz). Against a 50 ps cap this
-* moves every code's phase by -0.06 to -0.09 deg at typical but each phase error by under
-* 0.02 deg. A 150 ps cap lets the phase error grow from 0.19 to 0.31 deg.
+* moves every code's phase by -0.06 to -0.10 deg, at typical and at ss, 1.62 V, 85 C, but each
+* phase error by under 0.03 deg. A 125 ps cap lets the phase error at typical grow from 0.19 to
+* 0.26 deg.
 .csparam step_max={1/(40*f_lo)}
 
 * supply and reference
