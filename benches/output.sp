@@ -31,8 +31,7 @@ set wr_vecnames
 op
 let supply = i(vout_meter)
 wrdata output_op.dat v(outp) v(op) supply
-let sweep_stop = 18 * unit_a
-dc isp 0 $&sweep_stop 5u
+dc isp 0 360u 5u
 wrdata output_dc.dat v(outp) v(op) v(on)
 ac dec 40 1meg 10g
 let outp_re = real(v(outp))

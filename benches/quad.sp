@@ -89,13 +89,14 @@ xiq9 lo_ip_src lo_in_src lo_qp_src lo_qn_src opiq9 oniq9 vdd
 
 .control
 save v(lo_ip_src) v(lo_in_src) v(lo_qp_src) v(lo_qn_src) v(op0) v(on0) v(op5) v(on5) v(op9) v(on9) v(op12) v(on12) v(op13) v(on13)
-+ v(opq9) v(onq9) v(xs0.outp) v(xs0.outn) v(xs5.outp) v(xs5.outn) v(xs9.outp) v(xs9.outn) v(xs12.outp) v(xs12.outn)
++ v(opq9) v(onq9) v(opiq9) v(oniq9) v(xs0.outp) v(xs0.outn) v(xs5.outp) v(xs5.outn) v(xs9.outp) v(xs9.outn) v(xs12.outp) v(xs12.outn)
 + v(xs13.outp) v(xs13.outn) v(xq9.outp) v(xq9.outn) v(xiq9.outp) v(xiq9.outn) v(xs5.ip) v(xs9.ip) v(xs12.ip) v(xs13.ip) v(xq9.qp)
-tran 10p 22n 0 20p
+* every slice settles within 3 ns of its first lo edge, and the figures read the last lo cycle
+tran 10p 10n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata quad.dat v(lo_ip_src) v(lo_in_src) v(lo_qp_src) v(lo_qn_src) v(op0) v(on0) v(op5) v(on5) v(op9) v(on9) v(op12) v(on12) v(op13) v(on13)
-+ v(opq9) v(onq9) v(xs0.outp) v(xs0.outn) v(xs5.outp) v(xs5.outn) v(xs9.outp) v(xs9.outn) v(xs12.outp) v(xs12.outn)
++ v(opq9) v(onq9) v(opiq9) v(oniq9) v(xs0.outp) v(xs0.outn) v(xs5.outp) v(xs5.outn) v(xs9.outp) v(xs9.outn) v(xs12.outp) v(xs12.outn)
 + v(xs13.outp) v(xs13.outn) v(xq9.outp) v(xq9.outn) v(xiq9.outp) v(xiq9.outn) v(xs5.ip) v(xs9.ip) v(xs12.ip) v(xs13.ip) v(xq9.qp)
 print lo_hz
 .endc

@@ -15,7 +15,7 @@ SINKS = 32
 SETTLE_BAND = 0.01
 
 QUAD_COUNTS = (5, 9, 12, 13)
-QUAD_PERIODS = 2
+QUAD_PERIODS = 1
 
 REST_UNITS = 9
 SWING_UNITS = 18
@@ -96,13 +96,17 @@ def quad_figures(folder):
     def phasor(plus, minus):
         return phase.fundamental(t, waves[plus] - waves[minus], f_lo, start, stop)
 
+    def level(plus, minus):
+        times, values = phase.window(t, (waves[plus] + waves[minus]) / 2, start, stop)
+        return float(np.trapezoid(values, times) / (stop - start))
+
     lo_i = phasor("v(lo_ip_src)", "v(lo_in_src)")
     lo_q = phasor("v(lo_qp_src)", "v(lo_qn_src)")
     if not (abs(lo_i) > 0 and abs(lo_q) > 0):
         raise SystemExit("an lo source has no fundamental")
 
-    result = {"f_lo": f_lo, "lo": lo_i, "lo_q": lo_q, "nodes": {}, "lags": {}, "quad_lags": {}, "amplitudes": {}, "quad_amplitudes": {},
-              "tails": {}}
+    result = {"f_lo": f_lo, "lo": lo_i, "lo_q": lo_q, "nodes": {}, "outputs": {}, "levels": {}, "lags": {}, "quad_lags": {},
+              "amplitudes": {}, "quad_amplitudes": {}, "tails": {}}
     for count in QUAD_COUNTS:
         out = phasor(f"v(op{count})", f"v(on{count})")
         node = phasor(f"v(xs{count}.outp)", f"v(xs{count}.outn)")
@@ -111,6 +115,8 @@ def quad_figures(folder):
         result["amplitudes"][count] = abs(out)
         result["quad_amplitudes"][count] = abs(node)
         result["nodes"][count] = node
+        result["outputs"][count] = out
+        result["levels"][count] = level(f"v(xs{count}.outp)", f"v(xs{count}.outn)")
         result["tails"][count] = float(np.min(waves[f"v(xs{count}.ip)"][inside]))
 
     # amplitude follows the unit count, so a dead or missing slice fails here
@@ -134,9 +140,13 @@ def quad_figures(folder):
         raise SystemExit("the slice of both quads gives under a quarter of the i slice's fundamental")
     result["both_quad_lag_9"] = lag_deg(lo_i, both)
     result["both_node_9"] = both
+    if "v(opiq9)" in waves:
+        result["both_output_9"] = phasor("v(opiq9)", "v(oniq9)")
+        result["both_level_9"] = level("v(xiq9.outp)", "v(xiq9.outn)")
 
     # no unit on any tail, so what reaches the output is the feedthrough of both quads
     result["feedthrough"] = phasor("v(xs0.outp)", "v(xs0.outn)")
+    result["levels"][0] = level("v(xs0.outp)", "v(xs0.outn)")
     return result
 
 

@@ -1,9 +1,10 @@
 """The Verilog-A model of donvec: its fit from block simulations at the run's corner, its runs,
-its comparison with a transistor sweep, and its mismatch yield."""
+its comparison with the sixteen codes on transistors, and its mismatch yield."""
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import phase
-from .blocks import QUAD_COUNTS, UNITS, corner_frequency, quad_figures, read_point
-from .post import logged, read_waves, sweep_result
+from .blocks import QUAD_COUNTS, corner_frequency, quad, quad_figures
+from .post import logged, read_waves
 from .tester import I_UNITS, Q_UNITS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,6 +26,7 @@ LO_SWING = 0.5
 LO_RAMP = 125e-12
 SWITCH_WIDTH = 0.05
 MODEL_STOP = 20e-9
+FOLLOWER_COUNT = 13
 
 GROUP_UNITS = (5, 4, 3, 1)
 GROUP_NAMES = ("i5", "i4", "i3", "i1", "q5", "q4", "q3", "q1")
@@ -69,24 +71,164 @@ def run_deck(bench, header, netlist):
     return "\n".join(deck) + "\n"
 
 
+ABORT = re.compile(r"(?mi)^.*(timestep too small|simulation\(s\) aborted|\baborted\b).*$")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A number as ngspice reads it (22n, 1meg, 2e-08), or None for an expression or a variable."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not found:
+        return None
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def run_ends(deck):
+    """(table, analysis, last point) of each wrdata that follows a tran or dc line of the deck's control section."""
+    ends, analysis = [], None
+    inside = False
+    for line in deck.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        command = words[0].lower()
+        if command == ".control":
+            inside = True
+        elif command == ".endc":
+            inside = False
+        elif not inside:
+            continue
+        elif command == "tran":
+            if len(words) < 3:
+                raise SystemExit(f"the deck's tran line '{line.strip()}' gives no stop time")
+            analysis = ("tran", words[2])
+        elif command == "dc":
+            if len(words) < 4:
+                raise SystemExit(f"the deck's dc line '{line.strip()}' gives no last point")
+            analysis = ("dc", words[3])
+        elif command in ("op", "ac", "noise", "tf", "sens", "pz"):
+            analysis = None
+        elif command == "wrdata" and analysis:
+            last = spice_number(analysis[1])
+            if last is None:
+                raise SystemExit(f"the end of the deck's {analysis[0]} analysis, {analysis[1]}, is not a number")
+            ends.append((words[1], analysis[0], last))
+    return ends
+
+
+def last_point(path):
+    """First column of the last row of a wrdata table."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: the simulation wrote no table")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines()[1:] if line.strip()]
+    try:
+        return float(rows[-1][0])
+    except (IndexError, ValueError):
+        raise SystemExit(f"{path} holds no readable rows")
+
+
+def check_run(folder):
+    """Fail a run whose log shows an error or an aborted analysis, or whose tables stop short.
+
+    ngspice can exit 0 after an aborted analysis and wrdata still writes the part that
+    ran, so the last point of each table is held to the deck's end time or last sweep point.
+    """
+    folder = Path(folder)
+    log = "".join((folder / name).read_text(errors="replace")
+                  for name in ("run.log", "run.out") if (folder / name).is_file())
+    errors = re.findall(r"(?mi)^\s*error\b.*$", log)
+    aborts = [found.group(0).strip() for found in ABORT.finditer(log)]
+    if errors or aborts:
+        raise SystemExit(f"ngspice failed in {folder}: {(errors + aborts)[:3]}")
+    if "Transient op" in log:
+        raise SystemExit(f"ngspice found no operating point in {folder} and fell back on a transient one")
+    for table, analysis, last in run_ends((folder / "run.sp").read_text()):
+        reached = last_point(folder / table)
+        if abs(reached - last) > 1e-6 * abs(last) + 1e-18:
+            raise SystemExit(f"{folder / table} stops at {reached:g}, short of the {analysis} analysis's end at {last:g}")
+
+
 def simulate(folder, deck):
-    """Run a deck in its own folder on one thread; any ngspice error fails the bench."""
+    """Run a deck in its own folder on one thread; an error, an abort or a run cut short fails the bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder,
-                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
-    errors = re.findall(r"(?mi)^\s*error\b.*$", log)
-    if done.returncode != 0 or errors or "Transient op" in log:
-        raise SystemExit(f"ngspice failed in {folder} (exit {done.returncode}): {errors[:3]}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with (folder / "run.out").open("w") as stream:
+        done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder,
+                              stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{folder.name}: {seconds:.1f} s of cpu", file=sys.stderr)
+    if done.returncode != 0:
+        raise SystemExit(f"ngspice failed in {folder} (exit {done.returncode})")
+    check_run(folder)
     return folder
 
 
 def run_blocks(folder, header, netlist, benches):
-    """Each block bench in a subfolder, the quad first."""
+    """Each block bench in a subfolder of its own."""
     return {bench: simulate(Path(folder) / bench, run_deck(bench, header, netlist)) for bench in benches}
+
+
+def slice_parts(header, netlist):
+    """The quad bench split into its common part, its slice instances and its tran line."""
+    deck = run_deck("quad", header, netlist).splitlines()
+    end = next(at for at, line in enumerate(deck) if line.lower().startswith(".ends quad_slice"))
+    head = deck[:end + 1] + [line for line in deck[end + 1:] if re.match(r"v(vdd|lo)", line, re.IGNORECASE)]
+    instances = {}
+    for line in deck[end + 1:]:
+        if line.lower().startswith(".control"):
+            break
+        if re.match(r"x\w+\s", line, re.IGNORECASE):
+            name = line.split()[0].lower()
+            instances[name] = [line]
+        elif line.startswith("+") and instances:
+            instances[name].append(line)
+    tran = [line for line in deck if re.match(r"tran\s", line, re.IGNORECASE)]
+    if not instances or len(tran) != 1:
+        raise SystemExit("the quad bench holds no slices or not exactly one tran line")
+    return head, instances, tran[0]
+
+
+def run_slices(folder, head, instances, tran, table):
+    """Each slice in a run of its own, then one table of every slice on the union of their time points.
+
+    ngspice expands a deck's subcircuits in a time that grows with the square of its
+    devices, so separate runs cost far less than one deck of every slice. The samples
+    are piecewise linear, so resampling on the union changes no fundamental.
+    """
+    folder = Path(folder)
+    columns, logs = {}, []
+    for name, lines in instances.items():
+        plus, minus = lines[0].split()[5:7]
+        vectors = [f"v({node})" for node in ("lo_ip_src", "lo_in_src", "lo_qp_src", "lo_qn_src", plus, minus)]
+        vectors += [f"v({name}.{node})" for node in ("outp", "outn", "ip", "qp")]
+        deck = head + lines + [".control", "save " + " ".join(vectors), "set wr_singlescale", "set wr_vecnames",
+                               tran, "wrdata slice.dat " + " ".join(vectors), "print lo_hz", ".endc", ".end"]
+        run = simulate(folder / name, "\n".join(deck) + "\n")
+        columns[name] = read_waves(run / "slice.dat")
+        logs.append((run / "run.log").read_text(errors="replace"))
+    times = np.unique(np.concatenate([waves["time"] for waves in columns.values()]))
+    merged = {"time": times}
+    for waves in columns.values():
+        for vector, values in waves.items():
+            if vector != "time" and vector not in merged:
+                merged[vector] = np.interp(times, waves["time"], values)
+    with (folder / table).open("w") as stream:
+        stream.write(" ".join(merged) + "\n")
+        np.savetxt(stream, np.column_stack(list(merged.values())), fmt="%.12e")
+    (folder / "run.log").write_text("".join(logs))
+    return folder
+
+
+def run_quad(folder, header, netlist):
+    """The quad bench's slices, one run each, and the output stage."""
+    head, instances, tran = slice_parts(header, netlist)
+    return {"quad": run_slices(Path(folder) / "quad", head, instances, tran, "quad.dat"),
+            "output": simulate(Path(folder) / "output", run_deck("output", header, netlist))}
 
 
 # fit
@@ -156,32 +298,46 @@ def ac_at(ac, f):
                    np.interp(where, np.log10(frequency), ratio.imag))
 
 
-def fit_output(folder, f_lo):
-    """Load, shaping capacitor and followers from the output bench."""
+def fit_output(folder):
+    """Load, shaping capacitor and the followers' loaded transfer from the output stage alone."""
     folder = Path(folder)
     sweep = read_waves(folder / "output_dc.dat")
     ac = read_waves(folder / "output_ac.dat")
     drive = next(iter(sweep.values()))
     if np.ptp(drive) <= 0:
-        raise SystemExit("the output bench's dc sweep does not move")
+        raise SystemExit("the output stage's dc sweep does not move")
     load = -np.polyfit(drive, sweep["v(outp)"], 1)[0]
     if not 100 < load < 1e4:
         raise SystemExit(f"the load reads {load:g} ohm")
     pole = corner_frequency(ac["frequency"], np.hypot(ac["outp_re"], ac["outp_im"]))
+    loaded = np.polyfit(sweep["v(outp)"], sweep["v(op)"], 2)[::-1]
+    return {"load": float(load), "shaping": float(1 / (2 * math.pi * load * pole)), "pole": float(pole),
+            "loaded": [float(value) for value in loaded]}
 
-    # follower output resistance from its phase into 2 kohm and 1 pf, then its open-circuit level
-    low = ac_at(ac, ac["frequency"][0] * 1.01)
-    lag = -np.angle(ac_at(ac, f_lo) / low)
+
+def fit_follower(output, output_phasor, node_phasor, level, f_lo):
+    """Followers' output resistance and open-circuit level from their fundamental in a quad slice.
+
+    The slice's op over outp at the lo frequency sets the resistance by its phase into
+    2 kohm and 1 pf, and the slope of the level at the slice's common mode by its size.
+    """
+    ratio = output_phasor / node_phasor
     omega = 2 * math.pi * f_lo
-    slope = math.tan(lag)
+    slope = math.tan(-np.angle(ratio))
     resistance = slope / (omega * NEXT_STAGE_FARAD - slope / NEXT_STAGE_OHM)
     if not 0 < resistance < NEXT_STAGE_OHM:
         raise SystemExit(f"the follower's output resistance reads {resistance:g} ohm")
-    loaded = np.polyfit(sweep["v(outp)"], sweep["v(op)"], 2)[::-1]
-    follow = loaded * (NEXT_STAGE_OHM + resistance) / NEXT_STAGE_OHM
-    return {"load": float(load), "shaping": float(1 / (2 * math.pi * load * pole)), "pole": float(pole),
-            "follow_0": float(follow[0]), "follow_1": float(follow[1]), "follow_2": float(follow[2]),
-            "follow_r": float(resistance), "follower_gain": float(abs(low))}
+    next_stage = 1 / (1 / NEXT_STAGE_OHM + 1j * omega * NEXT_STAGE_FARAD)
+    divider = abs(next_stage / (next_stage + resistance))
+    follow = np.array(output["loaded"]) * (NEXT_STAGE_OHM + resistance) / NEXT_STAGE_OHM
+    gain = follow[1] + 2 * follow[2] * level
+    if not gain > 0:
+        raise SystemExit(f"the follower's slope reads {gain:g} at {level:.3f} V")
+    scale = abs(ratio) / (divider * gain)
+    at_level = follow[1] * level + follow[2] * level**2
+    return {"follow_0": float(follow[0] + (1 - scale) * at_level), "follow_1": float(scale * follow[1]),
+            "follow_2": float(scale * follow[2]), "follow_r": float(resistance), "follower_gain": float(abs(ratio)),
+            "follower_lag": float(-np.angle(ratio))}
 
 
 def fit_quad(quad, unit_current, load, shaping, width=SWITCH_WIDTH):
@@ -232,21 +388,32 @@ def fit_quad(quad, unit_current, load, shaping, width=SWITCH_WIDTH):
 
 
 def fit(folders):
-    """Model parameters from the quad, bias and output benches of one run."""
+    """Model parameters from the quad slices and the output stage at the run's corner."""
     quad = quad_figures(folders["quad"])
-    point = read_point(Path(folders["bias"]) / "bias_op.dat")
-    unit_current = point["i(vdump_meter)"] / UNITS
+    output = fit_output(folders["output"])
+
+    # each side of a slice on n units carries n / 2 units on average, so its level falls by load n iu / 2
+    counts = np.array(QUAD_COUNTS, dtype=float)
+    drops = np.array([quad["levels"][0] - quad["levels"][count] for count in QUAD_COUNTS])
+    unit_current = float(2 * np.sum(counts * drops) / (output["load"] * np.sum(counts**2)))
     if not 1e-6 < unit_current < 1e-4:
         raise SystemExit(f"the unit current reads {unit_current:g} A")
-    output = fit_output(folders["output"], quad["f_lo"])
-    params = {"unit_current": unit_current, "switch_width": SWITCH_WIDTH}
-    params.update({name: output[name] for name in ("load", "shaping", "follow_0", "follow_1", "follow_2", "follow_r")})
+    follower = fit_follower(output, quad["outputs"][FOLLOWER_COUNT], quad["nodes"][FOLLOWER_COUNT],
+                            quad["levels"][FOLLOWER_COUNT], quad["f_lo"])
+    params = {"unit_current": unit_current, "switch_width": SWITCH_WIDTH,
+              "load": output["load"], "shaping": output["shaping"]}
+    params.update({name: follower[name] for name in ("follow_0", "follow_1", "follow_2", "follow_r")})
     params.update(fit_quad(quad, unit_current, output["load"], output["shaping"]))
-    return params, quad, output
+    return params, quad, dict(output, **follower)
+
+
+def lag_spread_deg(params, f_lo):
+    """Largest minus smallest fitted lag of one quad alone, each at its own swing."""
+    lags = [params[f"lag_{count}"] + params["swing_lag"] * count for count in QUAD_COUNTS]
+    return (max(lags) - min(lags)) * 360 * f_lo
 
 
 def print_fit(params, f_lo):
-    degrees = 360 * f_lo
     print(f"unit_ua = {params['unit_current'] * 1e6:.4f}")
     print(f"load_ohm = {params['load']:.2f}")
     print(f"shaping_ff = {params['shaping'] * 1e15:.2f}")
@@ -256,8 +423,7 @@ def print_fit(params, f_lo):
         print(f"fit_lag_{count}_ps = {params[f'lag_{count}'] * 1e12:.3f}")
     for count in QUAD_COUNTS:
         print(f"fit_gain_{count} = {params[f'gain_{count}']:.5f}")
-    lags = [params[f"lag_{count}"] + params["swing_lag"] * count for count in QUAD_COUNTS]
-    print(f"lag_spread_deg = {(max(lags) - min(lags)) * degrees:.4f}")
+    print(f"fit_lag_spread_deg = {lag_spread_deg(params, f_lo):.4f}")
     print(f"swing_lag_ps = {params['swing_lag'] * 1e12:.4f}")
     print(f"skew_ps = {params['skew'] * 1e12:.3f}")
     print(f"feed_us = {params['feed_g'] * 1e6:.4f}")
@@ -307,6 +473,22 @@ def run_model(folder, variants, f_lo, vdd):
             for index in range(len(variants))]
 
 
+def run_codes(folder, header, netlist):
+    """Phasors of the 16 codes, each on the quad bench's slice with static steering, over its last lo cycle."""
+    head, _, tran = slice_parts(header, netlist)
+    instances = {}
+    for code in range(16):
+        nodes = " ".join("vdd" if line else "0" for line in steering(code))
+        instances[f"xcode{code}"] = [f"xcode{code} lo_ip_src lo_in_src lo_qp_src lo_qn_src op{code} on{code} vdd {nodes} quad_slice"]
+    folder = run_slices(folder, head, instances, tran, "codes.dat")
+    waves = read_waves(folder / "codes.dat")
+    f_lo = logged(folder, "lo_hz")
+    t = waves["time"]
+    stop = t[-1]
+    return [phase.fundamental(t, waves[f"v(op{code})"] - waves[f"v(on{code})"], f_lo, stop - 1 / f_lo, stop)
+            for code in range(16)]
+
+
 def errors_of(phasors):
     phasors = np.asarray(phasors, dtype=complex)
     phase.check_amplitudes(np.abs(phasors))
@@ -314,10 +496,16 @@ def errors_of(phasors):
 
 
 def compare(model_phasors, transistor_phasors):
-    """Per-code difference of the phase errors, each after its own mean rotation."""
+    """Per-code difference of absolute phase, model against transistors, and of the phase errors,
+    each of those after its own mean rotation."""
+    model_phasors = np.asarray(model_phasors, dtype=complex)
+    transistor_phasors = np.asarray(transistor_phasors, dtype=complex)
     model_errors = errors_of(model_phasors)
     transistor_errors = errors_of(transistor_phasors)
-    return model_errors, transistor_errors, phase.wrap(model_errors - transistor_errors)
+    return {"model_errors": model_errors, "transistor_errors": transistor_errors,
+            "phase": phase.wrap(np.degrees(np.angle(model_phasors / transistor_phasors))),
+            "error": phase.wrap(model_errors - transistor_errors),
+            "amplitude": np.abs(model_phasors) / np.abs(transistor_phasors) - 1}
 
 
 def environment():
@@ -331,25 +519,37 @@ def environment():
 
 def model_bench():
     folder, header, netlist, vdd = environment()
-    folders = run_blocks(folder, header, netlist, ("quad", "bias", "output"))
-    params, quad, output = fit(folders)
+    params, quad, output = fit(run_quad(folder, header, netlist))
     f_lo = quad["f_lo"]
     print_fit(params, f_lo)
 
     model = run_model(folder / "model", [params], f_lo, vdd)[0]
-    transistors = sweep_result(simulate(folder / "sweep", run_deck("sweep", header, netlist)))["phasors"]
-    model_errors, transistor_errors, difference = compare(model, transistors)
+    transistors = run_codes(folder / "codes", header, netlist)
+    found = compare(model, transistors)
 
-    table = ["code  model_deg  transistor_deg  model_error_deg  transistor_error_deg  difference_deg  model_mvpp  transistor_mvpp"]
+    table = ["code  model_deg  transistor_deg  difference_deg  model_error_deg  transistor_error_deg  error_difference_deg"
+             "  model_mvpp  transistor_mvpp"]
     for code in range(16):
         table.append(f"{code:4d}  {math.degrees(np.angle(model[code])):9.3f}  {math.degrees(np.angle(transistors[code])):14.3f}"
-                     f"  {model_errors[code]:15.3f}  {transistor_errors[code]:20.3f}  {difference[code]:14.3f}"
+                     f"  {found['phase'][code]:14.3f}  {found['model_errors'][code]:15.3f}"
+                     f"  {found['transistor_errors'][code]:20.3f}  {found['error'][code]:20.3f}"
                      f"  {2e3 * abs(model[code]):10.1f}  {2e3 * abs(transistors[code]):15.1f}")
     (folder / "codes.txt").write_text("\n".join(table) + "\n")
     print("\n".join(table))
-    print(f"model_max_phase_error_deg = {np.max(np.abs(model_errors)):.4f}")
-    print(f"transistor_max_phase_error_deg = {np.max(np.abs(transistor_errors)):.4f}")
-    print(f"max_phase_difference_deg = {np.max(np.abs(difference)):.4f}")
+    print(f"model_max_phase_error_deg = {np.max(np.abs(found['model_errors'])):.4f}")
+    print(f"transistor_max_phase_error_deg = {np.max(np.abs(found['transistor_errors'])):.4f}")
+    print(f"max_phase_difference_deg = {np.max(np.abs(found['phase'])):.4f}")
+    print(f"max_error_difference_deg = {np.max(np.abs(found['error'])):.4f}")
+    print(f"max_amplitude_difference_pct = {100 * np.max(np.abs(found['amplitude'])):.3f}")
+
+
+def quad_bench():
+    """The quad bench's own figures, then the model's fit of its slices and the output stage."""
+    folder, header, netlist, vdd = environment()
+    folders = run_quad(folder, header, netlist)
+    quad(folders["quad"])
+    params, quad_result, output = fit(folders)
+    print_fit(params, quad_result["f_lo"])
 
 
 # mismatch yield
@@ -424,7 +624,8 @@ def draw_yield(nominal, by_group, by_skew, sigma, skew, seed, draws=DRAWS, limit
 
 def model_yield_bench():
     folder, header, netlist, vdd = environment()
-    folders = run_blocks(folder, header, netlist, ("quad", "bias", "output", "units"))
+    folders = run_quad(folder, header, netlist)
+    folders.update(run_blocks(folder, header, netlist, ("units",)))
     params, quad, output = fit(folders)
     f_lo = quad["f_lo"]
     print_fit(params, f_lo)
@@ -442,7 +643,7 @@ def model_yield_bench():
     print(f"yield_pct = {share:.3f}")
 
 
-BENCHES = {"model": model_bench, "model_yield": model_yield_bench}
+BENCHES = {"model": model_bench, "model_yield": model_yield_bench, "quad": quad_bench}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

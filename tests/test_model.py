@@ -1,10 +1,14 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from donvec import model, phase
 from donvec.blocks import QUAD_COUNTS
+
+CASES = Path(__file__).parent / "cases"
 
 LO = 250e6
 OMEGA = 2 * math.pi * LO
@@ -98,7 +102,7 @@ def test_lead_fails():
 
 
 def test_missing_block_result_fails(tmp_path):
-    folders = {name: tmp_path / name for name in ("quad", "bias", "output")}
+    folders = {name: tmp_path / name for name in ("quad", "output")}
     for folder in folders.values():
         folder.mkdir()
     with pytest.raises(SystemExit):
@@ -109,7 +113,86 @@ def test_garbled_output_result_fails(tmp_path):
     (tmp_path / "output_dc.dat").write_text("i-sweep v(outp) v(op) v(on)\n0 1.8 0.7\n")
     (tmp_path / "output_ac.dat").write_text("frequency outp_re outp_im op_re op_im\n1e6 -850 0 -640 0\n")
     with pytest.raises(SystemExit):
-        model.fit_output(tmp_path, LO)
+        model.fit_output(tmp_path)
+
+
+def test_follower_known_resistance_and_slope():
+    # a follower of open-circuit slope 0.8 behind 150 ohm into 2 kohm and 1 pf
+    loaded = [-0.5, 0.7, 0.02]
+    open_circuit = np.array(loaded) * (2e3 + 150.0) / 2e3
+    level = 1.65
+    next_stage = 1 / (1 / 2e3 + 1j * OMEGA * 1e-12)
+    slope = 0.8
+    ratio = slope * next_stage / (next_stage + 150.0)
+    found = model.fit_follower({"loaded": loaded}, ratio * 0.2, 0.2, level, LO)
+    assert found["follow_r"] == pytest.approx(150.0, rel=1e-9)
+    assert found["follow_1"] + 2 * found["follow_2"] * level == pytest.approx(slope, rel=1e-9)
+    assert found["follow_1"] / found["follow_2"] == pytest.approx(open_circuit[1] / open_circuit[2], rel=1e-9)
+    at_level = open_circuit[0] + open_circuit[1] * level + open_circuit[2] * level**2
+    assert found["follow_0"] + found["follow_1"] * level + found["follow_2"] * level**2 == pytest.approx(at_level, rel=1e-9)
+
+
+def test_follower_lead_fails():
+    with pytest.raises(SystemExit):
+        model.fit_follower({"loaded": [-0.5, 0.7, 0.0]}, 0.7 * np.exp(0.1j), 1.0, 1.65, LO)
+
+
+# runs cut short
+
+def run_case(name, tmp_path):
+    folder = tmp_path / name
+    shutil.copytree(CASES / name, folder)
+    model.check_run(folder)
+
+
+def test_complete_run_passes(tmp_path):
+    run_case("complete", tmp_path)
+
+
+def test_cut_off_waveform_fails(tmp_path):
+    with pytest.raises(SystemExit, match="short of the tran"):
+        run_case("cut_off", tmp_path)
+
+
+def test_abort_in_log_fails(tmp_path):
+    with pytest.raises(SystemExit, match="Timestep too small"):
+        run_case("aborted", tmp_path)
+
+
+def test_short_dc_sweep_fails(tmp_path):
+    with pytest.raises(SystemExit, match="short of the dc"):
+        run_case("short_sweep", tmp_path)
+
+
+def test_missing_table_fails(tmp_path):
+    folder = tmp_path / "complete"
+    shutil.copytree(CASES / "complete", folder)
+    (folder / "wave.dat").unlink()
+    with pytest.raises(SystemExit):
+        model.check_run(folder)
+
+
+def test_run_ends_read_from_the_control_section():
+    ends = model.run_ends((CASES / "complete" / "run.sp").read_text())
+    assert ends == [("wave.dat", "tran", pytest.approx(22e-9)), ("sweep.dat", "dc", pytest.approx(360e-6))]
+    assert model.spice_number("1meg") == pytest.approx(1e6)
+    assert model.spice_number("2e-08") == pytest.approx(2e-8)
+    assert model.spice_number("$&sweep_stop") is None
+    with pytest.raises(SystemExit):
+        model.run_ends(".control\ndc isp 0 $&sweep_stop 5u\nwrdata a.dat v(a)\n.endc\n")
+
+
+# comparison
+
+def test_absolute_difference_keeps_a_common_rotation():
+    codes = np.arange(16)
+    transistors = 0.19 * np.exp(1j * np.radians(22.5 * codes - 48.0))
+    errors = np.where(codes % 2, 0.05, -0.05)
+    model_phasors = 0.19 * np.exp(1j * np.radians(22.5 * codes - 47.6 + errors))
+    found = model.compare(model_phasors, transistors)
+    assert np.max(np.abs(found["phase"] - (0.4 + errors))) < 1e-9
+    assert np.max(np.abs(found["error"] - errors)) < 1e-9
+    assert np.max(np.abs(found["amplitude"])) < 1e-12
 
 
 # yield arithmetic
