@@ -1,4 +1,4 @@
-donvec quad: both quads with the i quad on 0, 5, 9, 12 and 13 real units, the q quad on 9 and both on 9, lag of the output fundamental against the lo source
+donvec quad: both quads with the i quad on 0, 5, 9, 12 and 13 real units and on 13 negative ones, the q quad on 9 and both on 9, lag of the output fundamental against the lo source
 .include ../circuit/donvec_bias.sp
 .include ../circuit/donvec_dac.sp
 .include ../circuit/donvec_quad.sp
@@ -71,7 +71,7 @@ vloin lo_in_src 0 pulse({vdd} {vdd-0.5} {0.75/f_lo-ramp/2} {ramp} {ramp} {0.5/f_
 vloqp lo_qp_src 0 pulse({vdd-0.5} {vdd} {0.5/f_lo-ramp/2} {ramp} {ramp} {0.5/f_lo-ramp} {1/f_lo})
 vloqn lo_qn_src 0 pulse({vdd} {vdd-0.5} {0.5/f_lo-ramp/2} {ramp} {ramp} {0.5/f_lo-ramp} {1/f_lo})
 
-* i units on ip with the q array dumped, no unit for the feedthrough, q units on qp, and both as code 2
+* i units on ip with the q array dumped, 13 on in, no unit for the feedthrough, q units on qp, and both as code 2
 xs0 lo_ip_src lo_in_src lo_qp_src lo_qn_src op0 on0 vdd
 + 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd quad_slice
 xs5 lo_ip_src lo_in_src lo_qp_src lo_qn_src op5 on5 vdd
@@ -82,6 +82,8 @@ xs12 lo_ip_src lo_in_src lo_qp_src lo_qn_src op12 on12 vdd
 + vdd 0 0 vdd 0 0 vdd 0 0 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd quad_slice
 xs13 lo_ip_src lo_in_src lo_qp_src lo_qn_src op13 on13 vdd
 + vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd quad_slice
+xn13 lo_ip_src lo_in_src lo_qp_src lo_qn_src opn13 onn13 vdd
++ 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd quad_slice
 xq9 lo_ip_src lo_in_src lo_qp_src lo_qn_src opq9 onq9 vdd
 + 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd vdd 0 0 vdd 0 0 0 0 vdd 0 0 vdd quad_slice
 xiq9 lo_ip_src lo_in_src lo_qp_src lo_qn_src opiq9 oniq9 vdd
@@ -89,6 +91,7 @@ xiq9 lo_ip_src lo_in_src lo_qp_src lo_qn_src opiq9 oniq9 vdd
 
 .control
 save v(lo_ip_src) v(lo_in_src) v(lo_qp_src) v(lo_qn_src) v(op0) v(on0) v(op5) v(on5) v(op9) v(on9) v(op12) v(on12) v(op13) v(on13)
++ v(opn13) v(onn13) v(xn13.outp) v(xn13.outn) v(xn13.in)
 + v(opq9) v(onq9) v(opiq9) v(oniq9) v(xs0.outp) v(xs0.outn) v(xs5.outp) v(xs5.outn) v(xs9.outp) v(xs9.outn) v(xs12.outp) v(xs12.outn)
 + v(xs13.outp) v(xs13.outn) v(xq9.outp) v(xq9.outn) v(xiq9.outp) v(xiq9.outn) v(xs5.ip) v(xs9.ip) v(xs12.ip) v(xs13.ip) v(xq9.qp)
 * every slice settles within 3 ns of its first lo edge, and the figures read the last lo cycle
@@ -96,6 +99,7 @@ tran 10p 10n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata quad.dat v(lo_ip_src) v(lo_in_src) v(lo_qp_src) v(lo_qn_src) v(op0) v(on0) v(op5) v(on5) v(op9) v(on9) v(op12) v(on12) v(op13) v(on13)
++ v(opn13) v(onn13) v(xn13.outp) v(xn13.outn) v(xn13.in)
 + v(opq9) v(onq9) v(opiq9) v(oniq9) v(xs0.outp) v(xs0.outn) v(xs5.outp) v(xs5.outn) v(xs9.outp) v(xs9.outn) v(xs12.outp) v(xs12.outn)
 + v(xs13.outp) v(xs13.outn) v(xq9.outp) v(xq9.outn) v(xiq9.outp) v(xiq9.outn) v(xs5.ip) v(xs9.ip) v(xs12.ip) v(xs13.ip) v(xq9.qp)
 print lo_hz

@@ -144,6 +144,11 @@ def quad_figures(folder):
         result["both_output_9"] = phasor("v(opiq9)", "v(oniq9)")
         result["both_level_9"] = level("v(xiq9.outp)", "v(xiq9.outn)")
 
+    # 13 units on the negative tail, whose own lag the model carries apart
+    if "v(xn13.outp)" in waves:
+        result["negative_node_13"] = phasor("v(xn13.outp)", "v(xn13.outn)")
+        result["tails"]["n13"] = float(np.min(waves["v(xn13.in)"][inside]))
+
     # no unit on any tail, so what reaches the output is the feedthrough of both quads
     result["feedthrough"] = phasor("v(xs0.outp)", "v(xs0.outn)")
     result["levels"][0] = level("v(xs0.outp)", "v(xs0.outn)")

@@ -25,7 +25,7 @@ NEXT_STAGE_FARAD = 1e-12
 LO_SWING = 0.5
 LO_RAMP = 125e-12
 SWITCH_WIDTH = 0.05
-MODEL_STOP = 20e-9
+MODEL_STOP = 10e-9
 FOLLOWER_COUNT = 13
 
 GROUP_UNITS = (5, 4, 3, 1)
@@ -205,7 +205,7 @@ def run_slices(folder, head, instances, tran, table):
     for name, lines in instances.items():
         plus, minus = lines[0].split()[5:7]
         vectors = [f"v({node})" for node in ("lo_ip_src", "lo_in_src", "lo_qp_src", "lo_qn_src", plus, minus)]
-        vectors += [f"v({name}.{node})" for node in ("outp", "outn", "ip", "qp")]
+        vectors += [f"v({name}.{node})" for node in ("outp", "outn", "ip", "in", "qp")]
         deck = head + lines + [".control", "save " + " ".join(vectors), "set wr_singlescale", "set wr_vecnames",
                                tran, "wrdata slice.dat " + " ".join(vectors), "print lo_hz", ".endc", ".end"]
         run = simulate(folder / name, "\n".join(deck) + "\n")
@@ -315,19 +315,30 @@ def fit_output(folder):
             "loaded": [float(value) for value in loaded]}
 
 
-def fit_follower(output, output_phasor, node_phasor, level, f_lo):
-    """Followers' output resistance and open-circuit level from their fundamental in a quad slice.
+def fit_follower(output, slices, f_lo):
+    """Followers' output resistance against their common mode, and open-circuit level, from their
+    fundamental in two quad slices at about the codes' swing.
 
-    The slice's op over outp at the lo frequency sets the resistance by its phase into
-    2 kohm and 1 pf, and the slope of the level at the slice's common mode by its size.
+    Each slice's op over outp at the lo frequency sets the resistance by its phase into
+    2 kohm and 1 pf; the first slice also sets the slope of the level by its size.
     """
-    ratio = output_phasor / node_phasor
     omega = 2 * math.pi * f_lo
-    slope = math.tan(-np.angle(ratio))
-    resistance = slope / (omega * NEXT_STAGE_FARAD - slope / NEXT_STAGE_OHM)
-    if not 0 < resistance < NEXT_STAGE_OHM:
-        raise SystemExit(f"the follower's output resistance reads {resistance:g} ohm")
     next_stage = 1 / (1 / NEXT_STAGE_OHM + 1j * omega * NEXT_STAGE_FARAD)
+    resistances, levels = [], []
+    for output_phasor, node_phasor, level in slices:
+        slope = math.tan(-np.angle(output_phasor / node_phasor))
+        resistance = slope / (omega * NEXT_STAGE_FARAD - slope / NEXT_STAGE_OHM)
+        if not 0 < resistance < NEXT_STAGE_OHM:
+            raise SystemExit(f"the follower's output resistance reads {resistance:g} ohm at {level:.3f} V")
+        resistances.append(resistance)
+        levels.append(level)
+    if len(slices) > 1 and not abs(levels[1] - levels[0]) > 1e-3:
+        raise SystemExit(f"the follower slices sit at {levels[0]:.4f} and {levels[1]:.4f} V, too close to part")
+    by_level = (resistances[1] - resistances[0]) / (levels[1] - levels[0]) if len(slices) > 1 else 0.0
+
+    output_phasor, node_phasor, level = slices[0]
+    ratio = output_phasor / node_phasor
+    resistance = resistances[0]
     divider = abs(next_stage / (next_stage + resistance))
     follow = np.array(output["loaded"]) * (NEXT_STAGE_OHM + resistance) / NEXT_STAGE_OHM
     gain = follow[1] + 2 * follow[2] * level
@@ -336,7 +347,8 @@ def fit_follower(output, output_phasor, node_phasor, level, f_lo):
     scale = abs(ratio) / (divider * gain)
     at_level = follow[1] * level + follow[2] * level**2
     return {"follow_0": float(follow[0] + (1 - scale) * at_level), "follow_1": float(scale * follow[1]),
-            "follow_2": float(scale * follow[2]), "follow_r": float(resistance), "follower_gain": float(abs(ratio)),
+            "follow_2": float(scale * follow[2]), "follow_r": float(resistance), "follow_level": float(level),
+            "follow_r_level": float(by_level), "follower_gain": float(abs(ratio)),
             "follower_lag": float(-np.angle(ratio))}
 
 
@@ -357,8 +369,8 @@ def fit_quad(quad, unit_current, load, shaping, width=SWITCH_WIDTH):
     def ratio(lag):
         return switching_ratio(f_lo, lag, width)
 
-    def single(node, reference, name):
-        target = phase.wrap(math.degrees(np.angle(node - feed) - np.angle(impedance) - np.angle(reference)))
+    def single(node, reference, name, sign=1):
+        target = phase.wrap(math.degrees(np.angle(sign * (node - feed)) - np.angle(impedance) - np.angle(reference)))
         return solve_lag(lambda lag: math.degrees(np.angle(ratio(lag))), target, f_lo, name)
 
     totals = {count: single(quad["nodes"][count], lo, f"the quad at {count} units") for count in QUAD_COUNTS}
@@ -371,6 +383,12 @@ def fit_quad(quad, unit_current, load, shaping, width=SWITCH_WIDTH):
         lambda lag: phase.wrap(math.degrees(np.angle(ratio(lag) * lo + ratio(lag + result["skew"]) * lo_q))),
         target, f_lo, "the slice of both quads")
     result["swing_lag"] = (both_lag - totals[9]) / (9 * math.sqrt(2) - 9)
+
+    # units on the negative tail turn the output over
+    if "negative_node_13" not in quad:
+        raise SystemExit("the quad bench gives no slice on the negative tail")
+    negative = single(quad["negative_node_13"], lo, "the quad at 13 units on the negative tail", sign=-1)
+    result["tail_n_lag"] = negative - totals[13]
 
     for count in QUAD_COUNTS:
         lag = totals[count] - result["swing_lag"] * count
@@ -398,11 +416,15 @@ def fit(folders):
     unit_current = float(2 * np.sum(counts * drops) / (output["load"] * np.sum(counts**2)))
     if not 1e-6 < unit_current < 1e-4:
         raise SystemExit(f"the unit current reads {unit_current:g} A")
-    follower = fit_follower(output, quad["outputs"][FOLLOWER_COUNT], quad["nodes"][FOLLOWER_COUNT],
-                            quad["levels"][FOLLOWER_COUNT], quad["f_lo"])
+    if "both_output_9" not in quad:
+        raise SystemExit("the quad bench gives no output of the slice of both quads")
+    follower = fit_follower(output, [(quad["outputs"][FOLLOWER_COUNT], quad["nodes"][FOLLOWER_COUNT],
+                                      quad["levels"][FOLLOWER_COUNT]),
+                                     (quad["both_output_9"], quad["both_node_9"], quad["both_level_9"])], quad["f_lo"])
     params = {"unit_current": unit_current, "switch_width": SWITCH_WIDTH,
               "load": output["load"], "shaping": output["shaping"]}
-    params.update({name: follower[name] for name in ("follow_0", "follow_1", "follow_2", "follow_r")})
+    params.update({name: follower[name] for name in ("follow_0", "follow_1", "follow_2", "follow_r", "follow_level",
+                                                     "follow_r_level")})
     params.update(fit_quad(quad, unit_current, output["load"], output["shaping"]))
     return params, quad, dict(output, **follower)
 
@@ -419,6 +441,7 @@ def print_fit(params, f_lo):
     print(f"shaping_ff = {params['shaping'] * 1e15:.2f}")
     print(f"follower_ohm = {params['follow_r']:.2f}")
     print(f"follower_slope = {params['follow_1']:.4f}")
+    print(f"follower_ohm_per_v = {params['follow_r_level']:.2f}")
     for count in QUAD_COUNTS:
         print(f"fit_lag_{count}_ps = {params[f'lag_{count}'] * 1e12:.3f}")
     for count in QUAD_COUNTS:
@@ -426,6 +449,7 @@ def print_fit(params, f_lo):
     print(f"fit_lag_spread_deg = {lag_spread_deg(params, f_lo):.4f}")
     print(f"swing_lag_ps = {params['swing_lag'] * 1e12:.4f}")
     print(f"skew_ps = {params['skew'] * 1e12:.3f}")
+    print(f"tail_n_lag_ps = {params['tail_n_lag'] * 1e12:.3f}")
     print(f"feed_us = {params['feed_g'] * 1e6:.4f}")
     print(f"feed_af = {params['feed_c'] * 1e18:.3f}")
 

@@ -24,12 +24,13 @@ parameter real unit_q9 = 1, unit_q10 = 1, unit_q11 = 1;
 parameter real unit_q12 = 1;
 
 // quad gain and lag against the tail's unit count, fitted at 5, 9, 12 and 13 units,
-// and the lag added by each unit of output swing
+// the lag added by each unit of output swing, and the negative tails' own lag
 parameter real gain_5 = 1, gain_9 = 1, gain_12 = 1, gain_13 = 1;
 parameter real lag_5 = 20p from (0:inf), lag_9 = 20p from (0:inf);
 parameter real lag_12 = 20p from (0:inf), lag_13 = 20p from (0:inf);
 parameter real swing_lag = 0;
 parameter real skew = 0;
+parameter real tail_n_lag = 0;
 parameter real switch_width = 0.05 from (0:inf);
 
 // lo feedthrough of a quad, conductance and capacitance from lop - lon to outp - outn
@@ -41,6 +42,8 @@ parameter real load = 850 from (0:inf);
 parameter real shaping = 400f from (0:inf);
 parameter real follow_0 = -0.6, follow_1 = 0.8, follow_2 = 0;
 parameter real follow_r = 100 from (0:inf);
+parameter real follow_level = 1.65;
+parameter real follow_r_level = 0;
 
 // steering lines switch at half the supply
 parameter real steer_width = 0.05 from (0:inf);
@@ -50,7 +53,7 @@ real group_i[0:3], group_q[0:3];
 real tail_ip, tail_in, tail_qp, tail_qn;
 real count_ip, count_in, count_qp, count_qn;
 real lo_i, lo_q, swing, lag_ip, lag_in, lag_qp, lag_qn, split_ip, split_in, split_qp, split_qn;
-real to_outp, to_outn;
+real to_outp, to_outn, common, follower_r;
 
 analog function real steered;
   input v, half, width;
@@ -120,9 +123,9 @@ analog begin
   // each tail's lag, from its own unit count and from the output swing in units
   swing = sqrt(pow(count_ip - count_in, 2) + pow(count_qp - count_qn, 2) + 1e-6);
   lag_ip = by_count(count_ip, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing;
-  lag_in = by_count(count_in, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing;
+  lag_in = by_count(count_in, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing + tail_n_lag;
   lag_qp = by_count(count_qp, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing + skew;
-  lag_qn = by_count(count_qn, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing + skew;
+  lag_qn = by_count(count_qn, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing + skew + tail_n_lag;
 
   // lo delayed by a first-order all-pass of delay lag
   // the lag sits in the conductance, so the capacitance stays fixed at 1 pf
@@ -160,8 +163,10 @@ analog begin
   I(outp, vss) <+ shaping * ddt(V(outp, vss));
   I(outn, vss) <+ shaping * ddt(V(outn, vss));
 
-  // followers, open-circuit level behind their output resistance
-  I(op, vss) <+ (V(op, vss) - (follow_0 + follow_1 * V(outp, vss) + follow_2 * V(outp, vss) * V(outp, vss))) / follow_r;
-  I(on, vss) <+ (V(on, vss) - (follow_0 + follow_1 * V(outn, vss) + follow_2 * V(outn, vss) * V(outn, vss))) / follow_r;
+  // followers, open-circuit level behind an output resistance that follows the common mode
+  common = 0.5 * (V(outp, vss) + V(outn, vss));
+  follower_r = max(follow_r + follow_r_level * (common - follow_level), 1);
+  I(op, vss) <+ (V(op, vss) - (follow_0 + follow_1 * V(outp, vss) + follow_2 * V(outp, vss) * V(outp, vss))) / follower_r;
+  I(on, vss) <+ (V(on, vss) - (follow_0 + follow_1 * V(outn, vss) + follow_2 * V(outn, vss) * V(outn, vss))) / follower_r;
 end
 endmodule

@@ -19,7 +19,7 @@ LAGS = {5: 16e-12, 9: 20e-12, 12: 23.5e-12, 13: 25e-12}
 GAINS = {5: 1.0, 9: 0.994, 12: 0.99, 13: 0.989}
 
 
-def synthetic_quad(lags=LAGS, gains=GAINS, skew=0.0, feed=0j, swing_lag=0.0):
+def synthetic_quad(lags=LAGS, gains=GAINS, skew=0.0, feed=0j, swing_lag=0.0, tail_n_lag=0.0):
     """A quad bench result made from the model's own equations with known lags and gains."""
     impedance = LOAD / (1 + 1j * OMEGA * LOAD * SHAPING)
     lo = 0.63 * np.exp(1j * 0.4)
@@ -30,6 +30,8 @@ def synthetic_quad(lags=LAGS, gains=GAINS, skew=0.0, feed=0j, swing_lag=0.0):
         lag = lags[count] + swing_lag * count
         quad["nodes"][count] = feedthrough + (
             impedance * count * UNIT * gains[count] * model.switching_ratio(LO, lag) * lo)
+    lag = lags[13] + swing_lag * 13 + tail_n_lag
+    quad["negative_node_13"] = feedthrough - impedance * 13 * UNIT * gains[13] * model.switching_ratio(LO, lag) * lo
     lag = lags[9] + swing_lag * 9
     quad["q_node_9"] = feedthrough + impedance * 9 * UNIT * gains[9] * model.switching_ratio(LO, lag + skew) * lo_q
     lag = lags[9] + swing_lag * 9 * math.sqrt(2)
@@ -59,6 +61,12 @@ def test_known_lags_and_gains_recovered():
         assert found[f"gain_{count}"] == pytest.approx(GAINS[count], rel=1e-4)
     assert found["skew"] == pytest.approx(0.0, abs=1e-15)
     assert found["swing_lag"] == pytest.approx(0.0, abs=0.002e-12)
+
+
+def test_known_negative_tail_lag_recovered():
+    found = model.fit_quad(synthetic_quad(swing_lag=0.5e-12, tail_n_lag=0.8e-12), UNIT, LOAD, SHAPING)
+    assert found["tail_n_lag"] == pytest.approx(0.8e-12, abs=0.01e-12)
+    assert found["lag_13"] == pytest.approx(LAGS[13], abs=0.03e-12)
 
 
 def test_known_swing_lag_recovered():
@@ -116,17 +124,23 @@ def test_garbled_output_result_fails(tmp_path):
         model.fit_output(tmp_path)
 
 
+def follower_slice(resistance, slope, level):
+    """Output and node phasors of a slice whose follower has this resistance and slope at this level."""
+    next_stage = 1 / (1 / 2e3 + 1j * OMEGA * 1e-12)
+    return 0.2 * slope * next_stage / (next_stage + resistance), 0.2, level
+
+
 def test_follower_known_resistance_and_slope():
-    # a follower of open-circuit slope 0.8 behind 150 ohm into 2 kohm and 1 pf
+    # a follower of open-circuit slope 0.8 behind 150 ohm into 2 kohm and 1 pf, 170 ohm 50 mv lower
     loaded = [-0.5, 0.7, 0.02]
     open_circuit = np.array(loaded) * (2e3 + 150.0) / 2e3
     level = 1.65
-    next_stage = 1 / (1 / 2e3 + 1j * OMEGA * 1e-12)
-    slope = 0.8
-    ratio = slope * next_stage / (next_stage + 150.0)
-    found = model.fit_follower({"loaded": loaded}, ratio * 0.2, 0.2, level, LO)
+    found = model.fit_follower({"loaded": loaded}, [follower_slice(150.0, 0.8, level),
+                                                    follower_slice(170.0, 0.79, level - 0.05)], LO)
     assert found["follow_r"] == pytest.approx(150.0, rel=1e-9)
-    assert found["follow_1"] + 2 * found["follow_2"] * level == pytest.approx(slope, rel=1e-9)
+    assert found["follow_r_level"] == pytest.approx(-400.0, rel=1e-6)
+    assert found["follow_level"] == level
+    assert found["follow_1"] + 2 * found["follow_2"] * level == pytest.approx(0.8, rel=1e-9)
     assert found["follow_1"] / found["follow_2"] == pytest.approx(open_circuit[1] / open_circuit[2], rel=1e-9)
     at_level = open_circuit[0] + open_circuit[1] * level + open_circuit[2] * level**2
     assert found["follow_0"] + found["follow_1"] * level + found["follow_2"] * level**2 == pytest.approx(at_level, rel=1e-9)
@@ -134,7 +148,13 @@ def test_follower_known_resistance_and_slope():
 
 def test_follower_lead_fails():
     with pytest.raises(SystemExit):
-        model.fit_follower({"loaded": [-0.5, 0.7, 0.0]}, 0.7 * np.exp(0.1j), 1.0, 1.65, LO)
+        model.fit_follower({"loaded": [-0.5, 0.7, 0.0]}, [(0.7 * np.exp(0.1j), 1.0, 1.65)], LO)
+
+
+def test_follower_slices_at_one_level_fail():
+    with pytest.raises(SystemExit):
+        model.fit_follower({"loaded": [-0.5, 0.7, 0.0]}, [follower_slice(150.0, 0.8, 1.65),
+                                                          follower_slice(170.0, 0.8, 1.6502)], LO)
 
 
 # runs cut short
