@@ -353,8 +353,8 @@ def fit_follower(output, slices, f_lo):
 
 
 def fit_quad(quad, unit_current, load, shaping, width=SWITCH_WIDTH):
-    """Gain and lag of the quad at each unit count, the lag per unit of output swing, the i/q skew
-    and the lo feedthrough.
+    """Gain and lag of the quad at each unit count, the lag and gain per unit carried by the loads,
+    the i/q skew, the negative tails' own lag and the lo feedthrough.
 
     A slice's quad output, less the feedthrough of the slice with no unit, is
     Z n Iu gain S(lag) LO, with Z the load and its shaping capacitor and S(lag) the
@@ -376,13 +376,16 @@ def fit_quad(quad, unit_current, load, shaping, width=SWITCH_WIDTH):
     totals = {count: single(quad["nodes"][count], lo, f"the quad at {count} units") for count in QUAD_COUNTS}
     result = {"skew": single(quad["q_node_9"], lo_q, "the q quad at 9 units") - totals[9]}
 
-    # a single quad swings the output by its own count, both quads on 9 units by 9 sqrt(2)
+    # a single quad's loads carry its own count, those of both quads on 9 units carry 18
     both = quad["both_node_9"] - feed
     target = phase.wrap(math.degrees(np.angle(both) - np.angle(impedance)))
     both_lag = solve_lag(
         lambda lag: phase.wrap(math.degrees(np.angle(ratio(lag) * lo + ratio(lag + result["skew"]) * lo_q))),
         target, f_lo, "the slice of both quads")
-    result["swing_lag"] = (both_lag - totals[9]) / (9 * math.sqrt(2) - 9)
+    result["load_lag"] = (both_lag - totals[9]) / 9
+    single_9 = abs(quad["nodes"][9] - feed) / abs(ratio(totals[9]) * lo)
+    result["load_gain"] = (abs(both) / abs(ratio(both_lag) * lo + ratio(both_lag + result["skew"]) * lo_q)
+                           / single_9 - 1) / 9
 
     # units on the negative tail turn the output over
     if "negative_node_13" not in quad:
@@ -391,9 +394,9 @@ def fit_quad(quad, unit_current, load, shaping, width=SWITCH_WIDTH):
     result["tail_n_lag"] = negative - totals[13]
 
     for count in QUAD_COUNTS:
-        lag = totals[count] - result["swing_lag"] * count
+        lag = totals[count] - result["load_lag"] * count
         if not lag > 0:
-            raise SystemExit(f"the quad at {count} units leaves {lag * 1e12:.2f} ps once its swing is taken off")
+            raise SystemExit(f"the quad at {count} units leaves {lag * 1e12:.2f} ps once its load's share is taken off")
         result[f"lag_{count}"] = lag
         result[f"gain_{count}"] = abs(quad["nodes"][count] - feed) / (
             count * unit_current * abs(impedance) * abs(ratio(totals[count])) * abs(lo))
@@ -430,8 +433,8 @@ def fit(folders):
 
 
 def lag_spread_deg(params, f_lo):
-    """Largest minus smallest fitted lag of one quad alone, each at its own swing."""
-    lags = [params[f"lag_{count}"] + params["swing_lag"] * count for count in QUAD_COUNTS]
+    """Largest minus smallest fitted lag of one quad alone, each with its own count on the loads."""
+    lags = [params[f"lag_{count}"] + params["load_lag"] * count for count in QUAD_COUNTS]
     return (max(lags) - min(lags)) * 360 * f_lo
 
 
@@ -447,7 +450,8 @@ def print_fit(params, f_lo):
     for count in QUAD_COUNTS:
         print(f"fit_gain_{count} = {params[f'gain_{count}']:.5f}")
     print(f"fit_lag_spread_deg = {lag_spread_deg(params, f_lo):.4f}")
-    print(f"swing_lag_ps = {params['swing_lag'] * 1e12:.4f}")
+    print(f"load_lag_ps = {params['load_lag'] * 1e12:.4f}")
+    print(f"load_gain_pct = {params['load_gain'] * 100:.4f}")
     print(f"skew_ps = {params['skew'] * 1e12:.3f}")
     print(f"tail_n_lag_ps = {params['tail_n_lag'] * 1e12:.3f}")
     print(f"feed_us = {params['feed_g'] * 1e6:.4f}")

@@ -24,11 +24,13 @@ parameter real unit_q9 = 1, unit_q10 = 1, unit_q11 = 1;
 parameter real unit_q12 = 1;
 
 // quad gain and lag against the tail's unit count, fitted at 5, 9, 12 and 13 units,
-// the lag added by each unit of output swing, and the negative tails' own lag
+// the lag and gain change of each unit that the loads carry beyond the tail's own,
+// and the negative tails' own lag
 parameter real gain_5 = 1, gain_9 = 1, gain_12 = 1, gain_13 = 1;
 parameter real lag_5 = 20p from (0:inf), lag_9 = 20p from (0:inf);
 parameter real lag_12 = 20p from (0:inf), lag_13 = 20p from (0:inf);
-parameter real swing_lag = 0;
+parameter real load_lag = 0;
+parameter real load_gain = 0;
 parameter real skew = 0;
 parameter real tail_n_lag = 0;
 parameter real switch_width = 0.05 from (0:inf);
@@ -52,7 +54,7 @@ real vhalf, on_p[0:7], on_n[0:7];
 real group_i[0:3], group_q[0:3];
 real tail_ip, tail_in, tail_qp, tail_qn;
 real count_ip, count_in, count_qp, count_qn;
-real lo_i, lo_q, swing, lag_ip, lag_in, lag_qp, lag_qn, split_ip, split_in, split_qp, split_qn;
+real lo_i, lo_q, carried, lag_ip, lag_in, lag_qp, lag_qn, split_ip, split_in, split_qp, split_qn;
 real to_outp, to_outn, common, follower_r;
 
 analog function real steered;
@@ -120,12 +122,12 @@ analog begin
   count_qp = 5 * on_p[4] + 4 * on_p[5] + 3 * on_p[6] + on_p[7];
   count_qn = 5 * on_n[4] + 4 * on_n[5] + 3 * on_n[6] + on_n[7];
 
-  // each tail's lag, from its own unit count and from the output swing in units
-  swing = sqrt(pow(count_ip - count_in, 2) + pow(count_qp - count_qn, 2) + 1e-6);
-  lag_ip = by_count(count_ip, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing;
-  lag_in = by_count(count_in, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing + tail_n_lag;
-  lag_qp = by_count(count_qp, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing + skew;
-  lag_qn = by_count(count_qn, lag_5, lag_9, lag_12, lag_13) + swing_lag * swing + skew + tail_n_lag;
+  // each tail's lag, from its own unit count and from the units that the loads carry
+  carried = count_ip + count_in + count_qp + count_qn;
+  lag_ip = by_count(count_ip, lag_5, lag_9, lag_12, lag_13) + load_lag * carried;
+  lag_in = by_count(count_in, lag_5, lag_9, lag_12, lag_13) + load_lag * carried + tail_n_lag;
+  lag_qp = by_count(count_qp, lag_5, lag_9, lag_12, lag_13) + load_lag * carried + skew;
+  lag_qn = by_count(count_qn, lag_5, lag_9, lag_12, lag_13) + load_lag * carried + skew + tail_n_lag;
 
   // lo delayed by a first-order all-pass of delay lag
   // the lag sits in the conductance, so the capacitance stays fixed at 1 pf
@@ -145,10 +147,10 @@ analog begin
   split_in = steered(2 * V(delay_in) - lo_i, 0, switch_width);
   split_qp = steered(2 * V(delay_qp) - lo_q, 0, switch_width);
   split_qn = steered(2 * V(delay_qn) - lo_q, 0, switch_width);
-  tail_ip = tail_ip * by_count(count_ip, gain_5, gain_9, gain_12, gain_13);
-  tail_in = tail_in * by_count(count_in, gain_5, gain_9, gain_12, gain_13);
-  tail_qp = tail_qp * by_count(count_qp, gain_5, gain_9, gain_12, gain_13);
-  tail_qn = tail_qn * by_count(count_qn, gain_5, gain_9, gain_12, gain_13);
+  tail_ip = tail_ip * by_count(count_ip, gain_5, gain_9, gain_12, gain_13) * (1 + load_gain * (carried - count_ip));
+  tail_in = tail_in * by_count(count_in, gain_5, gain_9, gain_12, gain_13) * (1 + load_gain * (carried - count_in));
+  tail_qp = tail_qp * by_count(count_qp, gain_5, gain_9, gain_12, gain_13) * (1 + load_gain * (carried - count_qp));
+  tail_qn = tail_qn * by_count(count_qn, gain_5, gain_9, gain_12, gain_13) * (1 + load_gain * (carried - count_qn));
   to_outn = tail_ip * split_ip + tail_in * (1 - split_in) + tail_qp * split_qp + tail_qn * (1 - split_qn);
   to_outp = tail_ip * (1 - split_ip) + tail_in * split_in + tail_qp * (1 - split_qp) + tail_qn * split_qn;
   I(outp, vss) <+ to_outp;

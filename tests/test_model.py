@@ -19,7 +19,7 @@ LAGS = {5: 16e-12, 9: 20e-12, 12: 23.5e-12, 13: 25e-12}
 GAINS = {5: 1.0, 9: 0.994, 12: 0.99, 13: 0.989}
 
 
-def synthetic_quad(lags=LAGS, gains=GAINS, skew=0.0, feed=0j, swing_lag=0.0, tail_n_lag=0.0):
+def synthetic_quad(lags=LAGS, gains=GAINS, skew=0.0, feed=0j, load_lag=0.0, tail_n_lag=0.0, load_gain=0.0):
     """A quad bench result made from the model's own equations with known lags and gains."""
     impedance = LOAD / (1 + 1j * OMEGA * LOAD * SHAPING)
     lo = 0.63 * np.exp(1j * 0.4)
@@ -27,15 +27,15 @@ def synthetic_quad(lags=LAGS, gains=GAINS, skew=0.0, feed=0j, swing_lag=0.0, tai
     feedthrough = -2 * impedance * feed * (lo + lo_q)
     quad = {"f_lo": LO, "lo": lo, "lo_q": lo_q, "nodes": {}, "feedthrough": feedthrough}
     for count in QUAD_COUNTS:
-        lag = lags[count] + swing_lag * count
+        lag = lags[count] + load_lag * count
         quad["nodes"][count] = feedthrough + (
             impedance * count * UNIT * gains[count] * model.switching_ratio(LO, lag) * lo)
-    lag = lags[13] + swing_lag * 13 + tail_n_lag
+    lag = lags[13] + load_lag * 13 + tail_n_lag
     quad["negative_node_13"] = feedthrough - impedance * 13 * UNIT * gains[13] * model.switching_ratio(LO, lag) * lo
-    lag = lags[9] + swing_lag * 9
+    lag = lags[9] + load_lag * 9
     quad["q_node_9"] = feedthrough + impedance * 9 * UNIT * gains[9] * model.switching_ratio(LO, lag + skew) * lo_q
-    lag = lags[9] + swing_lag * 9 * math.sqrt(2)
-    quad["both_node_9"] = feedthrough + impedance * 9 * UNIT * gains[9] * (
+    lag = lags[9] + load_lag * 18
+    quad["both_node_9"] = feedthrough + impedance * 9 * UNIT * gains[9] * (1 + 9 * load_gain) * (
         model.switching_ratio(LO, lag) * lo + model.switching_ratio(LO, lag + skew) * lo_q)
     return quad
 
@@ -60,18 +60,20 @@ def test_known_lags_and_gains_recovered():
         assert found[f"lag_{count}"] == pytest.approx(LAGS[count], abs=0.01e-12)
         assert found[f"gain_{count}"] == pytest.approx(GAINS[count], rel=1e-4)
     assert found["skew"] == pytest.approx(0.0, abs=1e-15)
-    assert found["swing_lag"] == pytest.approx(0.0, abs=0.002e-12)
+    assert found["load_lag"] == pytest.approx(0.0, abs=0.002e-12)
+    assert found["load_gain"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_known_negative_tail_lag_recovered():
-    found = model.fit_quad(synthetic_quad(swing_lag=0.5e-12, tail_n_lag=0.8e-12), UNIT, LOAD, SHAPING)
+    found = model.fit_quad(synthetic_quad(load_lag=0.5e-12, tail_n_lag=0.8e-12), UNIT, LOAD, SHAPING)
     assert found["tail_n_lag"] == pytest.approx(0.8e-12, abs=0.01e-12)
     assert found["lag_13"] == pytest.approx(LAGS[13], abs=0.03e-12)
 
 
-def test_known_swing_lag_recovered():
-    found = model.fit_quad(synthetic_quad(swing_lag=0.6e-12, skew=1e-12), UNIT, LOAD, SHAPING)
-    assert found["swing_lag"] == pytest.approx(0.6e-12, abs=0.005e-12)
+def test_known_load_lag_and_gain_recovered():
+    found = model.fit_quad(synthetic_quad(load_lag=0.6e-12, skew=1e-12, load_gain=-6e-4), UNIT, LOAD, SHAPING)
+    assert found["load_lag"] == pytest.approx(0.6e-12, abs=0.005e-12)
+    assert found["load_gain"] == pytest.approx(-6e-4, abs=1e-6)
     assert found["skew"] == pytest.approx(1e-12, abs=0.01e-12)
     for count in QUAD_COUNTS:
         assert found[f"lag_{count}"] == pytest.approx(LAGS[count], abs=0.03e-12)
@@ -265,7 +267,7 @@ def test_draws_nominal_and_skew():
 
 NOMINAL = {"unit_current": UNIT, "load": LOAD, "shaping": SHAPING, "follow_0": -0.57, "follow_1": 0.8,
            "follow_2": 0.0, "follow_r": 150.0, "switch_width": model.SWITCH_WIDTH,
-           "swing_lag": 0.0, **{f"lag_{count}": 20e-12 for count in QUAD_COUNTS},
+           "load_lag": 0.0, **{f"lag_{count}": 20e-12 for count in QUAD_COUNTS},
            **{f"gain_{count}": 1.0 for count in QUAD_COUNTS}}
 
 
@@ -274,8 +276,8 @@ def model_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     slow = dict(NOMINAL, **{f"lag_{count}": 30e-12 for count in QUAD_COUNTS})
     spread = dict(NOMINAL, lag_5=10e-12, lag_9=20e-12, lag_12=26e-12, lag_13=28e-12)
-    swing = dict(NOMINAL, swing_lag=1e-12)
-    return model.run_model(folder, [NOMINAL, slow, spread, swing], LO, 1.8)
+    carried = dict(NOMINAL, load_lag=1e-12)
+    return model.run_model(folder, [NOMINAL, slow, spread, carried], LO, 1.8)
 
 
 def test_model_codes_with_an_empty_tail(model_runs):
@@ -305,7 +307,7 @@ def test_model_lag_against_count_moves_the_codes(model_runs):
     assert (errors[2] - nominal[2]) - (errors[0] - nominal[0]) == pytest.approx(8e-12 * LO * 360, abs=0.03)
 
 
-def test_model_swing_lag_is_common_to_every_code(model_runs):
+def test_model_load_lag_is_common_to_every_code(model_runs):
     shift = phase.wrap(np.degrees(np.angle(np.array(model_runs[0]) / np.array(model_runs[3]))))
-    swing = np.hypot(model.I_UNITS, model.Q_UNITS)
-    assert np.all(np.abs(shift - 1e-12 * swing * LO * 360) < 0.02)
+    carried = np.abs(model.I_UNITS) + np.abs(model.Q_UNITS)
+    assert np.all(np.abs(shift - 1e-12 * carried * LO * 360) < 0.02)
