@@ -287,17 +287,6 @@ def solve_lag(angle_of, target, f_lo, name):
     return (low + high) / 2
 
 
-def ac_at(ac, f):
-    """Complex op / outp of the output bench at f, interpolated on a log frequency scale."""
-    frequency = ac["frequency"]
-    if not frequency[0] < f < frequency[-1]:
-        raise SystemExit(f"the output bench's ac sweep does not reach {f:g} Hz")
-    ratio = (ac["op_re"] + 1j * ac["op_im"]) / (ac["outp_re"] + 1j * ac["outp_im"])
-    where = np.log10(f)
-    return complex(np.interp(where, np.log10(frequency), ratio.real),
-                   np.interp(where, np.log10(frequency), ratio.imag))
-
-
 def fit_output(folder):
     """Load, shaping capacitor and the followers' loaded transfer from the output stage alone."""
     folder = Path(folder)
@@ -348,8 +337,7 @@ def fit_follower(output, slices, f_lo):
     at_level = follow[1] * level + follow[2] * level**2
     return {"follow_0": float(follow[0] + (1 - scale) * at_level), "follow_1": float(scale * follow[1]),
             "follow_2": float(scale * follow[2]), "follow_r": float(resistance), "follow_level": float(level),
-            "follow_r_level": float(by_level), "follower_gain": float(abs(ratio)),
-            "follower_lag": float(-np.angle(ratio))}
+            "follow_r_level": float(by_level)}
 
 
 def fit_quad(quad, unit_current, load, shaping, width=SWITCH_WIDTH):
