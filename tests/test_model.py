@@ -1,10 +1,14 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from donvec import model, phase
 from donvec.blocks import QUAD_COUNTS
+
+CASES = Path(__file__).parent / "cases"
 
 LO = 250e6
 OMEGA = 2 * math.pi * LO
@@ -15,7 +19,7 @@ LAGS = {5: 16e-12, 9: 20e-12, 12: 23.5e-12, 13: 25e-12}
 GAINS = {5: 1.0, 9: 0.994, 12: 0.99, 13: 0.989}
 
 
-def synthetic_quad(lags=LAGS, gains=GAINS, skew=0.0, feed=0j, swing_lag=0.0):
+def synthetic_quad(lags=LAGS, gains=GAINS, skew=0.0, feed=0j, load_lag=0.0, tail_n_lag=0.0, load_gain=0.0):
     """A quad bench result made from the model's own equations with known lags and gains."""
     impedance = LOAD / (1 + 1j * OMEGA * LOAD * SHAPING)
     lo = 0.63 * np.exp(1j * 0.4)
@@ -23,13 +27,15 @@ def synthetic_quad(lags=LAGS, gains=GAINS, skew=0.0, feed=0j, swing_lag=0.0):
     feedthrough = -2 * impedance * feed * (lo + lo_q)
     quad = {"f_lo": LO, "lo": lo, "lo_q": lo_q, "nodes": {}, "feedthrough": feedthrough}
     for count in QUAD_COUNTS:
-        lag = lags[count] + swing_lag * count
+        lag = lags[count] + load_lag * count
         quad["nodes"][count] = feedthrough + (
             impedance * count * UNIT * gains[count] * model.switching_ratio(LO, lag) * lo)
-    lag = lags[9] + swing_lag * 9
+    lag = lags[13] + load_lag * 13 + tail_n_lag
+    quad["negative_node_13"] = feedthrough - impedance * 13 * UNIT * gains[13] * model.switching_ratio(LO, lag) * lo
+    lag = lags[9] + load_lag * 9
     quad["q_node_9"] = feedthrough + impedance * 9 * UNIT * gains[9] * model.switching_ratio(LO, lag + skew) * lo_q
-    lag = lags[9] + swing_lag * 9 * math.sqrt(2)
-    quad["both_node_9"] = feedthrough + impedance * 9 * UNIT * gains[9] * (
+    lag = lags[9] + load_lag * 18
+    quad["both_node_9"] = feedthrough + impedance * 9 * UNIT * gains[9] * (1 + 9 * load_gain) * (
         model.switching_ratio(LO, lag) * lo + model.switching_ratio(LO, lag + skew) * lo_q)
     return quad
 
@@ -54,12 +60,20 @@ def test_known_lags_and_gains_recovered():
         assert found[f"lag_{count}"] == pytest.approx(LAGS[count], abs=0.01e-12)
         assert found[f"gain_{count}"] == pytest.approx(GAINS[count], rel=1e-4)
     assert found["skew"] == pytest.approx(0.0, abs=1e-15)
-    assert found["swing_lag"] == pytest.approx(0.0, abs=0.002e-12)
+    assert found["load_lag"] == pytest.approx(0.0, abs=0.002e-12)
+    assert found["load_gain"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_known_swing_lag_recovered():
-    found = model.fit_quad(synthetic_quad(swing_lag=0.6e-12, skew=1e-12), UNIT, LOAD, SHAPING)
-    assert found["swing_lag"] == pytest.approx(0.6e-12, abs=0.005e-12)
+def test_known_negative_tail_lag_recovered():
+    found = model.fit_quad(synthetic_quad(load_lag=0.5e-12, tail_n_lag=0.8e-12), UNIT, LOAD, SHAPING)
+    assert found["tail_n_lag"] == pytest.approx(0.8e-12, abs=0.01e-12)
+    assert found["lag_13"] == pytest.approx(LAGS[13], abs=0.03e-12)
+
+
+def test_known_load_lag_and_gain_recovered():
+    found = model.fit_quad(synthetic_quad(load_lag=0.6e-12, skew=1e-12, load_gain=-6e-4), UNIT, LOAD, SHAPING)
+    assert found["load_lag"] == pytest.approx(0.6e-12, abs=0.005e-12)
+    assert found["load_gain"] == pytest.approx(-6e-4, abs=1e-6)
     assert found["skew"] == pytest.approx(1e-12, abs=0.01e-12)
     for count in QUAD_COUNTS:
         assert found[f"lag_{count}"] == pytest.approx(LAGS[count], abs=0.03e-12)
@@ -98,7 +112,7 @@ def test_lead_fails():
 
 
 def test_missing_block_result_fails(tmp_path):
-    folders = {name: tmp_path / name for name in ("quad", "bias", "output")}
+    folders = {name: tmp_path / name for name in ("quad", "output")}
     for folder in folders.values():
         folder.mkdir()
     with pytest.raises(SystemExit):
@@ -109,7 +123,98 @@ def test_garbled_output_result_fails(tmp_path):
     (tmp_path / "output_dc.dat").write_text("i-sweep v(outp) v(op) v(on)\n0 1.8 0.7\n")
     (tmp_path / "output_ac.dat").write_text("frequency outp_re outp_im op_re op_im\n1e6 -850 0 -640 0\n")
     with pytest.raises(SystemExit):
-        model.fit_output(tmp_path, LO)
+        model.fit_output(tmp_path)
+
+
+def follower_slice(resistance, slope, level):
+    """Output and node phasors of a slice whose follower has this resistance and slope at this level."""
+    next_stage = 1 / (1 / 2e3 + 1j * OMEGA * 1e-12)
+    return 0.2 * slope * next_stage / (next_stage + resistance), 0.2, level
+
+
+def test_follower_known_resistance_and_slope():
+    # a follower of open-circuit slope 0.8 behind 150 ohm into 2 kohm and 1 pf, 170 ohm 50 mv lower
+    loaded = [-0.5, 0.7, 0.02]
+    open_circuit = np.array(loaded) * (2e3 + 150.0) / 2e3
+    level = 1.65
+    found = model.fit_follower({"loaded": loaded}, [follower_slice(150.0, 0.8, level),
+                                                    follower_slice(170.0, 0.79, level - 0.05)], LO)
+    assert found["follow_r"] == pytest.approx(150.0, rel=1e-9)
+    assert found["follow_r_level"] == pytest.approx(-400.0, rel=1e-6)
+    assert found["follow_level"] == level
+    assert found["follow_1"] + 2 * found["follow_2"] * level == pytest.approx(0.8, rel=1e-9)
+    assert found["follow_1"] / found["follow_2"] == pytest.approx(open_circuit[1] / open_circuit[2], rel=1e-9)
+    at_level = open_circuit[0] + open_circuit[1] * level + open_circuit[2] * level**2
+    assert found["follow_0"] + found["follow_1"] * level + found["follow_2"] * level**2 == pytest.approx(at_level, rel=1e-9)
+
+
+def test_follower_lead_fails():
+    with pytest.raises(SystemExit):
+        model.fit_follower({"loaded": [-0.5, 0.7, 0.0]}, [(0.7 * np.exp(0.1j), 1.0, 1.65)], LO)
+
+
+def test_follower_slices_at_one_level_fail():
+    with pytest.raises(SystemExit):
+        model.fit_follower({"loaded": [-0.5, 0.7, 0.0]}, [follower_slice(150.0, 0.8, 1.65),
+                                                          follower_slice(170.0, 0.8, 1.6502)], LO)
+
+
+# runs cut short
+
+def run_case(name, tmp_path):
+    folder = tmp_path / name
+    shutil.copytree(CASES / name, folder)
+    model.check_run(folder)
+
+
+def test_complete_run_passes(tmp_path):
+    run_case("complete", tmp_path)
+
+
+def test_cut_off_waveform_fails(tmp_path):
+    with pytest.raises(SystemExit, match="short of the tran"):
+        run_case("cut_off", tmp_path)
+
+
+def test_abort_in_log_fails(tmp_path):
+    with pytest.raises(SystemExit, match="Timestep too small"):
+        run_case("aborted", tmp_path)
+
+
+def test_short_dc_sweep_fails(tmp_path):
+    with pytest.raises(SystemExit, match="short of the dc"):
+        run_case("short_sweep", tmp_path)
+
+
+def test_missing_table_fails(tmp_path):
+    folder = tmp_path / "complete"
+    shutil.copytree(CASES / "complete", folder)
+    (folder / "wave.dat").unlink()
+    with pytest.raises(SystemExit):
+        model.check_run(folder)
+
+
+def test_run_ends_read_from_the_control_section():
+    ends = model.run_ends((CASES / "complete" / "run.sp").read_text())
+    assert ends == [("wave.dat", "tran", pytest.approx(22e-9)), ("sweep.dat", "dc", pytest.approx(360e-6))]
+    assert model.spice_number("1meg") == pytest.approx(1e6)
+    assert model.spice_number("2e-08") == pytest.approx(2e-8)
+    assert model.spice_number("$&sweep_stop") is None
+    with pytest.raises(SystemExit):
+        model.run_ends(".control\ndc isp 0 $&sweep_stop 5u\nwrdata a.dat v(a)\n.endc\n")
+
+
+# comparison
+
+def test_absolute_difference_keeps_a_common_rotation():
+    codes = np.arange(16)
+    transistors = 0.19 * np.exp(1j * np.radians(22.5 * codes - 48.0))
+    errors = np.where(codes % 2, 0.05, -0.05)
+    model_phasors = 0.19 * np.exp(1j * np.radians(22.5 * codes - 47.6 + errors))
+    found = model.compare(model_phasors, transistors)
+    assert np.max(np.abs(found["phase"] - (0.4 + errors))) < 1e-9
+    assert np.max(np.abs(found["error"] - errors)) < 1e-9
+    assert np.max(np.abs(found["amplitude"])) < 1e-12
 
 
 # yield arithmetic
@@ -162,7 +267,7 @@ def test_draws_nominal_and_skew():
 
 NOMINAL = {"unit_current": UNIT, "load": LOAD, "shaping": SHAPING, "follow_0": -0.57, "follow_1": 0.8,
            "follow_2": 0.0, "follow_r": 150.0, "switch_width": model.SWITCH_WIDTH,
-           "swing_lag": 0.0, **{f"lag_{count}": 20e-12 for count in QUAD_COUNTS},
+           "load_lag": 0.0, **{f"lag_{count}": 20e-12 for count in QUAD_COUNTS},
            **{f"gain_{count}": 1.0 for count in QUAD_COUNTS}}
 
 
@@ -171,8 +276,8 @@ def model_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     slow = dict(NOMINAL, **{f"lag_{count}": 30e-12 for count in QUAD_COUNTS})
     spread = dict(NOMINAL, lag_5=10e-12, lag_9=20e-12, lag_12=26e-12, lag_13=28e-12)
-    swing = dict(NOMINAL, swing_lag=1e-12)
-    return model.run_model(folder, [NOMINAL, slow, spread, swing], LO, 1.8)
+    carried = dict(NOMINAL, load_lag=1e-12)
+    return model.run_model(folder, [NOMINAL, slow, spread, carried], LO, 1.8)
 
 
 def test_model_codes_with_an_empty_tail(model_runs):
@@ -202,7 +307,7 @@ def test_model_lag_against_count_moves_the_codes(model_runs):
     assert (errors[2] - nominal[2]) - (errors[0] - nominal[0]) == pytest.approx(8e-12 * LO * 360, abs=0.03)
 
 
-def test_model_swing_lag_is_common_to_every_code(model_runs):
+def test_model_load_lag_is_common_to_every_code(model_runs):
     shift = phase.wrap(np.degrees(np.angle(np.array(model_runs[0]) / np.array(model_runs[3]))))
-    swing = np.hypot(model.I_UNITS, model.Q_UNITS)
-    assert np.all(np.abs(shift - 1e-12 * swing * LO * 360) < 0.02)
+    carried = np.abs(model.I_UNITS) + np.abs(model.Q_UNITS)
+    assert np.all(np.abs(shift - 1e-12 * carried * LO * 360) < 0.02)
