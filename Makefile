@@ -29,12 +29,11 @@ all: logic layout model
 ROUTED := build/flow/run/results/sky130hd/donvec_logic/base/6_final.v
 
 # the routed netlist of the stock flow is the one that every bench simulates
-logic: build/donvec_logic.spice
+logic: build/donvec_logic.spice flow
 
 $(ROUTED): rtl/donvec_logic.sv flow/config.mk flow/donvec_logic.sdc flow/run.sh
 	mkdir -p build/flow/run
 	SIGNOFF_DIR=$(CURDIR)/build/flow/run bash flow/run.sh > build/flow/figures.txt
-	cat build/flow/figures.txt
 
 build/donvec_logic.v: $(ROUTED)
 	cp $< $@
@@ -81,7 +80,9 @@ tester: logic layout
 logic_bench: logic
 	bash benches/logic.sh
 
+# bench flow reads the figures of this run, the one whose netlist the benches simulate
 flow: $(ROUTED)
+	@cat build/flow/figures.txt
 
 # datasheet plots from the run folders of the last make test
 plots: layout

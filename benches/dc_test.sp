@@ -61,6 +61,11 @@ cop op 0 1p
 ron on 0 2k
 con on 0 1p
 
+* the readings are settled levels, so the truncation error may be looser than in the sweep. At
+* ss, 1.62 V, -40 C trtol=20 takes 18 % of the points away and moves the figure of two mismatch
+* seeds by -0.005 and +0.001 deg
+.option trtol=20
+
 * nothing moves between the edges but the settling of the bias lines, so the step may grow to 5 ns
 .control
 save v(op) v(on)

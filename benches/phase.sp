@@ -52,7 +52,9 @@ con on 0 1p
 
 .control
 save v(op) v(on)
-tran 10p 70n 0 50p
+* step capped at 100 ps as in the sweep: at ss, 1.62 V, -40 C the fundamental moves by 0.03 %
+* and the phase by 0.06 deg against a 50 ps cap
+tran 10p 70n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata phase.dat v(op) v(on)

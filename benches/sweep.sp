@@ -6,11 +6,10 @@ donvec sweep: the sixteen codes in the order 7n mod 16, 20 ns each, at the LO fr
 .csparam lo_hz={f_lo}
 .csparam supply_v={vdd}
 
-* time step capped at a fortieth of the lo period (100 ps at 250 MHz). Against a 50 ps cap this
+* time step capped at 100 ps, a fortieth of the lo period at 250 MHz. Against a 50 ps cap this
 * moves every code's phase by -0.06 to -0.10 deg, at typical and at ss, 1.62 V, 85 C, but each
 * phase error by under 0.03 deg. A 125 ps cap lets the phase error at typical grow from 0.19 to
-* 0.26 deg.
-.csparam step_max={1/(40*f_lo)}
+* 0.26 deg. At 400 MHz the same cap reads 0.317 deg at typical against 0.309 with 62.5 ps.
 
 * supply and reference
 vvdd vdd 0 {vdd}
@@ -72,7 +71,7 @@ con on 0 1p
 
 .control
 save v(op) v(on) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) i(vvdd)
-tran 10p 370n 0 $&step_max
+tran 10p 370n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat v(op) v(on) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) i(vvdd)
