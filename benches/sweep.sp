@@ -32,29 +32,29 @@ vclk clk_src 0 pulse(0 {vdd} {10n-ramp/2} {ramp} {ramp} {10n-ramp} 20n)
 rclk clk_src clk 100
 
 * reset and test inputs, 5 ns after the falling edge
-vrst rst_src 0 pwl(0 0 25n 0 25.125n {vdd})
+vrst rst_src 0 pwl(0 0 5n 0 5.125n {vdd})
 rrst rst_src rst_n 100
 vten test_en_src 0 0
 rten test_en_src test_en 100
 vtq test_q_src 0 0
 rtq test_q_src test_q 100
 
-* symbols 9 (lead), then 0 7 14 5 12 3 10 1 8 15 6 13 4 11 2 9, captured from 30 ns on
-vsym0 sym0_src 0 pwl(0 0 25n 0 25.125n {vdd} 45n {vdd} 45.125n 0 65n 0 65.125n {vdd} 85n {vdd} 85.125n 0 105n 0
-+ 105.125n {vdd} 125n {vdd} 125.125n 0 145n 0 145.125n {vdd} 165n {vdd} 165.125n 0 185n 0
-+ 185.125n {vdd} 205n {vdd} 205.125n 0 225n 0 225.125n {vdd} 245n {vdd} 245.125n 0 265n 0
-+ 265.125n {vdd} 285n {vdd} 285.125n 0 305n 0 305.125n {vdd} 325n {vdd} 325.125n 0 345n 0
-+ 345.125n {vdd}
+* symbols 9 (lead), then 0 7 14 5 12 3 10 1 8 15 6 13 4 11 2 9, captured from 10 ns on
+vsym0 sym0_src 0 pwl(0 0 5n 0 5.125n {vdd} 25n {vdd} 25.125n 0 45n 0 45.125n {vdd} 65n {vdd} 65.125n 0 85n 0
++ 85.125n {vdd} 105n {vdd} 105.125n 0 125n 0 125.125n {vdd} 145n {vdd} 145.125n 0 165n 0
++ 165.125n {vdd} 185n {vdd} 185.125n 0 205n 0 205.125n {vdd} 225n {vdd} 225.125n 0 245n 0
++ 245.125n {vdd} 265n {vdd} 265.125n 0 285n 0 285.125n {vdd} 305n {vdd} 305.125n 0 325n 0
++ 325.125n {vdd}
 + )
-vsym1 sym1_src 0 pwl(0 0 65n 0 65.125n {vdd} 105n {vdd} 105.125n 0 145n 0 145.125n {vdd} 185n {vdd} 185.125n 0
-+ 225n 0 225.125n {vdd} 265n {vdd} 265.125n 0 305n 0 305.125n {vdd} 345n {vdd} 345.125n 0
+vsym1 sym1_src 0 pwl(0 0 45n 0 45.125n {vdd} 85n {vdd} 85.125n 0 125n 0 125.125n {vdd} 165n {vdd} 165.125n 0
++ 205n 0 205.125n {vdd} 245n {vdd} 245.125n 0 285n 0 285.125n {vdd} 325n {vdd} 325.125n 0
 + )
-vsym2 sym2_src 0 pwl(0 0 65n 0 65.125n {vdd} 145n {vdd} 145.125n 0 225n 0 225.125n {vdd} 305n {vdd} 305.125n 0
+vsym2 sym2_src 0 pwl(0 0 45n 0 45.125n {vdd} 125n {vdd} 125.125n 0 205n 0 205.125n {vdd} 285n {vdd} 285.125n 0
 + )
-vsym3 sym3_src 0 pwl(0 0 25n 0 25.125n {vdd} 45n {vdd} 45.125n 0 85n 0 85.125n {vdd} 105n {vdd} 105.125n 0
-+ 125n 0 125.125n {vdd} 145n {vdd} 145.125n 0 165n 0 165.125n {vdd} 185n {vdd} 185.125n 0
-+ 205n 0 205.125n {vdd} 245n {vdd} 245.125n 0 265n 0 265.125n {vdd} 285n {vdd} 285.125n 0
-+ 305n 0 305.125n {vdd} 325n {vdd} 325.125n 0 345n 0 345.125n {vdd}
+vsym3 sym3_src 0 pwl(0 0 5n 0 5.125n {vdd} 25n {vdd} 25.125n 0 65n 0 65.125n {vdd} 85n {vdd} 85.125n 0
++ 105n 0 105.125n {vdd} 125n {vdd} 125.125n 0 145n 0 145.125n {vdd} 165n {vdd} 165.125n 0
++ 185n 0 185.125n {vdd} 225n {vdd} 225.125n 0 245n 0 245.125n {vdd} 265n {vdd} 265.125n 0
++ 285n 0 285.125n {vdd} 305n {vdd} 305.125n 0 325n 0 325.125n {vdd}
 + )
 rsym0 sym0_src sym0 100
 rsym1 sym1_src sym1 100
@@ -71,7 +71,7 @@ con on 0 1p
 
 .control
 save v(op) v(on) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) i(vvdd)
-tran 10p 370n 0 100p
+tran 10p 350n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat v(op) v(on) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) i(vvdd)

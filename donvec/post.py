@@ -11,7 +11,7 @@ import numpy as np
 from . import phase, tester
 
 SWEEP_CODES = [(7 * n) % 16 for n in range(16)]
-SWEEP_FIRST_EDGE = 50e-9
+SWEEP_FIRST_EDGE = 30e-9
 SYMBOL = 20e-9
 SETTLE = 10e-9
 
