@@ -1,7 +1,10 @@
 donvec dc_test: test mode, lo static, each array alone in its nine steering states at both lo polarities
 .include ../circuit/donvec_top.sp
 
-.param ramp=125p
+* edges of 1 ns on the lo, clock and inputs, because the readings are settled levels and a
+* sharp edge costs a burst of short steps. At ss, 1.62 V, -40 C this moves the figure of two
+* mismatch seeds by under 0.004 deg against 125 ps edges
+.param ramp=1n
 
 * supply and reference
 vvdd vdd 0 {vdd}
@@ -30,22 +33,22 @@ vten test_en_src 0 {vdd}
 rten test_en_src test_en 100
 
 * i array alone for symbols 0 to 8, then q array alone for symbols 12 to 15 and 0 to 4
-* each captured at 70 ns + 40 ns k and set on the falling edge before it, with the lo, so that
-* one burst of short steps serves both
-vtq test_q_src 0 pwl(0 0 410n 0 410.125n {vdd}
+* each captured at 70 ns + 40 ns k and set on the falling edge before it, with the same edge as
+* the lo, so that one burst of short steps serves both
+vtq test_q_src 0 pwl(0 0 409.5n 0 410.5n {vdd}
 + )
-vsym0 sym0_src 0 pwl(0 0 90n 0 90.125n {vdd} 130n {vdd} 130.125n 0 170n 0 170.125n {vdd} 210n {vdd} 210.125n 0
-+ 250n 0 250.125n {vdd} 290n {vdd} 290.125n 0 330n 0 330.125n {vdd} 370n {vdd} 370.125n 0
-+ 450n 0 450.125n {vdd} 490n {vdd} 490.125n 0 530n 0 530.125n {vdd} 570n {vdd} 570.125n 0
-+ 610n 0 610.125n {vdd} 650n {vdd} 650.125n 0 690n 0 690.125n {vdd} 730n {vdd} 730.125n 0
+vsym0 sym0_src 0 pwl(0 0 89.5n 0 90.5n {vdd} 129.5n {vdd} 130.5n 0 169.5n 0 170.5n {vdd} 209.5n {vdd} 210.5n 0
++ 249.5n 0 250.5n {vdd} 289.5n {vdd} 290.5n 0 329.5n 0 330.5n {vdd} 369.5n {vdd} 370.5n 0
++ 449.5n 0 450.5n {vdd} 489.5n {vdd} 490.5n 0 529.5n 0 530.5n {vdd} 569.5n {vdd} 570.5n 0
++ 609.5n 0 610.5n {vdd} 649.5n {vdd} 650.5n 0 689.5n 0 690.5n {vdd} 729.5n {vdd} 730.5n 0
 + )
-vsym1 sym1_src 0 pwl(0 0 130n 0 130.125n {vdd} 210n {vdd} 210.125n 0 290n 0 290.125n {vdd} 370n {vdd} 370.125n 0
-+ 490n 0 490.125n {vdd} 570n {vdd} 570.125n 0 650n 0 650.125n {vdd} 730n {vdd} 730.125n 0
+vsym1 sym1_src 0 pwl(0 0 129.5n 0 130.5n {vdd} 209.5n {vdd} 210.5n 0 289.5n 0 290.5n {vdd} 369.5n {vdd} 370.5n 0
++ 489.5n 0 490.5n {vdd} 569.5n {vdd} 570.5n 0 649.5n 0 650.5n {vdd} 729.5n {vdd} 730.5n 0
 + )
-vsym2 sym2_src 0 pwl(0 0 210n 0 210.125n {vdd} 370n {vdd} 370.125n 0 410n 0 410.125n {vdd} 570n {vdd} 570.125n 0
-+ 730n 0 730.125n {vdd}
+vsym2 sym2_src 0 pwl(0 0 209.5n 0 210.5n {vdd} 369.5n {vdd} 370.5n 0 409.5n 0 410.5n {vdd} 569.5n {vdd} 570.5n 0
++ 729.5n 0 730.5n {vdd}
 + )
-vsym3 sym3_src 0 pwl(0 0 370n 0 370.125n {vdd} 570n {vdd} 570.125n 0
+vsym3 sym3_src 0 pwl(0 0 369.5n 0 370.5n {vdd} 569.5n {vdd} 570.5n 0
 + )
 rtq test_q_src test_q 100
 rsym0 sym0_src sym0 100
