@@ -9,8 +9,8 @@ ciref vdd iref 1p
 
 xbias iref vbn vbc vbf vdd 0 donvec_bias
 
-* tails about 0.9 v under the supply, as in the sweep
-vtail tail 0 {vdd-0.9}
+* tails 0.85 v under the supply, the mean level of a tail carrying units in the sweep at ss, 1.62 v, -40 c
+vtail tail 0 {vdd-0.85}
 vmeter_ip tail ip 0
 vmeter_in tail in 0
 vmeter_qp tail qp 0
