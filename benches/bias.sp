@@ -7,9 +7,9 @@ donvec bias: donvec_bias with both unit arrays dumped and the output stage sinks
 .csparam supply_v={vdd}
 .csparam ramp_s={ramp_time}
 
-* supply, dc level for the operating point, ramped from 0 v in the transient
+* supply and reference, dc levels for the operating point, both ramped from zero in the transient
 vvdd vdd 0 dc {vdd} pwl(0 0 {ramp_time} {vdd})
-iref vdd iref 20u
+iref vdd iref dc 20u pwl(0 0 {ramp_time} 20u)
 riref vdd iref 1meg
 ciref vdd iref 1p
 
