@@ -11,7 +11,7 @@ from . import phase
 from .post import logged, read_waves
 
 UNITS = 26
-SINKS = 32
+SINKS = 48
 SETTLE_BAND = 0.01
 
 QUAD_COUNTS = (5, 9, 12, 13)

@@ -74,6 +74,11 @@ def sweep_result(folder):
     result["power_mw"] = -window_mean(t, waves["i(vvdd)"], start, stop) * vdd * 1e3
     inside = (t >= start) & (t <= stop)
     result["tail_min_v"] = float(np.min([waves[f"v(xdut.{node})"][inside] for node in ("ip", "in", "qp", "qn")]))
+
+    # output levels over the whole run, reset and every symbol edge included
+    levels = np.concatenate((waves["v(op)"], waves["v(on)"]))
+    result["output_min_v"] = float(np.min(levels))
+    result["output_max_v"] = float(np.max(levels))
     return result
 
 
@@ -93,6 +98,8 @@ def sweep(folder):
     print(f"settling_error_deg = {result['max_settling']:.4f}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"tail_min_v = {result['tail_min_v']:.4f}")
+    print(f"output_min_v = {result['output_min_v']:.4f}")
+    print(f"output_max_v = {result['output_max_v']:.4f}")
 
 
 def phase_bench(folder):

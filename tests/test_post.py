@@ -30,7 +30,11 @@ def sweep_record(folder, late_code=None, late_deg=0.0):
         if code == late_code:
             phase[inside & (t < edge + 15e-9)] += late_deg
     out = amplitude * np.cos(2 * np.pi * LO * t + np.radians(phase))
-    columns = {"time": t, "v(op)": 0.6 + out / 2, "v(on)": 0.6 - out / 2,
+
+    # a 1 ns dip of on to 0.35 V early in a symbol, clear of the phase windows
+    dip = (t >= 193e-9) & (t <= 194e-9)
+    out[dip] = 0.0
+    columns = {"time": t, "v(op)": 0.6 + out / 2, "v(on)": 0.6 - out / 2 - 0.25 * dip,
                "v(xdut.ip)": np.full_like(t, 0.9), "v(xdut.in)": 0.8 + 0.001 * t / 370e-9,
                "v(xdut.qp)": np.full_like(t, 0.7), "v(xdut.qn)": np.full_like(t, 0.95),
                "i(vvdd)": np.full_like(t, -2e-3)}
