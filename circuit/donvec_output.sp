@@ -4,13 +4,13 @@
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.2
 xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.2
 
-* shaping capacitors, with the loads, quad drains and followers a pole at 1.7 x 250 mhz
+* shaping capacitors, with the loads, quad drains and followers a pole at 1.7 x 250 mhz at tt
 xcsp outp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=10.5
 xcsn outn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=10.5
 
 * source followers
 * l=1 runs them near the zero-tc point, so vgs is almost the same at ss -40 c and ff 85 c.
-* w=96 lifts op by about 35 mv over w=48, which the larger sinks below would otherwise take from the 0.35 v floor.
+* w=96 puts op 55 to 85 mv above w=48, more than the 20 to 30 mv that the 24 sinks below take from the 0.35 v floor.
 xfp vdd outp op vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 xfn vdd outn on vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 

@@ -50,8 +50,10 @@ says so and the part stands in ``signoff/pending``.
      - Dip at most 0.25 V (from R1) and at most 45 fF on a drawn tail, with
        the quads placed against the arrays. An equal keep-alive current in
        both tails of a quad is the fallback.
-     - Bench ``quad`` prints the lag at 5, 9, 12 and 13 units. The drawn
-       tails carry 27.8 to 31.9 fF of wiring (see Drawn arrays). Row
+     - Bench ``quad`` prints the lag at 5, 9, 12 and 13 units. A drawn
+       tail holds 52 to 57 fF in all, wiring, switch drains and quad
+       sources together (see Drawn arrays), so the 45 fF budget is not
+       met. Row ``model_lag_spread`` binds instead. Row
        ``phase_error_250m`` on the extracted arrays at every corner.
    * - R4
      - A reset that clears all 24 steering flops leaves every unit with no
@@ -219,10 +221,14 @@ taken 10 ns or more after a symbol edge, and the static figure is from bench
      - 0.639 to 0.870
      - 0.635
 
-Every crossing meets every row of the specification, and every block works
-at every crossing. The bias starts within 1.04 to 1.06 us of the start of a
-1 us supply ramp everywhere. The crossings found three weak points, which
-were mended, kept as rows or listed:
+On that run, commit 4d57f01 with the logic as Yosys synthesised it, every
+crossing met every row of the specification and every block worked at every
+crossing. The bias started within 1.04 to 1.06 us of the start of a 1 us
+supply ramp everywhere, with the reference current present from the start.
+The crossings have not been rerun since, neither with the routed logic
+(C1 below) nor with the present output stage, except for the sweep at fs,
+-40 C, 1.62 V given under Output level after a symbol edge. The crossings
+found three weak points, which were mended, kept as rows or listed:
 
 - With the follower sinks copied from the bias mirror, the output level
   followed vdd, and the static level at op reached 0.3495 V at fs, 85 C and
@@ -230,11 +236,13 @@ were mended, kept as rows or listed:
   donvec_dac, before the layout). The sink reference is now fed from vdd
   through res_high_po, so the sinks draw 14 uA a device at ss, 1.62 V and
   27 uA at ff, 1.98 V with res low. The whole-circuit levels after a symbol
-  has settled now stay between 0.373 and 0.883 V at every crossing, and
-  between 0.365 and 0.871 V at the corners of the sign-off run. The static
-  bench is harsher: at ss, 1.62 V, -40 C with res high it reads 0.348 V
+  had settled then stayed between 0.373 and 0.883 V at every crossing, and
+  between 0.365 and 0.871 V at the corners of the sign-off run on commit
+  4d57f01. The static
+  bench was harsher: at ss, 1.62 V, -40 C with res high it read 0.348 V
   (``signoff sim signoff/donvec.toml output --corner ss_n40C_1v62`` on
-  commit 4d57f01), 2 mV under the window.
+  commit 4d57f01), 2 mV under the window. With the present output stage
+  the same command reads 0.382 V (commit e7c9123).
 - At sf and ss, -40 C, 1.62 V a group moving from a tail to the dump has no
   steering line above half the supply for up to 1.12 ns, where the
   schematic with 5 fF of estimated wiring a line showed up to 270 ps. The dump line comes from a set
@@ -245,10 +253,108 @@ were mended, kept as rows or listed:
   ``signoff/donvec.toml`` and holds row ``fundamental_45_res_low``. The
   attempts to raise it are in the design failures document.
 
-In the first nanoseconds after a symbol edge op falls below its settled
-level, to 0.331 V at fs, -40 C. The cause of this transient was not
-isolated. The phase 10 ns after the edge is not moved by it (settling at
-most 0.039 deg at any crossing).
+Output level after a symbol edge
+--------------------------------
+
+The follower must never slew, so its sinks and the 2 kohm load at the
+lowest output level must carry 1.2 x 1 pF x the steepest fall at ``op``, in
+the first nanoseconds after a symbol edge as well as in the settled symbol.
+The output must also stay at or above 0.35 V, where the sinks are still
+saturated, and row ``output_level`` holds the lowest level of ``op`` and
+``on`` over the whole 250 MHz sweep, reset included, to that floor at every
+corner, and 0.38 V is sought.
+
+On the crossings of commit 4d57f01, with the logic as Yosys synthesised it,
+``op`` fell at 0.40 V/ns after an edge and reached 0.331 V at fs, -40 C,
+where the 16 sinks and the load carried 0.40 mA against the 0.48 mA needed.
+Each side now has 24 sinks and followers of 96/1 um. In bench ``output``
+the larger sinks alone take 20 to 30 mV from the output, and the wider
+followers give back 55 to 85 mV (sizes changed by hand on commit b031ca1,
+runs not kept). The shaping capacitors are trimmed to
+11 x 10.5 um to hold the pole at 1.7 x f_LO at typical.
+
+The figures below are from ``signoff sim`` of bench ``sweep`` at 250 MHz
+(``--at f_lo=250e6``), with donvec_dac extracted and the other blocks as
+schematics. The fall is the largest drop of ``op`` or ``on`` over 50 ps
+within 5 ns of a symbol edge, and the current is the sinks' at that corner
+(bench ``bias``) plus the load's at the lowest level. Both were read from
+the sweep's waveform outside the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - Lowest (V)
+     - Highest (V)
+     - Fall (V/ns)
+     - Needed (mA)
+     - Sinks and load (mA)
+   * - fs, -40 C, 1.62 V
+     - b031ca1
+     - 0.371
+     - 0.591
+     - 0.239
+     - 0.287
+     - 0.435
+   * - ss, -40 C, 1.62 V
+     - b031ca1
+     - 0.364
+     - 0.603
+     - 0.233
+     - 0.280
+     - 0.411
+   * - fs, -40 C, 1.62 V
+     - e7c9123
+     - 0.402
+     - 0.637
+     - 0.268
+     - 0.322
+     - 0.575
+   * - ss, -40 C, 1.62 V
+     - e7c9123
+     - 0.393
+     - 0.648
+     - 0.263
+     - 0.316
+     - 0.540
+   * - ss, 85 C, 1.62 V
+     - e7c9123
+     - 0.417
+     - 0.669
+     - 0.242
+     - 0.290
+     - 0.545
+   * - ss, 85 C, 1.62 V, res and cap low
+     - e7c9123
+     - 0.447
+     - 0.657
+     - 0.242
+     - 0.290
+     - 0.649
+   * - tt, 27 C, 1.8 V
+     - e7c9123
+     - 0.558
+     - 0.802
+     - 0.277
+     - 0.332
+     - 0.746
+   * - ff, 85 C, 1.98 V
+     - e7c9123
+     - 0.721
+     - 0.948
+     - 0.282
+     - 0.338
+     - 0.978
+
+With the routed logic the fall after an edge is 0.24 to 0.28 V/ns, well
+under the 0.40 V/ns of the synthesised logic, and the present sinks would
+carry 0.40 V/ns with the margin at every corner above. The highest level is
+0.948 V at ff, 85 C, 1.98 V, above the 0.9 V that the plan set to bound the followers' load
+current. The supply power at typical is 4.13 mW against 6 mW (3.47 mW
+before the change). The other rows of the sweep hold at these corners on
+commit e7c9123: phase error 0.180 to 0.210 deg, amplitude spread 0.304 to
+0.343 dB, settling 0.026 to 0.035 deg, lowest tail 0.613 V.
 
 Settling and empty tails
 ------------------------
@@ -257,8 +363,9 @@ Codes 0, 4, 8 and 12 leave one array with no unit on either tail, and any
 code leaves the unused tail of each array empty. An empty tail floats up
 toward 1.0 V and is discharged when the next symbol puts units on it. No
 crossing moves the settling figure near its limit: it is 0.021 to 0.039 deg
-at the crossings and 0.03 to 0.06 deg at the locked corners with the drawn
-arrays, against 2 deg. The keep-alive current of finding R3 is therefore not
+at the crossings (``make crossings`` on commit 4d57f01) and 0.03 to 0.06 deg
+at the locked corners with the drawn arrays (sign-off run on commit
+4d57f01), against 2 deg. The keep-alive current of finding R3 is therefore not
 fitted. It would also add a code-independent drop across the loads, which the
 output window cannot spare.
 
@@ -269,12 +376,16 @@ Bench ``quad`` measures the lag of the quad output's fundamental behind the
 LO source with 5, 9, 12 and 13 units on one tail. The lag grows with the
 unit count, by 0.72 to 0.96 deg of the LO from 5 to 13 units at the
 crossings and the locked corners, which is the opposite sign to the
-C_T x dV / (m x Iu) estimate of R3. One more slice, with 9 units on each
+C_T x dV / (m x Iu) estimate of R3. These quad figures were written with
+commit 05016a6, which added the slices of both quads, and no run of them
+at the crossings was recorded. The sign-off run of that commit reads
+0.853 deg for the fitted lag spread at typical. One more slice, with 9 units on each
 quad as code 2 has, lags 2.2 ps more than the slice with 9 units on one
 quad, so most of the rise follows the output swing rather than the tail's
 own count. A code of the whole circuit swings the output by 12.7 to 13
 units whatever the split between I and Q, so the whole-circuit phase error
-stays at 0.18 to 0.21 deg. The model carries both terms (Model, in the
+stays at 0.18 to 0.21 deg (sign-off run on commit 4d57f01 and crossings on
+the same commit). The model carries both terms (Model, in the
 datasheet).
 
 Drawn arrays
@@ -292,28 +403,40 @@ between the tails and the steering lines.
 The extracted wiring capacitance of each tail is below, from
 ``signoff extract signoff/donvec_dac.toml donvec_dac`` on commit a276909
 (Magic, capacitance only, summed over each net's capacitors to every other
-net). The switch drains add their junctions to it in simulation.
+net). The devices on a tail add about 24.6 fF to it: 8.0 fF in the 13
+switch drains (junction and channel), 11.6 fF in the sources of the two quad
+switches, one of them conducting, and the 5 fF of wiring estimated inside
+the quad. That device share is from the operating point of the extracted
+donvec_dac with both quads and the output stage at ss, 1.62 V, -40 C, code 0
+with the LO static, summed over ngspice's device capacitances on ``ip`` (a
+deck written on commit e7c9123 and not kept). It is taken as the same on
+every tail.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Wiring (fF)
-     - Against 45 fF
+     - Total (fF)
    * - ip
      - 31.91
-     - met
+     - 56.5
    * - qp
      - 31.88
-     - met, 0.1 % from ip
+     - 56.5
    * - in
      - 28.50
-     - met
+     - 53.1
    * - qn
      - 27.82
-     - met, 2.4 % from in
+     - 52.4
 
-The I and Q tails of each sign agree within 2.4 %. The positive tails carry
+Every tail is over the 45 fF of the plan's budget, which was first declared
+met on the wiring alone. The lag spread that this capacitance causes is held
+by row ``model_lag_spread`` (0.853 deg against 1.0 in the sign-off run on
+commit 05016a6), so the quads must not add to it when they are drawn.
+
+The I and Q wiring of each sign agrees within 2.4 %. The positive tails carry
 about 12 % more than the negative ones, so a code's lag depends slightly on
 the signs of its components. The whole-circuit phase error with the
 extracted arrays is 0.18 to 0.20 deg at the corners of the sign-off run on
@@ -365,7 +488,8 @@ each sample.
      - medium
      - None yet. With the routed logic's port buffers, the gap at ss,
        1.62 V, -40 C is 0.15 ns below half the supply and 0.23 ns below
-       1.25 V (see Steering group briefly without a path, in the design
+       1.25 V (sweep deck of commit 05016a6 rerun with the steering lines
+       saved, see Steering group briefly without a path, in the design
        failures). It is kept open.
      - Row ``settling`` (every transition of the sweep, from reset).
        ``logic.one_hot_transitions`` in ``signoff/pending``.
@@ -422,4 +546,130 @@ each sample.
 The reviewer found no fault in reset and its release (recovery needs under
 0.1 ns at ss and rst_n settles 5 ns before the edge), in the hold check,
 which has no flop-to-flop path, in the linearisation of the yield (0.007
-deg off for a 4.5 % group error), or at codes 0, 4, 8 and 12.
+deg off for a 4.5 % group error), or at codes 0, 4, 8 and 12. These
+figures come from that review on paper and have no run behind them.
+
+Second review
+-------------
+
+Once every row was met, the signed-off design was read again by two
+reviewers, one through the netlists, benches, model and layout script and
+one through the sign-off set-up and the documents. A third reviewer read
+the requirements and the revised plan, and found S5. The table keeps the
+findings on the signed-off design with their fixes. Where a fix is not made
+yet, the last column names what will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The command benches ``model`` and ``model_yield`` take the last
+       sample written as the end of the run. ngspice exits 0 after
+       "Timestep too small" with a cut-off waveform, so a fit could come
+       from half a run.
+     - high
+     - A command bench fails on an aborted analysis, on a waveform that
+       stops short of the deck's end time, and on a DC sweep that stops
+       short of its last point.
+     - Will be covered by known-answer tests with a cut-off waveform and
+       an abort line in the log.
+   * - D2
+     - Row ``model_agreement`` compared phase errors after each side's own
+       mean rotation, where the row asks for each code's absolute phase.
+     - high
+     - The figure is the largest per-code difference of absolute phase,
+       and the model's output path is fitted until the row holds.
+     - Will be covered by row ``model_agreement`` on the absolute phase.
+   * - D3
+     - Bench ``bias`` held ``iref`` at 20 uA from t = 0 while vdd ramped,
+       so row ``bias_startup`` could not see the state with no current.
+     - low
+     - ``iref`` rises from zero with vdd over the 1 us ramp. The unit
+       current stays under 0.02 uA for the first 0.5 us of the ramp.
+     - Row ``bias_startup``: 1.047 to 1.063 us at the five corners of
+       ``signoff/donvec.toml`` (``signoff sim signoff/donvec.toml bias
+       --corner`` each, commit 896a024, schematic bias and output stage,
+       extracted donvec_dac).
+   * - D4
+     - The logic was simulated without junction areas or routed wiring,
+       and the flow's 50 fF set_load is under a drawn steering line, so
+       the one-hot gap and the clock-to-steering time were optimistic.
+     - medium
+     - The logic netlist carries junction areas and routed wiring, the
+       set_load is the real line load, and the gap is measured again at
+       ss and sf, -40 C.
+     - Will be covered by rows ``settling`` and ``logic_setup_slack``, and
+       the gap in ``signoff/pending`` until it is closed.
+   * - D5
+     - The follower sinks drew 14 uA each at ss, 1.62 V, and after a symbol
+       edge ``op`` fell at 0.40 V/ns, which needs 0.48 mA into 1 pF with
+       the 1.2 margin against the 0.40 mA of the sinks and the 2 kohm load.
+       ``op`` fell to 0.331 V at fs, -40 C (crossings on commit 4d57f01).
+     - medium
+     - 24 sinks a side, 0.34 mA at ss, 1.62 V, and followers of twice the
+       width to keep the level up (see Output level after a symbol edge).
+     - Row ``output_level``: at least 0.393 V at every corner of
+       ``signoff/donvec.toml`` on commit e7c9123 (see Output level after a
+       symbol edge).
+   * - D6
+     - The 45 fF tail budget was declared met on the wiring alone.
+     - low
+     - The total tail capacitance is given, 52 to 57 fF (see Drawn
+       arrays).
+     - Row ``model_lag_spread``
+   * - D7
+     - Three attempts in the design failures had no run, the crossings
+       were quoted as meeting every row from a run before the routed logic,
+       and the shaping pole was 1.75 x f_LO in the netlist and 1.9 x in the
+       datasheet.
+     - low
+     - Every figure names its run or says that it has none. The crossings
+       are dated to commit 4d57f01. The pole is 1.7 x f_LO at typical
+       (430 MHz), from an AC run of the output stage with both quads
+       carrying 9 units a side and the LO static (commit e7c9123,
+       schematic, deck not kept). Bench ``output``, which has no quad
+       drains, reads 482 MHz.
+     - Reading of this document, the design failures and the datasheet
+   * - D8
+     - The data-switch comment claimed a triode drop under 70 mV, and bench
+       ``units`` held the tails at 0.72 V.
+     - low
+     - At ss, 1.62 V, -40 C the switch's source sits near 0.57 V, so with
+       the tails at 0.75 to 0.80 V, their mean level while carrying units
+       in the sweep, it is saturated with 0.18 to 0.23 V across it (vdsat
+       0.11 V). The comment says so. Bench ``units`` holds the tails 0.85 V
+       under vdd, the mean of that range. At the old 0.72 V the switch had
+       0.16 V across it and was also saturated.
+     - ``unit_sigma_pct`` of bench ``model_yield``. The unit current moves
+       by 2.5 nA between the two tail levels, and over ngspice seeds 1 to
+       8 at ss, 1.62 V, -40 C the unit sigma from the eight group currents
+       is 1.109 % on average at both levels (bench ``units`` run by hand
+       on commit 566043b, extracted donvec_dac).
+   * - D9
+     - CI took 2,717 s on 8 cores, about 4 CPU hours, and would pass its
+       120-minute limit on 2 cores.
+     - high
+     - 100 CPU minutes for the whole of CI.
+     - Will be covered by the CPU time that ``.ci/run`` prints and a table
+       of each bench's cost in the README.
+   * - D10
+     - On a fresh clone ``make phase`` stopped before any simulation,
+       because the Makefile used base notation that dash does not know.
+     - high
+     - The conversion works in any shell, and ``.ci/run`` also runs the
+       README's main job.
+     - Will be covered by ``.ci/run``.
+   * - S5
+     - The earlier CPU budget of 6 CPU minutes a sweep and 1 a DC sample
+       was short by 1.6 to 2.5 times.
+     - medium
+     - A table of points and CPU time for each bench, short DC states
+       with a coarse step while the LO is static, and the smallest port
+       drive that meets 1.5 ns.
+     - Will be covered by the CPU time that ``.ci/run`` prints.

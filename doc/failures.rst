@@ -80,8 +80,10 @@ res_high_po spans 277 to 370 ohm/sq between its corners, the unit current
 follows the bench reference and not the resistor, and the follower gain at
 250 MHz falls to 0.67 there. Three changes were tried on the output stage,
 with the static levels at op against the 0.35 to 0.9 V window as the
-bound. These were decks of donvec_output alone, driven by static currents
-and AC at seven corners and crossings, run once and not kept:
+bound. They were decks of donvec_output alone, driven by static currents
+and AC at seven corners and crossings, on the circuit of commit 760aa67.
+No command, deck or run folder of them was kept, so the figures of the
+three attempts below have no recorded run:
 
 1. A follower of twice the width, or an lvt follower, for more gain (0.67
    to 0.73 at 250 MHz at the worst crossing). The level at op rises by 60
@@ -100,6 +102,14 @@ sign-off run on commit 4d57f01. The crossing is kept as row
 ``fundamental_45_res_low`` of ``signoff/donvec.toml``, which holds it to the
 specification's 300 mVpp. A unit current that tracks res_high_po, or a wider
 output window, would be needed for more.
+
+The first change was later taken for another reason, the fall after a
+symbol edge (see Follower sinks short of the fall after a symbol edge),
+together with 24 sinks a side. With it the fundamental at this crossing is
+344 mVpp and 402 mVpp at ss, 1.62 V, -40 C (``signoff sim
+signoff/donvec.toml phase --corner ss_n40C_1v62,ss_085C_1v62_rlow`` on
+commit e7c9123), and the top of the output rises to 0.948 V at ff, 85 C,
+1.98 V, as that attempt found.
 
 Output level at both ends of the window
 ---------------------------------------
@@ -184,3 +194,21 @@ inputs, which the flow sizes for the 1.5 ns clock-to-steering budget. CI on
 commit 05016a6 then took 2830 s on 8 cores, and 2717 s on 3334ba0, against the 30 minutes sought,
 with ten sweeps, 31 DC test-mode runs, bench ``model`` and its fault each
 carrying a sweep. This is open in ``signoff/pending``.
+
+Follower sinks short of the fall after a symbol edge
+----------------------------------------------------
+
+The 16 follower sinks of each side draw 14 uA each at ss, 1.62 V, not the
+20 uA that their sizing assumed. With the 2 kohm load at the lowest level
+they carried 0.40 mA, while ``op`` fell at 0.40 V/ns after a symbol edge in
+the crossings of commit 4d57f01 (logic as Yosys synthesised it) and
+1.2 x 1 pF at that slope needs 0.48 mA. The routed logic hid the shortfall
+rather than curing it: on commit b031ca1 the fall at fs, 1.62 V, -40 C is
+0.239 V/ns (``signoff sim signoff/crossed/donvec_crossed.toml sweep
+--corner fs_n40C_1v62``). Each side now has 24 sinks. More sink current
+alone lowers the output, and bench ``output`` with 18 units held on one side
+then read about 0.33 V at ss, 1.62 V, -40 C (sink count changed by hand on
+commit b031ca1, run not kept). The followers are therefore twice as wide,
+96/1 um, which lifts the level by 55 to 85 mV, and the shaping capacitors
+are trimmed to 11 x 10.5 um so that the pole stays at 1.7 x f_LO at
+typical.
