@@ -36,12 +36,12 @@ says so and the part stands in ``signoff/pending``.
      - The slew rule is applied at ``op`` with the follower gain of about
        0.8 and counts the 2 kohm load's own pull-down. The shaping pole sits
        between 1.5 and 2 times f_LO, and the followers get 2.0 mA.
-     - Row ``power_tt``. ``sweep`` at ss, 1.62 V, -40 C for the output
-       floor. There, 5 ns or more after a symbol edge, the steepest fall
-       at op is 0.195 V/ns, which needs 0.23 mA into 1 pF with the 1.2
-       margin against 0.40 mA from the sink and the 2 kohm load (sign-off
-       run on commit 4d57f01). In the first nanoseconds after an edge it
-       reaches 0.40 V/ns.
+     - Rows ``power_tt`` and ``output_level``. On the sign-off run of
+       commit 4d57f01 at ss, 1.62 V, -40 C, the steepest fall at op 5 ns or
+       more after a symbol edge was 0.195 V/ns, which needs 0.23 mA into
+       1 pF with the 1.2 margin against 0.40 mA from the sink and the
+       2 kohm load. In the first nanoseconds after an edge it reached
+       0.40 V/ns in the crossings of the same commit (D5 below).
    * - R3
      - With 70 fF on each tail and a 0.37 V dip at the crossing, the quad
        delay is about 100 ps at 13 units and 260 ps at 5, which spreads the
@@ -276,9 +276,9 @@ runs not kept). The shaping capacitors are trimmed to
 The figures below are from ``signoff sim`` of bench ``sweep`` at 250 MHz
 (``--at f_lo=250e6``), with donvec_dac extracted and the other blocks as
 schematics. The fall is the largest drop of ``op`` or ``on`` over 50 ps
-within 5 ns of a symbol edge, and the current is the sinks' at that corner
-(bench ``bias``) plus the load's at the lowest level. Both were read from
-the sweep's waveform outside the benches.
+within 5 ns of a symbol edge, read from the sweep's waveform by a script
+outside the benches. The current is the sinks' at that corner (bench
+``bias``) plus the load's at the lowest level.
 
 .. list-table::
    :header-rows: 1
@@ -349,9 +349,9 @@ the sweep's waveform outside the benches.
 
 With the routed logic the fall after an edge is 0.24 to 0.28 V/ns, well
 under the 0.40 V/ns of the synthesised logic, and the present sinks would
-carry 0.40 V/ns with the margin at every corner above. The highest level is
-0.948 V at ff, 85 C, 1.98 V, above the 0.9 V that the plan set to bound the followers' load
-current. The supply power at typical is 4.13 mW against 6 mW (3.47 mW
+carry 0.40 V/ns with the margin at every corner above. The highest level
+is 0.948 V at ff, 85 C, 1.98 V, above the 0.9 V that the plan set to bound
+the followers' load current. The supply power at typical is 4.13 mW against 6 mW (3.47 mW
 before the change). The other rows of the sweep hold at these corners on
 commit e7c9123: phase error 0.180 to 0.210 deg, amplitude spread 0.304 to
 0.343 dB, settling 0.026 to 0.035 deg, lowest tail 0.613 V.
@@ -379,7 +379,8 @@ crossings and the locked corners, which is the opposite sign to the
 C_T x dV / (m x Iu) estimate of R3. These quad figures were written with
 commit 05016a6, which added the slices of both quads, and no run of them
 at the crossings was recorded. The sign-off run of that commit reads
-0.853 deg for the fitted lag spread at typical. One more slice, with 9 units on each
+0.853 deg for the fitted lag spread at typical. One more slice, with 9
+units on each
 quad as code 2 has, lags 2.2 ps more than the slice with 9 units on one
 quad, so most of the rise follows the output swing rather than the tail's
 own count. A code of the whole circuit swings the output by 12.7 to 13
