@@ -21,7 +21,7 @@ Xgate_set gate_mid vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.8 nf=1 ad=0.145
 * fed from vdd through res_high_po, not from the mirror: the sinks then draw more at high supply
 * and low resistance, which keeps op inside 0.35 to 0.9 v at both ends of the supply range
 Xfeed_vbf vdd vbf vss sky130_fd_pr__res_high_po w=0.69 l=100 $ 20 ua at tt, 14 to 27 ua over the corners
-Xfollower_ref vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ exactly the sink device of the output stage
+Xfollower_ref vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ exactly the sink device of the output stage, mirrored 1:24 to each side
 
 * bypass
 Xbypass_vbn vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.7 pf, lvt so the cap is inverted at vbn
