@@ -595,7 +595,7 @@ yet, the last column names what will cover it.
        current stays under 0.02 uA for the first 0.5 us of the ramp.
      - Row ``bias_startup``: 1.047 to 1.063 us at the five corners of
        ``signoff/donvec.toml`` (``signoff sim signoff/donvec.toml bias
-       --corner`` each, commit 896a024, schematic bias and output stage,
+       --corner`` each, commit e7c9123, schematic bias and output stage,
        extracted donvec_dac).
    * - D4
      - The logic was simulated without junction areas or routed wiring,
@@ -650,8 +650,10 @@ yet, the last column names what will cover it.
      - ``unit_sigma_pct`` of bench ``model_yield``. The unit current moves
        by 2.5 nA between the two tail levels, and over ngspice seeds 1 to
        8 at ss, 1.62 V, -40 C the unit sigma from the eight group currents
-       is 1.109 % on average at both levels (bench ``units`` run by hand
-       on commit 566043b, extracted donvec_dac).
+       is 1.109 % on average at both levels (the deck of bench ``units``
+       of commit 566043b run by ngspice with mismatch on and each tail
+       level set in turn, extracted donvec_dac, runs not kept). Row
+       ``model_yield`` was not rerun.
    * - D9
      - CI took 2,717 s on 8 cores, about 4 CPU hours, and would pass its
        120-minute limit on 2 cores.
