@@ -42,8 +42,8 @@ Block diagram
      - one switching quad of nfet_01v8_lvt (12/0.15 um), used for I and Q
    * - donvec_output
      - two res_high_po loads of about 850 ohm, two shaping capacitors for a
-       pole at 1.7 x 250 MHz at typical with the quad drains and the
-       followers, two source followers (96/1 um) with 24 sinks each
+       pole at 1.74 x 250 MHz at typical with the quad drains and the
+       followers, two source followers (64/0.5 um) with 24 sinks each
    * - donvec_logic
      - 24 reset flip-flops behind the decoder, routed by the stock flow on
        sky130_fd_sc_hd (129 cells, 2479 um2 die)
@@ -296,11 +296,13 @@ waveforms. The ten crossings of the design review (``make crossings``,
 outside CI) were last run on commit 4d57f01 with the synthesised logic.
 
 The output stage was changed after this run (24 sinks a side, followers of
-96/1 um, shaping capacitors of 11 x 10.5 um). On commit e7c9123 the sweep
+64/0.5 um, shaping capacitors of 13 x 12.5 um). On commit b9fc5bb the sweep
 at each corner alone (``signoff sim signoff/donvec.toml sweep --corner
 NAME --at f_lo=250e6``) gives row ``output_level`` 0.393 V at ss, 1.62 V,
--40 C, a highest level of 0.948 V at ff, 85 C, 1.98 V, and 4.13 mW at
-typical. The table above is not yet repeated for it.
+-40 C, a highest level of 0.966 V at ff, 85 C, 1.98 V, and 4.15 mW at
+typical, and bench ``phase`` gives 401.6 mVpp at ss, 1.62 V, -40 C and
+348.3 mVpp at ss, 1.62 V, 85 C with res and cap low. The table above is
+not yet repeated for it.
 
 Model
 -----
@@ -458,7 +460,7 @@ not, and stand in ``signoff/pending`` with their figures:
 - The 45 deg fundamental at ss, 1.62 V, 85 C with res and cap low is
   308 mVpp, short of the 375 mVpp sought for 25 % margin over the limit.
 - The top of the output window, 0.9 V. With the output stage of commit
-  e7c9123 ``op`` and ``on`` reach 0.948 V at ff, 85 C, 1.98 V. The floor
+  b9fc5bb ``op`` and ``on`` reach 0.966 V at ff, 85 C, 1.98 V. The floor
   sought, 0.38 V, is met with 0.393 V at ss, 1.62 V, -40 C.
 - The logic's setup and hold slack are 0.205 and 0.328 ns against 2 ns
   sought. Under the 1.5 ns clock-to-steering limit the two add up to less

@@ -242,7 +242,7 @@ found three weak points, which were mended, kept as rows or listed:
   bench was harsher: at ss, 1.62 V, -40 C with res high it read 0.348 V
   (``signoff sim signoff/donvec.toml output --corner ss_n40C_1v62`` on
   commit 4d57f01), 2 mV under the window. With the present output stage
-  the same command reads 0.382 V (commit e7c9123).
+  the same command reads 0.384 V (commit b9fc5bb).
 - At sf and ss, -40 C, 1.62 V a group moving from a tail to the dump has no
   steering line above half the supply for up to 1.12 ns, where the
   schematic with 5 fF of estimated wiring a line showed up to 270 ps. The dump line comes from a set
@@ -259,19 +259,20 @@ Output level after a symbol edge
 The follower must never slew, so its sinks and the 2 kohm load at the
 lowest output level must carry 1.2 x 1 pF x the steepest fall at ``op``, in
 the first nanoseconds after a symbol edge as well as in the settled symbol.
-The output must also stay at or above 0.35 V, where the sinks are still
-saturated, and row ``output_level`` holds the lowest level of ``op`` and
-``on`` over the whole 250 MHz sweep, reset included, to that floor at every
-corner, and 0.38 V is sought.
+Row ``output_level`` holds the lowest level of ``op`` and ``on`` over the
+whole 250 MHz sweep, reset included, at or above 0.35 V at every corner, so
+that the sinks stay saturated. The budget sought is 0.38 V.
 
 On the crossings of commit 4d57f01, with the logic as Yosys synthesised it,
 ``op`` fell at 0.40 V/ns after an edge and reached 0.331 V at fs, -40 C,
 where the 16 sinks and the load carried 0.40 mA against the 0.48 mA needed.
-Each side now has 24 sinks and followers of 96/1 um. In bench ``output``
-the larger sinks alone take 20 to 30 mV from the output, and the wider
-followers give back 55 to 85 mV (sizes changed by hand on commit b031ca1,
-runs not kept). The shaping capacitors are trimmed to
-11 x 10.5 um to hold the pole at 1.7 x f_LO at typical.
+Each side now has 24 sinks and followers of 64/0.5 um. In bench ``output``
+the larger sinks alone take 20 to 40 mV from the output, and the wider
+followers give back 55 to 130 mV (sizes changed by hand on commit b031ca1,
+runs not kept). Followers of 96/1 um gave the same level but made the quad
+lag follow the output swing (see the design failures). The shaping
+capacitors are 13 x 12.5 um, which keeps the pole at 1.74 x f_LO at
+typical.
 
 The figures below are from ``signoff sim`` of bench ``sweep`` at 250 MHz
 (``--at f_lo=250e6``), with donvec_dac extracted and the other blocks as
@@ -305,56 +306,56 @@ outside the benches. The current is the sinks' at that corner (bench
      - 0.280
      - 0.411
    * - fs, -40 C, 1.62 V
-     - e7c9123
-     - 0.402
-     - 0.637
-     - 0.268
-     - 0.322
-     - 0.575
+     - b9fc5bb
+     - 0.401
+     - 0.641
+     - 0.312
+     - 0.374
+     - 0.574
    * - ss, -40 C, 1.62 V
-     - e7c9123
+     - b9fc5bb
      - 0.393
-     - 0.648
-     - 0.263
+     - 0.653
      - 0.316
+     - 0.379
      - 0.540
    * - ss, 85 C, 1.62 V
-     - e7c9123
+     - b9fc5bb
      - 0.417
-     - 0.669
-     - 0.242
-     - 0.290
+     - 0.678
+     - 0.283
+     - 0.340
      - 0.545
    * - ss, 85 C, 1.62 V, res and cap low
-     - e7c9123
-     - 0.447
-     - 0.657
-     - 0.242
-     - 0.290
-     - 0.649
+     - b9fc5bb
+     - 0.452
+     - 0.666
+     - 0.304
+     - 0.365
+     - 0.652
    * - tt, 27 C, 1.8 V
-     - e7c9123
-     - 0.558
-     - 0.802
-     - 0.277
-     - 0.332
-     - 0.746
+     - b9fc5bb
+     - 0.566
+     - 0.815
+     - 0.323
+     - 0.388
+     - 0.750
    * - ff, 85 C, 1.98 V
-     - e7c9123
-     - 0.721
-     - 0.948
-     - 0.282
-     - 0.338
-     - 0.978
+     - b9fc5bb
+     - 0.737
+     - 0.966
+     - 0.334
+     - 0.401
+     - 0.986
 
-With the routed logic the fall after an edge is 0.24 to 0.28 V/ns, well
-under the 0.40 V/ns of the synthesised logic, and the present sinks would
-carry 0.40 V/ns with the margin at every corner above. The highest level
-is 0.948 V at ff, 85 C, 1.98 V, above the 0.9 V that the plan set to bound
-the followers' load current. The supply power at typical is 4.13 mW against 6 mW (3.47 mW
-before the change). The other rows of the sweep hold at these corners on
-commit e7c9123: phase error 0.180 to 0.210 deg, amplitude spread 0.304 to
-0.343 dB, settling 0.026 to 0.035 deg, lowest tail 0.613 V.
+With the routed logic and the present output stage the fall after an edge
+is 0.28 to 0.34 V/ns, under the 0.40 V/ns of the synthesised logic. The
+present sinks would carry 0.40 V/ns with the margin at every corner above. The highest level is 0.966 V at ff, 85 C, 1.98 V,
+above the 0.9 V that the plan set to bound the followers' load current.
+The supply power at typical is 4.15 mW against 6 mW (3.47 mW before the
+change). The other rows of the sweep hold at these corners on commit
+b9fc5bb: phase error 0.160 to 0.195 deg, amplitude spread 0.302 to
+0.322 dB, settling 0.025 to 0.033 deg, lowest tail 0.613 V.
 
 Settling and empty tails
 ------------------------
@@ -595,7 +596,7 @@ yet, the last column names what will cover it.
        current stays under 0.02 uA for the first 0.5 us of the ramp.
      - Row ``bias_startup``: 1.047 to 1.063 us at the five corners of
        ``signoff/donvec.toml`` (``signoff sim signoff/donvec.toml bias
-       --corner`` each, commit e7c9123, schematic bias and output stage,
+       --corner`` each, commit b9fc5bb, schematic bias and output stage,
        extracted donvec_dac).
    * - D4
      - The logic was simulated without junction areas or routed wiring,
@@ -613,10 +614,10 @@ yet, the last column names what will cover it.
        the 1.2 margin against the 0.40 mA of the sinks and the 2 kohm load.
        ``op`` fell to 0.331 V at fs, -40 C (crossings on commit 4d57f01).
      - medium
-     - 24 sinks a side, 0.34 mA at ss, 1.62 V, and followers of twice the
-       width to keep the level up (see Output level after a symbol edge).
+     - 24 sinks a side, 0.34 mA at ss, 1.62 V, and followers of 64/0.5 um
+       to keep the level up (see Output level after a symbol edge).
      - Row ``output_level``: at least 0.393 V at every corner of
-       ``signoff/donvec.toml`` on commit e7c9123 (see Output level after a
+       ``signoff/donvec.toml`` on commit b9fc5bb (see Output level after a
        symbol edge).
    * - D6
      - The 45 fF tail budget was declared met on the wiring alone.
@@ -631,11 +632,11 @@ yet, the last column names what will cover it.
        datasheet.
      - low
      - Every figure names its run or says that it has none. The crossings
-       are dated to commit 4d57f01. The pole is 1.7 x f_LO at typical
-       (430 MHz), from an AC run of the output stage with both quads
-       carrying 9 units a side and the LO static (commit e7c9123,
+       are dated to commit 4d57f01. The pole is 1.74 x f_LO at typical
+       (436 MHz), from an AC run of the output stage with both quads
+       carrying 9 units a side and the LO static (commit b9fc5bb,
        schematic, deck not kept). Bench ``output``, which has no quad
-       drains, reads 482 MHz.
+       drains, reads 501 MHz.
      - Reading of this document, the design failures and the datasheet
    * - D8
      - The data-switch comment claimed a triode drop under 70 mV, and bench

@@ -103,13 +103,13 @@ sign-off run on commit 4d57f01. The crossing is kept as row
 specification's 300 mVpp. A unit current that tracks res_high_po, or a wider
 output window, would be needed for more.
 
-The first change was later taken for another reason, the fall after a
-symbol edge (see Follower sinks short of the fall after a symbol edge),
-together with 24 sinks a side. With it the fundamental at this crossing is
-344 mVpp and 402 mVpp at ss, 1.62 V, -40 C (``signoff sim
+A follower of larger W/L, 64/0.5 um, was later taken for another reason,
+the fall after a symbol edge (see Follower sinks short of the fall after a
+symbol edge), together with 24 sinks a side. With it the fundamental at
+this crossing is 348 mVpp and 402 mVpp at ss, 1.62 V, -40 C (``signoff sim
 signoff/donvec.toml phase --corner ss_n40C_1v62,ss_085C_1v62_rlow`` on
-commit e7c9123), and the top of the output rises to 0.948 V at ff, 85 C,
-1.98 V, as that attempt found.
+commit b9fc5bb), and the top of the output rises to 0.966 V at ff, 85 C,
+1.98 V, as the first attempt found.
 
 Output level at both ends of the window
 ---------------------------------------
@@ -206,9 +206,23 @@ the crossings of commit 4d57f01 (logic as Yosys synthesised it) and
 rather than curing it: on commit b031ca1 the fall at fs, 1.62 V, -40 C is
 0.239 V/ns (``signoff sim signoff/crossed/donvec_crossed.toml sweep
 --corner fs_n40C_1v62``). Each side now has 24 sinks. More sink current
-alone lowers the output, and bench ``output`` with 18 units held on one side
-then read about 0.33 V at ss, 1.62 V, -40 C (sink count changed by hand on
-commit b031ca1, run not kept). The followers are therefore twice as wide,
-96/1 um, which lifts the level by 55 to 85 mV, and the shaping capacitors
-are trimmed to 11 x 10.5 um so that the pole stays at 1.7 x f_LO at
+alone lowers the output by 20 to 40 mV, and bench ``output`` with 18 units
+held on one side then read about 0.33 V at ss, 1.62 V, -40 C (sink count
+changed by hand on commit b031ca1, runs not kept). The followers are
+therefore 64/0.5 um in place of 48/1 um, which lifts the level by 55 to
+130 mV (next note).
+
+Long followers made the quad lag follow the output swing
+--------------------------------------------------------
+
+The first fix of the sinks doubled the followers to 96/1 um for the same
+lift. Their gate capacitance, bootstrapped by a gain that moves with the
+output level, then added a lag at the quad output that grew with the output
+swing. The model's swing term rose from 0.56 to 0.89 ps a unit, and the
+fitted lag spread at typical from 0.853 to 1.040 deg against the 1.0 deg of
+row ``model_lag_spread`` (``signoff sim signoff/donvec.toml model --corner
+tt_027C_1v80`` on commit 4f251cf). Followers of 64/0.5 um give the same
+level with a third of the gate area. With them the swing term is 0.38 ps a
+unit and the lag spread 0.784 deg (same command on commit b9fc5bb). The
+shaping capacitors are 13 x 12.5 um, which keeps the pole at 1.74 x f_LO at
 typical.
