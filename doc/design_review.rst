@@ -579,8 +579,11 @@ yet, the last column names what will cover it.
      - A command bench fails on an aborted analysis, on a waveform that
        stops short of the deck's end time, and on a DC sweep that stops
        short of its last point.
-     - Will be covered by known-answer tests with a cut-off waveform and
-       an abort line in the log.
+     - Known-answer tests in ``tests/test_model.py``: a cut-off waveform,
+       an abort line in the log, a DC sweep that stops short, a missing
+       table, and a complete run that passes. Every simulation of the
+       benches ``model``, ``model_yield`` and ``quad`` goes through that
+       check.
    * - D2
      - Row ``model_agreement`` compared phase errors after each side's own
        mean rotation, where the row asks for each code's absolute phase.
@@ -668,7 +671,9 @@ yet, the last column names what will cover it.
      - high
      - The conversion works in any shell, and ``.ci/run`` also runs the
        README's main job.
-     - Will be covered by ``.ci/run``.
+     - ``.ci/run``, which runs ``make phase`` before ``make test``. The
+       Makefile converts ``CODE`` with Python and stops on a code that is
+       not four binary digits.
    * - S5
      - The earlier CPU budget of 6 CPU minutes a sweep and 1 a DC sample
        was short by 1.6 to 2.5 times.

@@ -26,14 +26,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export DONT_USE_CELLS = sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* sky130_fd_sc_hd__dfbb*
 
 # port drive
-# The flops and the dump-line inverters drive the steering lines themselves, because port
-# buffers (24 buf_12) cost 720 transistors in every whole-circuit bench. Timing-driven placement
-# and the buffering moves of repair_timing would put a buf_12 or bufbuf_8 on each line again,
-# so the lines are repaired by sizing alone: the tail-line flops become dfrtp_2 and the dump
-# inverters inv_2.
-export DONT_BUFFER_PORTS = 1
-export GPL_TIMING_DRIVEN = 0
-export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap
+# The flow keeps its buf_12 port buffers. Without them (DONT_BUFFER_PORTS, sizing only) the
+# dfrtp_2 flops drive the 67 fF lines so slowly that in a move from one tail to the other both
+# switches are off for 0.85 ns at ss, -40 C, and the recharge of the unit's common node pulls
+# op or on down to 0.345 V. The netlist writer folds the buffers' fingers, so each costs the
+# benches 6 devices rather than 32.
 
 # clock
 # TritonCTS puts at least two buffers on clk, about 0.55 ns at the slow corner, which the 1.5 ns

@@ -91,3 +91,29 @@ def test_a_driven_net_without_wiring_fails(tmp_path):
     spef.write_text(SPEF.replace("*D_NET *3 0.0001\n*END\n", ""))
     with pytest.raises(SystemExit):
         logic_netlist.build(module(), "top", kit(tmp_path), {}, wiring=logic_netlist.read_spef(spef))
+
+
+def test_parallel_fingers_fold_into_one_device():
+    lines = [
+        "X0 VGND n X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+        "X1 X n VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+        "X2 VGND n X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+        "X3 X n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    ]
+    folded = logic_netlist.merged(lines)
+    assert len(folded) == 2
+    nfet = next(line for line in folded if "nfet" in line)
+    assert nfet.endswith(" m=3")
+    assert "m=" not in next(line for line in folded if "pfet" in line)
+
+
+def test_fingers_of_other_sizes_or_nodes_stay_apart():
+    lines = [
+        "X0 VGND n X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.0683 pd=1.88 ps=1.51",
+        "X1 VGND n X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+        "X2 VGND m X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+        "X3 X n VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.0683 as=0.1885 pd=1.51 ps=1.88",
+    ]
+    folded = logic_netlist.merged(lines)
+    assert len(folded) == 3
+    assert sum(line.endswith(" m=2") for line in folded) == 1

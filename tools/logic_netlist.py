@@ -3,8 +3,9 @@
 
 The instance pins follow the .subckt lines of the kit's cell SPICE file,
 which Yosys's own write_spice does not. Every cell used is copied from that
-file under a name of its own, with ad, as, pd and ps on each transistor, and
-each routed net gets its extracted capacitance from the flow's SPEF.
+file under a name of its own, with ad, as, pd and ps on each transistor and
+identical parallel fingers folded into one device, and each routed net gets
+its extracted capacitance from the flow's SPEF.
 """
 
 import argparse
@@ -80,6 +81,33 @@ def junctions(pins, devices):
     return lines
 
 
+def merged(lines):
+    """Device lines with identical parallel fingers folded into one device of m fingers.
+
+    A kit cell draws a wide driver as fingers of one size, each its own device, and each
+    device costs the same at every time point however wide it is. Fingers that share
+    every node, with drain and source taken either way round, and every size are one
+    device of m = fingers, which ngspice simulates exactly as the parallel copies,
+    except that the copies share one mismatch draw.
+    """
+    groups = {}
+    for line in lines:
+        name, drain, gate, source, body, model, *sizes = line.split()
+        params = dict(item.split("=", 1) for item in sizes)
+        if source < drain:
+            drain, source = source, drain
+            params["ad"], params["as"] = params["as"], params["ad"]
+            params["pd"], params["ps"] = params["ps"], params["pd"]
+        key = (drain, gate, source, body, model, tuple(sorted(params.items())))
+        groups.setdefault(key, []).append(name)
+    folded = []
+    for (drain, gate, source, body, model, params), names in groups.items():
+        sizes = " ".join(f"{key}={value}" for key, value in params)
+        count = f" m={len(names)}" if len(names) > 1 else ""
+        folded.append(f"{names[0]} {drain} {gate} {source} {body} {model} {sizes}{count}")
+    return folded
+
+
 def local_cells(used, kit_cells):
     lines = []
     for kind in sorted(used):
@@ -87,7 +115,7 @@ def local_cells(used, kit_cells):
         if not devices:
             raise SystemExit(f"cell {kind} has no transistors in the kit SPICE file")
         lines.append(f".subckt {local_name(kind)} {' '.join(pins)}")
-        lines.extend(junctions(pins, devices))
+        lines.extend(merged(junctions(pins, devices)))
         lines.append(f".ends {local_name(kind)}")
     return lines
 

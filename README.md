@@ -107,16 +107,17 @@ and this builds everything from source and passes the tests (pytest, then
 
 | Target | Does |
 |---|---|
-| `make logic` | runs the stock OpenROAD flow on `rtl/donvec_logic.sv` (sky130hd, about 2 minutes) and writes the routed netlist as `build/donvec_logic.v` and `build/donvec_logic.spice` |
+| `make logic` | runs the stock OpenROAD flow on `rtl/donvec_logic.sv` (sky130hd, about 3 minutes) and writes the routed netlist as `build/donvec_logic.v`, and as `build/donvec_logic.spice` with junction areas, the flow's extracted wiring and the wire to the arrays |
 | `make model` | compiles `model/donvec_model.va` with OpenVAF into `build/donvec_model.osdi` |
 | `make logic_bench` | the logic's self-checking testbench and reset test in Icarus, on the RTL and the routed netlist |
-| `make flow` | the routed flow alone, its figures in `build/flow/figures.txt` |
+| `make flow` | the routed flow alone, and its figures from `build/flow/figures.txt`, which bench `flow` reads |
 | `make layout` | draws donvec_dac into `build/layout/donvec_dac.gds` |
 | `make tables` | gm/ID, fT and Cgg/gm tables of nfet_01v8 and pfet_01v8 in `build/tables/` |
 | `make phase CODE=0101 CORNER=ss VDD=1.62 TEMP=-40` | one symbol's phase and amplitude |
 | `make sweep CORNER=all` | all sixteen codes at 250 MHz (and at 400 MHz) at every corner |
 | `make mc` | the DC test-mode run over 30 fixed mismatch seeds at ss, 1.62 V, -40 C |
 | `make tester` | the tester's phase table at one corner |
+| `make gap` | the one-hot gap of every steering group at ss and sf, -40 C, 1.62 V, into `build/gap.txt` (about 5 CPU minutes a corner, never run by CI) |
 | `make crossings JOBS=6` | the block benches, the sweep and the phase of codes 0 and 2 at the ten crossed corners of `signoff/crossed/donvec_crossed.toml`, into `build/crossings/` (about 100 CPU minutes, never run by CI) |
 | `make test` | pytest, `signoff run` on every configuration, then `signoff/pending` |
 | `make plots` | the datasheet's plots in `doc/plots/` from the run folders of the last `make test`, and the layout picture |
