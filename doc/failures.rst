@@ -226,3 +226,82 @@ level with a third of the gate area. With them the swing term is 0.38 ps a
 unit and the lag spread 0.784 deg (same command on commit b9fc5bb). The
 shaping capacitors are 13 x 12.5 um, which keeps the pole at 1.74 x f_LO at
 typical.
+
+Main job stopped under dash
+---------------------------
+
+``make phase`` converted ``CODE`` with the shell's base notation
+``$((2#0010))``. make runs its recipes with /bin/sh, which is dash on a fresh
+machine and does not know that notation, so the phase bench ran with an
+empty code and ngspice failed. The Makefile now converts the code with
+Python and stops on a code that is not four binary digits, and ``.ci/run``
+runs ``make phase`` before the tests.
+
+Cut-off runs read as complete
+-----------------------------
+
+ngspice exits 0 after "Timestep too small" or an aborted analysis, and
+``wrdata`` writes the part that was simulated. The benches ``model`` and
+``model_yield`` took the last sample as the end of the run, so a fit could
+come from half a run. Every simulation of those benches and of bench
+``quad`` is now failed on an abort line in its log, on a table whose last
+point falls short of the deck's end time, and on a DC sweep that stops
+before its last point, with known-answer tests for each case.
+
+Model off in absolute phase
+---------------------------
+
+Judged on absolute phase, the model was 0.13 to 0.37 deg off the
+transistors at typical (0.37 deg at code 13 in ``signoff sim
+signoff/donvec.toml model --corner tt_027C_1v80`` on commit b031ca1, and up
+to 0.60 deg in the CI run of that commit), and 2 to 4 % high in amplitude.
+Three causes were found in turn. The followers were fitted small-signal at
+one idle level from bench ``output``, with no quads attached, while their
+phase at 250 MHz moves with the output level (-17.36 deg at 5 units, -17.75
+deg with both quads). The negative tails of the extracted arrays lag 0.80 ps
+more than the positive ones. The extra lag and gain of a loaded output
+followed the units that the loads carry rather than the output swing. The
+three attempts gave 0.262, 0.125 and 0.077 deg. The follower, the negative
+tail and the load terms are now fitted from slices of the whole analog path
+on the same netlist, and the row reads 0.080 deg on the circuit of commit
+6428d6b.
+
+Netlist expansion dominated the model benches
+---------------------------------------------
+
+The quad and model benches ran all their slices in one deck, and ngspice's
+subcircuit expansion grows faster than the number of devices in a deck. One
+deck of seven slices spent 117 s expanding and 34 s parsing against 29 s
+of analysis, while one slice alone takes 4.3 s. Each slice now runs in its
+own ngspice, and the tables are merged on the union of their time points.
+
+Sweep accuracy above a 100 ps step
+----------------------------------
+
+The sweep's step cap is the largest share of its time points, so a longer
+cap was tried. At typical the largest phase error rose from 0.19 deg with
+a 50 or 100 ps cap to 0.26 deg with 125 ps and 0.31 deg with 150 ps, and the
+settling figure from 0.03 to 0.08 to 0.11 deg (``signoff sim`` on commit
+0b5b90c). About 0.04 deg of the change at 125 ps comes from the DFT's
+trapezoid rule on the sparser samples. The cap is 100 ps at both LO
+frequencies.
+
+Slow steering lines without port buffers
+----------------------------------------
+
+To cut the cost of the logic in every bench, the flow was run with
+``DONT_BUFFER_PORTS`` and sizing only, which left the dfrtp_2 flops and
+inv_2 dump inverters to drive the 67 fF lines. The flow met its timing
+(setup slack 0.114 ns), but the lines' edges slowed so that in a move from
+one tail to the other both switches were off for up to 0.85 ns at ss,
+-40 C (0.89 ns at sf, -40 C) against 0.19 ns before, and the recharge of
+each unit's common node pulled ``on`` down to 0.345 V two nanoseconds
+after the edge, under the 0.35 V of row ``output_level`` (``signoff sim``
+sweep and bench ``gap`` on commit 6428d6b). A dump inverter of four times
+the drive shortened the gap only to 0.74 ns and left the output at 0.346 V.
+The port buffers are kept. The netlist writer instead folds the identical
+parallel fingers of every kit cell into one device, so a ``buf_12`` costs
+6 devices in the benches rather than 32. With the buffers the gap is
+0.19 ns at ss and sf, -40 C (bench ``gap`` on the circuit of commit
+d8c7794), and row ``output_level`` reads 0.393 V at ss, -40 C in the CI run
+of that commit.

@@ -13,22 +13,21 @@ from pathlib import Path
 POINTS = re.compile(r"^accepted_points = ([0-9.eE+-]+)", re.MULTILINE)
 TRANSIENT = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)", re.MULTILINE)
 COMMAND = re.compile(r"^\S+: ([0-9.]+) s of cpu$", re.MULTILINE)
+LO = re.compile(r"_f_lo_([0-9.eE+]+)$")
 
 
 def run_cost(folder):
-    """(points, cpu seconds) of one run folder, or None where it holds no simulation log."""
+    """(points, cpu seconds) of one run folder, or None where it ran no ngspice (the logic and flow benches)."""
     deck, command = folder / "run.log", folder / "command.log"
     if deck.is_file():
         text = deck.read_text(errors="replace")
         points, seconds = POINTS.findall(text), TRANSIENT.findall(text)
-        if len(points) != 1 or len(seconds) != 1:
+        if len(points) > 1 or len(seconds) > 1:
             raise SystemExit(f"{deck} has {len(points)} point counts and {len(seconds)} analysis times")
-        return int(float(points[0])), float(seconds[0])
+        return (int(float(points[0])) if points else None, float(seconds[0]) if seconds else None)
     if command.is_file():
         seconds = COMMAND.findall(command.read_text(errors="replace"))
-        if not seconds:
-            raise SystemExit(f"{command} logs no simulation")
-        return None, sum(float(value) for value in seconds)
+        return (None, sum(float(value) for value in seconds)) if seconds else None
     return None
 
 
@@ -41,9 +40,13 @@ def collect(root):
         if "spec" not in parts or len(parts) != parts.index("spec") + 3:
             continue
         where = parts.index("spec")
+        bench = parts[where + 1]
+        frequency = LO.search(parts[where + 2])
+        if frequency:
+            bench += f" at {float(frequency.group(1)) / 1e6:g} MHz"
         cost = run_cost(folder)
         if cost is not None:
-            benches[("/".join(parts[:where]), parts[where + 1])].append(cost)
+            benches[("/".join(parts[:where]), bench)].append(cost)
     return benches
 
 
@@ -52,11 +55,12 @@ def table(benches):
     total = 0.0
     for (label, bench), costs in sorted(benches.items()):
         points = [count for count, _ in costs if count is not None]
-        seconds = sum(value for _, value in costs)
-        total += seconds
-        span = "-" if not points else (f"{min(points):,}" if min(points) == max(points)
-                                        else f"{min(points):,} to {max(points):,}")
-        lines.append(f"| {label} | {bench} | {len(costs)} | {span} | {seconds:.0f} |")
+        timed = [value for _, value in costs if value is not None]
+        total += sum(timed)
+        span = "not printed" if not points else (f"{min(points):,}" if min(points) == max(points)
+                                                 else f"{min(points):,} to {max(points):,}")
+        cpu = "not printed" if not timed else f"{sum(timed):.0f}"
+        lines.append(f"| {label} | {bench} | {len(costs)} | {span} | {cpu} |")
     lines.append(f"| all | | {sum(len(c) for c in benches.values())} | | {total:.0f} |")
     return "\n".join(lines)
 

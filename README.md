@@ -26,62 +26,100 @@ dummy units, and every bench simulates their extracted netlist.
 ## Results
 
 Worst figure of each row over the corners of the sign-off run, from
-`bash .ci/run` on a clean clone of commit 3334ba0 with an empty HOME. It
-ended SIGNOFF PASS for both configurations and took 2717 s on 8 cores. The
-same run on commit 05016a6, whose run folders the plots come from, gave
-identical figures in 2830 s. The
-datasheet, `doc/datasheet.rst`, gives each figure with its conditions and
-the model's parameters. donvec_dac, the drawn core, is simulated from the
-netlist that Magic extracts from its layout (capacitance only). The bias,
-quads and output stage are schematics with estimated wire loads, and the
-logic is its routed netlist as the kit's sky130_fd_sc_hd transistors.
-"Extracted" below means exactly that mix. The corners are the four locked
-ones and ss_085C_1v62_rlow (ss, 1.62 V, 85 C with res and cap low), which
-``signoff/donvec.toml`` adds because the fundamental is least there.
+`bash .ci/run` on a clean clone of commit d8c7794 with an empty HOME. It
+ended SIGNOFF PASS for both configurations, caught every planted fault, and
+took 1112 s and 92.9 CPU minutes on 8 cores. The datasheet,
+`doc/datasheet.rst`, gives each figure with its conditions and the model's
+parameters. donvec_dac, the drawn core, is simulated from the netlist that
+Magic extracts from its layout (capacitance only). The bias, quads and
+output stage are schematics with estimated wire loads, and the logic is its
+routed netlist as the kit's sky130_fd_sc_hd transistors, with junction
+areas and the flow's extracted wiring. "Extracted" below means exactly that
+mix. The corners are the four locked ones and ss_085C_1v62_rlow (ss, 1.62 V,
+85 C with res and cap low), which ``signoff/donvec.toml`` adds because the
+fundamental is least there.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | function_tt, function: codes within 11.25 deg at 250 MHz | at least 16 | 16 codes | every corner | extracted |
-| dc_phase_error_tt: maximum phase error, test mode at DC | at most 1.2 deg | 0.256 deg | tt_027C_1v80 | extracted |
-| phase_error_250m: maximum phase error at 250 MHz | at most 3.0 deg | 0.195 deg | tt_027C_1v80 | extracted |
-| dc_phase_error_mc: mean + 3 sigma of the DC maximum phase error, 30 seeds | at most 2.0 deg | 0.592 deg | ss_n40C_1v62 | extracted |
-| amplitude_spread_250m: amplitude spread over the codes | at most 0.6 dB | 0.356 dB | ss_085C_1v62 | extracted |
-| fundamental_45: differential fundamental at the 45 deg code | at least 300 mVpp | 371 mVpp | ss_n40C_1v62 | extracted |
-| settling: phase 10 ns after the clock edge against its final value | at most 2 deg | 0.036 deg | ss_085C_1v62 | extracted |
-| power_tt: supply power over the sweep | at most 6 mW | 3.47 mW | tt_027C_1v80 | extracted |
-| model_agreement: model against transistors, each code | at most 0.3 deg | 0.136 deg | tt_027C_1v80 | model and extracted |
+| dc_phase_error_tt: maximum phase error, test mode at DC | at most 1.2 deg | 0.224 deg | tt_027C_1v80 | extracted |
+| phase_error_250m: maximum phase error at 250 MHz | at most 3.0 deg | 0.207 deg | tt_027C_1v80 | extracted |
+| dc_phase_error_mc: mean + 3 sigma of the DC maximum phase error, 30 seeds | at most 2.0 deg | 0.653 deg | ss_n40C_1v62 | extracted |
+| amplitude_spread_250m: amplitude spread over the codes | at most 0.6 dB | 0.322 dB | ss_085C_1v62 | extracted |
+| fundamental_45: differential fundamental at the 45 deg code | at least 300 mVpp | 402 mVpp | ss_n40C_1v62 | extracted |
+| settling: phase 10 ns after the clock edge against its final value | at most 2 deg | 0.082 deg | ss_n40C_1v62 | extracted |
+| power_tt: supply power over the sweep | at most 6 mW | 4.18 mW | tt_027C_1v80 | extracted |
+| model_agreement: model against transistors, absolute phase of each code | at most 0.3 deg | 0.080 deg | tt_027C_1v80 | model and extracted |
 | logic_bench, logic_reset: testbench failures, unknown bits after reset | 0, 0 | 0, 0 | RTL and routed netlist | Icarus |
 | logic_route: routing violations | 0 | 0 | slow and fast | routed logic |
-| logic_setup_slack, logic_hold_slack: at 50 MHz, 5 % derate | at least 0 ns | 0.205 ns, 0.328 ns | slow, fast | routed logic |
-| phase_error_400m (stretch): maximum phase error at 400 MHz | at most 2.0 deg | 0.307 deg | ff_085C_1v98 | extracted |
+| logic_setup_slack, logic_hold_slack: at 50 MHz, 5 % derate | at least 0 ns | 0.186 ns, 0.331 ns | slow, fast | routed logic |
+| phase_error_400m (stretch): maximum phase error at 400 MHz | at most 2.0 deg | 0.354 deg | tt_027C_1v80 | extracted |
 | model_yield (stretch): draws under 2.5 deg, 3 samples | at least 99 % | 100 % | ss_n40C_1v62 | model |
-| fundamental_45_res_low: fundamental at the 45 deg code, low resistor corner | at least 300 mVpp | 308 mVpp | ss_085C_1v62_rlow | extracted |
-| tail_headroom: lowest quad tail voltage over the sweep | at least 0.55 V | 0.613 V | ss_n40C_1v62 | extracted |
-| bias_startup: unit current within 1 % after a 1 us supply ramp | at most 2 us | 1.059 us | ss_085C_1v62 | extracted |
-| model_lag_spread: fitted quad lag from 5 to 13 units | at most 1.0 deg | 0.853 deg | tt_027C_1v80 | model fit |
-| dac_dc_phase_error: DC phase error of the drawn arrays alone (``signoff/donvec_dac.toml``) | at most 0.4 deg | 0.305 deg | ss_085C_1v62 | extracted |
+| fundamental_45_res_low: fundamental at the 45 deg code, low resistor corner | at least 300 mVpp | 349 mVpp | ss_085C_1v62_rlow | extracted |
+| tail_headroom: lowest quad tail voltage over the sweep | at least 0.55 V | 0.612 V | ss_n40C_1v62 | extracted |
+| output_level: lowest level of op and on over the sweep | at least 0.35 V | 0.393 V | ss_n40C_1v62 | extracted |
+| bias_startup: unit current within 1 % after a 1 us ramp of supply and reference | at most 2 us | 1.063 us | ff_085C_1v98 | extracted |
+| model_lag_spread: fitted quad lag from 5 to 13 units (bench quad) | at most 1.0 deg | 0.784 deg | tt_027C_1v80 | model fit |
+| dac_dc_phase_error: DC phase error of the drawn arrays alone (``signoff/donvec_dac.toml``) | at most 0.4 deg | 0.255 deg | ss_085C_1v62 | extracted |
 
 The rows from fundamental_45_res_low on are the project's own, from the
-architecture's headroom, start-up and switching-skew budgets and from the
-schematic figure of the arrays. Every planted fault was caught in that run:
-shaping capacitors of four times the area take the 45 deg fundamental
-under 300 mVpp, quad switches 4 um wide in place of 12 take the fitted lag
-spread over 1.0 deg, a reset that clears the dump lines fails the logic
-testbench, and a unit wired to the wrong steering group fails LVS.
+architecture's headroom, start-up, output-level and switching-skew budgets
+and from the schematic figure of the arrays. The model is judged on each
+code's absolute phase with no mean rotation taken off, against the sixteen
+codes held static on the same netlist. Every planted fault was caught in
+that run: shaping capacitors of four times the area take the 45 deg
+fundamental to 192 mVpp, quad switches 4 um wide in place of 12 take the
+fitted lag spread to 1.17 deg, a reset that clears the dump lines gives 90
+testbench failures, and a unit wired to the wrong steering group fails LVS.
 
 The budgets that are not met stand in `signoff/pending`: the margin of the
-fundamental at the low resistor corner, the output window (a static
-reading of the output stage, and the crossings, which were not rerun with
-the routed logic), the logic's slack against the 2 ns sought, the brief
-gap in a group's path during a transition, and the CI time. CI took
-2717 s against the 30 minutes sought, because the whole-circuit benches now
-simulate the routed logic, whose port buffers double their CPU time (312 s
-against 150 s for the first 130 ns of the typical sweep, run alone). In
-the run on 05016a6, with eight single-thread simulations at once, a 250 MHz sweep
-took about 10 minutes, a 400 MHz sweep 11.5, a DC test-mode sample 2.7,
-bench ``model`` 14.5 (its own transistor sweep included), a
-``model_yield`` sample 3.9, the routed flow about 2.5, and the logic
-testbench 3 s.
+fundamental at the low resistor corner (349 mVpp against 375 sought), the
+top of the output window (0.966 V at ff, 85 C, against 0.9 V), the logic's
+slack against the 2 ns sought, the brief gap in a group's path during a
+transition, and the CI cost against the 15 minutes and 80 CPU minutes
+sought.
+
+### Cost of CI
+
+`.ci/run` prints the CPU time of everything it ran beside its wall time.
+A whole-circuit bench costs about 40 ms of one core for each accepted time
+point in the sweep and 65 ms in the DC test, where more Newton iterations
+follow each edge. The table gives each bench's accepted time points and the CPU time
+of its transient analyses in the CI run of commit d8c7794, from the table
+that `python3 tools/bench_cost.py --runs build/signoff` prints from the run
+folders, with each folder named here by what made it. The command benches log the CPU time of each simulation they run.
+Netlist set-up before each analysis, the routed flow (run by `make logic`
+and again when the reset fault is planted), pytest and the layout checks
+make up the rest of the 92.9 CPU minutes.
+
+| Configuration | Bench | Runs | Time points a run | CPU s |
+|---|---|---|---|---|
+| donvec | sweep, 250 MHz | 5 | 5,927 to 6,010 | 1174 |
+| donvec | sweep, 400 MHz | 5 | 7,096 to 7,197 | 1456 |
+| donvec | dc_test | 31 | 634 to 736 | 1442 |
+| donvec | phase | 2 | 1,153 to 1,165 | 82 |
+| donvec | model | 1 | not printed | 144 |
+| donvec | model_yield | 3 | not printed | 182 |
+| donvec | quad | 1 | not printed | 55 |
+| donvec | bias | 5 | not printed | not printed |
+| `make phase` | phase | 1 | 1,161 | 43 |
+| fault output_shaping_cap | phase | 1 | 1,153 | 43 |
+| fault quad_narrow_switches | quad | 1 | not printed | 53 |
+| donvec_dac | dac_dc | 4 | not printed | not printed |
+| all | | 60 | | 4673 |
+
+The whole-circuit decks are cheap in three ways. The netlist writer folds
+the identical parallel fingers of every kit cell into one device, so the
+24 ``buf_12`` port buffers cost 6 devices each rather than 32. The sweep
+and phase decks cap the step at 100 ps, a fortieth of the LO period at
+250 MHz, and the sweep starts its lead symbol 10 ns after reset. The DC
+test sets its inputs on the LO edge, gives the LO, clock and inputs 1 ns
+edges, lets the step grow to 5 ns while nothing moves, and loosens the
+truncation error, since it reads settled levels. Each of these moved no
+phase error by more than 0.03 deg in the runs that the decks' comments
+name.
+The model benches run each slice in its own ngspice, and the quad fault
+reruns only bench ``quad``.
 
 ## Tools
 
@@ -134,9 +172,9 @@ The plots and the layout picture are generated files, made by `make plots`.
 | `flow/` | the stock flow's configuration, constraints and run script for the logic |
 | `model/` | the Verilog-A model |
 | `layout/` | the gdstk script that draws donvec_dac |
-| `benches/` | ngspice decks run by `signoff`: the whole-circuit sweep, phase and DC test, the block benches (bias, quad, output, units) and the DC bench of the drawn arrays; the logic's testbenches in `benches/logic/` |
+| `benches/` | ngspice decks run by `signoff`: the whole-circuit sweep, phase and DC test, the block benches (bias, quad, output, units), the DC bench of the drawn arrays and the gap bench of the logic; the logic's testbenches in `benches/logic/` |
 | `donvec/` | phase measurement, the tester routine, the benches' post scripts, and the model's fit, runs and yield |
-| `tools/` | the gm/ID table sweep, the kit-cell netlist writer and the plot script |
+| `tools/` | the gm/ID table sweep, the kit-cell netlist writer, the plot script and the bench cost table |
 | `signoff/` | the sign-off configurations (the whole modulator, and the drawn arrays alone), the locked limits, the pending list, and the crossed corners for design work |
 | `tests/` | pytest known-answer tests of the measurements, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, design review, design failures, the plots and the layout picture |
