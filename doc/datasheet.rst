@@ -179,16 +179,16 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run of commit 05016a6
+Every figure below is from the sign-off run of commit d8c7794
 (``bash .ci/run`` on a clean clone, ``signoff run signoff/donvec.toml`` and
-``signoff/donvec_dac.toml``), repeated on commit 3334ba0 with identical
-figures, at the corners of ``signoff/donvec.toml``:
+``signoff/donvec_dac.toml``), at the corners of ``signoff/donvec.toml``:
 tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62 and ff_085C_1v98 (res and cap high
 at ss, low at ff), and ss_085C_1v62_rlow (ss, 1.62 V, 85 C with res and cap
 low). The worst corner is given. "Extracted" means donvec_dac simulated from
 its extracted layout, capacitance only, with the bias, quads and output
 stage as schematics with estimated wire loads and the logic as its routed
-netlist of kit transistors. Mismatch rows use fixed seeds.
+netlist of kit transistors with junction areas and the flow's extracted
+wiring. Mismatch rows use fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -207,72 +207,77 @@ netlist of kit transistors. Mismatch rows use fixed seeds.
    * - Phase error, mean rotation removed
      - 250 MHz, every corner
      - 3.0 deg max
-     - 0.195 deg (tt, ss -40 C)
+     - 0.207 deg (tt)
      - extracted
    * - Phase error, test mode at DC
      - tt
      - 1.2 deg max
-     - 0.256 deg
+     - 0.224 deg
      - extracted
    * - Phase error at DC, mean + 3 sigma
      - ss, 1.62 V, -40 C, 30 seeds
      - 2.0 deg max
-     - 0.592 deg
+     - 0.653 deg
      - extracted
    * - Amplitude spread over the codes
      - 250 MHz, every corner
      - 0.6 dB max
-     - 0.356 dB (ss 85 C)
+     - 0.322 dB (ss 85 C)
      - extracted
    * - Fundamental at the 45 deg code
      - ss, 1.62 V, -40 C, 2 kohm and 1 pF
      - 300 mVpp min
-     - 371 mVpp
+     - 402 mVpp
      - extracted
    * - Fundamental at the 45 deg code
      - ss, 1.62 V, 85 C, res and cap low
      - 300 mVpp min
-     - 308 mVpp
+     - 349 mVpp
      - extracted
    * - Settling, phase 10 ns after the clock edge
      - every corner, worst symbol
      - 2 deg max
-     - 0.036 deg (ss 85 C)
+     - 0.082 deg (ss -40 C)
      - extracted
    * - Supply power, logic included
      - tt, 250 MHz sweep
      - 6 mW max
-     - 3.47 mW
+     - 4.18 mW
      - extracted
    * - Lowest quad tail voltage
      - every corner, LO crossings included
      - 0.55 V min
-     - 0.613 V (ss -40 C)
+     - 0.612 V (ss -40 C)
+     - extracted
+   * - Lowest level of ``op`` and ``on``
+     - every corner, symbol edges and reset included
+     - 0.35 V min
+     - 0.393 V (ss -40 C)
      - extracted
    * - Bias start-up, unit current within 1 %
-     - 1 us supply ramp, every corner
+     - 1 us ramp of supply and reference, every corner
      - 2 us max
-     - 1.059 us (ss 85 C)
+     - 1.063 us (ff 85 C)
      - extracted
    * - Phase error at 400 MHz (stretch)
      - every corner
      - 2.0 deg max
-     - 0.307 deg (ff 85 C)
+     - 0.354 deg (tt)
      - extracted
    * - DC phase error of the drawn arrays alone
      - ``signoff/donvec_dac.toml``, four locked corners
      - 0.4 deg max
-     - 0.305 deg (ss 85 C)
+     - 0.255 deg (ss 85 C)
      - extracted
-   * - Model against transistors, each code
+   * - Model against transistors, absolute phase of each code
      - tt, 250 MHz
      - 0.3 deg max
-     - 0.136 deg
+     - 0.080 deg
      - model and extracted
    * - Fitted quad lag, 5 to 13 units
      - tt, 250 MHz
      - 1.0 deg max
-     - 0.853 deg
+     - 0.784 deg
      - model fit
    * - Model yield, draws under 2.5 deg (stretch)
      - ss, 1.62 V, -40 C, 3 samples of 10,000 draws
@@ -287,22 +292,14 @@ netlist of kit transistors. Mismatch rows use fixed seeds.
    * - Routing violations, setup and hold slack
      - 50 MHz, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - 0, 0 ns min, 0 ns min
-     - 0, 0.205 ns, 0.328 ns
+     - 0, 0.186 ns, 0.331 ns
      - routed logic
 
-In this run ``op`` and ``on`` stay within 0.364 to 0.871 V over the 250 MHz
+In this run ``op`` and ``on`` stay within 0.393 to 0.966 V over the 250 MHz
 sweep at every corner, symbol edges included, read from the sweep's
-waveforms. The ten crossings of the design review (``make crossings``,
-outside CI) were last run on commit 4d57f01 with the synthesised logic.
-
-The output stage was changed after this run (24 sinks a side, followers of
-64/0.5 um, shaping capacitors of 13 x 12.5 um). On commit b9fc5bb the sweep
-at each corner alone (``signoff sim signoff/donvec.toml sweep --corner
-NAME --at f_lo=250e6``) gives row ``output_level`` 0.393 V at ss, 1.62 V,
--40 C, a highest level of 0.966 V at ff, 85 C, 1.98 V, and 4.15 mW at
-typical, and bench ``phase`` gives 401.6 mVpp at ss, 1.62 V, -40 C and
-348.3 mVpp at ss, 1.62 V, 85 C with res and cap low. The table above is
-not yet repeated for it.
+waveforms, and the top is at ff, 85 C, 1.98 V. The ten crossings of the
+design review (``make crossings``, outside CI) were last run on commit
+4d57f01 with the synthesised logic and the earlier output stage.
 
 Model
 -----
@@ -316,24 +313,32 @@ current is the sum of its units' currents, each unit with its own factor
 commutates with a tanh of its quad's LO, delayed by a first-order all-pass
 whose delay is the tail's lag. The lag is a piecewise linear function of
 the tail's own unit count, fitted at 5, 9, 12 and 13 units and held at its
-5-unit value below, plus ``swing_lag`` for each unit of output swing, and
-the Q quad adds ``skew``. A count-dependent gain scales each tail, each quad
-adds an LO-to-output coupling, and the loads, shaping capacitors and
-followers follow. The model uses no event function.
+5-unit value below. ``load_lag`` and ``load_gain`` add lag and gain for
+each unit that the loads carry, ``tail_n_lag`` delays the negative tails,
+and the Q quad adds ``skew``. A count-dependent gain scales each tail, each
+quad adds an LO-to-output coupling, and the loads and shaping capacitors
+follow. The followers' output resistance moves with their common mode. The
+model uses no event function.
 
-Bench ``model`` fits the parameters at the run's corner from the block
-benches ``quad``, ``bias`` and ``output``, run first in the same bench
-through the run's models and cells, prints them, runs the model at the 16
-codes and compares it with a whole-circuit transistor sweep made in the
-same bench. Each side's phase errors are taken after its own mean rotation.
+Bench ``quad`` runs eight slices of the whole analog path with the steering
+held, each in its own ngspice on the run's models and cells: the I quad on
+0, 5, 9, 12 and 13 units, the negative tail on 13, the Q quad on 9, and both
+quads on 9 as code 2. With the output stage alone (bench ``output``) it fits
+the model and prints the fitted lag spread, which row ``model_lag_spread``
+holds. Bench ``model`` makes the same fit at the run's corner, runs the
+model at the 16 codes and compares each code's absolute phase with the
+sixteen codes held static on the same netlist, with no mean rotation taken
+off either side. Each simulation in these benches fails on an aborted
+analysis and on a table that stops short of its deck's end.
 
 Bench ``model_yield`` runs at ss, 1.62 V, -40 C in each of three mismatch
-samples. It fits the model from that sample's block benches, reads the
-eight group currents of the sample's own arrays (bench ``units``) for the
-unit sigma, and takes the groups' errors off the fitted gains. Ten model
-runs give each code's phase sensitivity to each group's current and to the
-I/Q skew, and 10,000 draws of the 26 unit currents are then arithmetic on
-those sensitivities, with the sample's own skew applied once.
+samples. It fits the model from that sample's slices, reads the eight group
+currents of the sample's own arrays (bench ``units``, tails held 0.85 V
+under vdd as in the sweep) for the unit sigma, and takes the groups' errors
+off the fitted gains. Ten model runs give each code's phase sensitivity to
+each group's current and to the I/Q skew, and 10,000 draws of the 26 unit
+currents are then arithmetic on those sensitivities, with the sample's own
+skew applied once.
 
 Fitted at tt_027C_1v80 in that run:
 
@@ -344,40 +349,44 @@ Fitted at tt_027C_1v80 in that run:
      - Value
      - From
    * - ``unit_current``
-     - 20.75 uA
-     - bench ``bias``, every unit dumped
+     - 20.74 uA
+     - the drop of the slices' output level with their unit count
    * - ``load``, ``shaping``
-     - 849.4 ohm, 386.6 fF
+     - 849.4 ohm, 374.2 fF
      - bench ``output``, DC slope and the 3 dB point
-   * - ``follow_r``, follower slope
-     - 223.6 ohm, 0.734
-     - bench ``output``, phase into 2 kohm and 1 pF and DC sweep
+   * - ``follow_r``, follower slope, ``follow_r_level``
+     - 127.3 ohm, 0.778, -12.7 ohm/V
+     - the followers' phase into 2 kohm and 1 pF in the 13-unit slice and
+       the slice of both quads
    * - ``lag_5``, ``lag_9``, ``lag_12``, ``lag_13``
-     - 28.40, 30.31, 32.64, 33.32 ps
-     - bench ``quad``, one quad on 5 to 13 units
-   * - ``swing_lag``
-     - 0.570 ps a unit
-     - bench ``quad``, both quads on 9 units
+     - 19.89, 23.08, 26.35, 27.33 ps
+     - one quad on 5 to 13 units
+   * - ``load_lag``, ``load_gain``
+     - 0.158 ps and -0.049 % a unit
+     - the slice of both quads on 9 units
+   * - ``tail_n_lag``
+     - 0.79 ps
+     - the negative tail on 13 units
    * - ``gain_5`` to ``gain_13``
-     - 1.0175, 1.0150, 1.0138, 1.0134
-     - bench ``quad``
+     - 0.9895, 0.9874, 0.9865, 0.9863
+     - one quad on 5 to 13 units
    * - ``skew``
      - 0.037 ps
-     - bench ``quad``, the Q quad on 9 units
+     - the Q quad on 9 units
    * - ``feed_g``, ``feed_c``
      - under 0.1 nS and 0.001 aF, as the schematic quads are symmetric
-     - bench ``quad``, every unit dumped
+     - every unit dumped
 
-The model's phase error is 0.206 deg at worst against the transistors'
-0.195 deg, and the two differ by 0.136 deg at most (code 13). Bench
-``model`` run once outside CI on commit ff9888e gave 0.173 deg at
-ss_n40C_1v62 and 0.122 deg at ff_085C_1v98, and a fitted lag spread of
-0.961 deg at ss_n40C_1v62. In the three
-yield samples the unit sigma read 1.46, 0.86 and 0.86 %, the I/Q skew
--0.92, 0.21 and 1.32 ps, and the worst code's mean + 3 sigma over the draws
-0.70, 0.78 and 0.57 deg. Each sample's unit sigma rests on eight group
+The model's phase error is 0.194 deg at worst against the transistors'
+0.216 deg. Their absolute phases differ by 0.080 deg at most (code 7), their
+phase errors by 0.057 deg and their amplitudes by 0.24 %. In the three yield
+samples the unit sigma read 1.46, 0.86 and 0.86 %, the I/Q skew 0.043,
+0.006 and 0.032 ps, and the worst code's mean + 3 sigma over the draws
+0.70, 0.45 and 0.45 deg. Each sample's unit sigma rests on eight group
 currents, 7 degrees of freedom, so by the design review's arithmetic it
-reads within 0.56 to 1.42 times the true sigma nine times in ten.
+reads within 0.56 to 1.42 times the true sigma nine times in ten. The model
+has not been compared with the transistors at other corners since its
+output path was refitted.
 
 Logic
 -----
@@ -387,9 +396,15 @@ rising clock edge. ``make logic`` runs the stock OpenROAD flow on it
 (``flow/``, sky130hd, 50 MHz, slow ss_n40C_1v60 and fast ff_n40C_1v95
 Liberty, 5 % derate) and converts the routed netlist into the subcircuit
 that every bench simulates, so the analog benches see the port buffers and
-inverters that are built. The flip-flops take ``clk`` from the port with no
+inverters that are built. The netlist gives every transistor its junction
+areas from the kit's diffusion rules, every routed net its capacitance from
+the flow's extraction (SPEF), and every steering line 10 fF more for the
+wire to the arrays. Identical parallel fingers of a cell are folded into one
+device, which ngspice simulates exactly as the copies but at a sixth of the
+cost for a ``buf_12``. The flip-flops take ``clk`` from the port with no
 clock tree, and each dump line leaves a reset flip-flop through an inverter.
-The outputs are constrained to change within 1.5 ns of the clock edge.
+The outputs are constrained to change within 1.5 ns of the clock edge into
+67 fF, the heaviest drawn steering line with its switch gates and wire.
 
 .. list-table::
    :header-rows: 1
@@ -397,11 +412,11 @@ The outputs are constrained to change within 1.5 ns of the clock edge.
    * - Figure
      - Value
    * - Cells, die area
-     - 129 (24 ``dfrtp_1``, 24 ``buf_12`` port buffers), 2479 um2
+     - 129 (24 ``dfrtp_1``, 24 ``buf_12`` port buffers), 2479 um2 (CI run of commit d8c7794)
    * - Setup slack, ss_n40C_1v60
-     - 0.205 ns against 1.5 ns clock-to-steering
+     - 0.186 ns against 1.5 ns clock-to-steering
    * - Hold slack, ff_n40C_1v95
-     - 0.328 ns
+     - 0.331 ns
    * - Routing and antenna violations
      - 0, 0
    * - Testbench checks
@@ -411,6 +426,11 @@ The outputs are constrained to change within 1.5 ns of the clock edge.
 The testbench checks every code, both test modes, reset at time zero and
 in use, and all 256 code-to-code transitions against a reference decoder
 written from cos and sin, with every group one-hot in every state.
+
+In a move from one tail to the other, or from a tail to the dump, a group
+has no line above 1.25 V, where a switch carries its unit, for up to
+0.185 ns at ss, 1.62 V, -40 C and 0.190 ns at sf, 1.62 V, -40 C (bench
+``gap``, ``make gap``, on the circuit of commit d8c7794).
 
 Layout
 ------
@@ -458,13 +478,14 @@ Every row of the specification is met. These budgets of the design are
 not, and stand in ``signoff/pending`` with their figures:
 
 - The 45 deg fundamental at ss, 1.62 V, 85 C with res and cap low is
-  308 mVpp, short of the 375 mVpp sought for 25 % margin over the limit.
-- The top of the output window, 0.9 V. With the output stage of commit
-  b9fc5bb ``op`` and ``on`` reach 0.966 V at ff, 85 C, 1.98 V. The floor
-  sought, 0.38 V, is met with 0.393 V at ss, 1.62 V, -40 C.
-- The logic's setup and hold slack are 0.205 and 0.328 ns against 2 ns
+  349 mVpp, short of the 375 mVpp sought for 25 % margin over the limit.
+- The top of the output window, 0.9 V. ``op`` and ``on`` reach 0.966 V at
+  ff, 85 C, 1.98 V. The floor sought, 0.38 V, is met with 0.393 V at ss,
+  1.62 V, -40 C.
+- The logic's setup and hold slack are 0.186 and 0.331 ns against 2 ns
   sought. Under the 1.5 ns clock-to-steering limit the two add up to less
   than 1.5 ns.
 - A group moving to the dump or between tails has no line above 1.25 V
-  for up to 0.23 ns at ss, 1.62 V, -40 C.
-- CI takes 2717 s (commit 3334ba0) against 30 minutes sought.
+  for up to 0.19 ns at ss and sf, 1.62 V, -40 C.
+- CI takes 1112 s and 92.9 CPU minutes on 8 cores (commit d8c7794) against
+  the 15 minutes and 80 CPU minutes sought.

@@ -558,8 +558,9 @@ Once every row was met, the signed-off design was read again by two
 reviewers, one through the netlists, benches, model and layout script and
 one through the sign-off set-up and the documents. A third reviewer read
 the requirements and the revised plan, and found S5. The table keeps the
-findings on the signed-off design with their fixes. Where a fix is not made
-yet, the last column names what will cover it.
+findings on the signed-off design with their fixes and the test or run
+that covers each now. Figures marked CI are from ``bash .ci/run`` on a
+clean clone of commit d8c7794.
 
 .. list-table::
    :header-rows: 1
@@ -590,7 +591,13 @@ yet, the last column names what will cover it.
      - high
      - The figure is the largest per-code difference of absolute phase,
        and the model's output path is fitted until the row holds.
-     - Will be covered by row ``model_agreement`` on the absolute phase.
+     - Row ``model_agreement``: 0.080 deg of absolute phase at worst
+       (code 7), the phase errors 0.057 deg apart and the amplitudes
+       0.24 % (CI, tt). The transistor side is the sixteen codes held
+       static on the run's netlist. Against the whole-circuit sweep of the
+       same circuit the model read 0.072 deg and the two transistor
+       references differ by 0.056 deg at most (``signoff sim`` on commit
+       52ee36e).
    * - D3
      - Bench ``bias`` held ``iref`` at 20 uA from t = 0 while vdd ramped,
        so row ``bias_startup`` could not see the state with no current.
@@ -609,8 +616,14 @@ yet, the last column names what will cover it.
      - The logic netlist carries junction areas and routed wiring, the
        set_load is the real line load, and the gap is measured again at
        ss and sf, -40 C.
-     - Will be covered by rows ``settling`` and ``logic_setup_slack``, and
-       the gap in ``signoff/pending`` until it is closed.
+     - ``tools/logic_netlist.py`` gives every transistor its junctions from
+       the kit's diffusion rules and every routed net its capacitance from
+       the flow's SPEF, and adds 10 fF of wire to each line. set_load is
+       67 fF, the heaviest drawn line (46.8 fF) with its five switch gates
+       and that wire. Rows ``settling`` (0.082 deg at ss, -40 C) and
+       ``logic_setup_slack`` (0.186 ns) in CI. Bench ``gap`` (``make
+       gap``) reads 0.185 ns at ss and 0.190 ns at sf, -40 C, 1.62 V, with
+       no line above 1.25 V, which stays in ``signoff/pending``.
    * - D5
      - The follower sinks drew 14 uA each at ss, 1.62 V, and after a symbol
        edge ``op`` fell at 0.40 V/ns, which needs 0.48 mA into 1 pF with
@@ -656,15 +669,17 @@ yet, the last column names what will cover it.
        8 at ss, 1.62 V, -40 C the unit sigma from the eight group currents
        is 1.109 % on average at both levels (the deck of bench ``units``
        of commit 566043b run by ngspice with mismatch on and each tail
-       level set in turn, extracted donvec_dac, runs not kept). Row
-       ``model_yield`` was not rerun.
+       level set in turn, extracted donvec_dac, runs not kept). In CI the
+       three samples read 1.458, 0.862 and 0.861 %.
    * - D9
      - CI took 2,717 s on 8 cores, about 4 CPU hours, and would pass its
        120-minute limit on 2 cores.
      - high
      - 100 CPU minutes for the whole of CI.
-     - Will be covered by the CPU time that ``.ci/run`` prints and a table
-       of each bench's cost in the README.
+     - ``.ci/run`` prints its CPU time: 92.9 CPU minutes and 1112 s on
+       8 cores (CI), with the cost of each bench in the README. The 80 CPU
+       minutes and 15 minutes sought are not reached and stand in
+       ``signoff/pending``.
    * - D10
      - On a fresh clone ``make phase`` stopped before any simulation,
        because the Makefile used base notation that dash does not know.
@@ -681,4 +696,9 @@ yet, the last column names what will cover it.
      - A table of points and CPU time for each bench, short DC states
        with a coarse step while the LO is static, and the smallest port
        drive that meets 1.5 ns.
-     - Will be covered by the CPU time that ``.ci/run`` prints.
+     - The README's table of each bench's points and CPU time from CI:
+       5,930 to 6,010 points and 235 s a 250 MHz sweep, 634 to 736 points
+       and 47 s a DC sample. The port buffers stay, because the flow's
+       sizing alone left the lines slow enough to pull ``op`` under
+       0.35 V (design failures, Slow steering lines without port
+       buffers). Their fingers are folded instead.

@@ -193,7 +193,12 @@ for its first 130 ns at typical, run alone. The routed netlist has a
 inputs, which the flow sizes for the 1.5 ns clock-to-steering budget. CI on
 commit 05016a6 then took 2830 s on 8 cores, and 2717 s on 3334ba0, against the 30 minutes sought,
 with ten sweeps, 31 DC test-mode runs, bench ``model`` and its fault each
-carrying a sweep. This is open in ``signoff/pending``.
+carrying a sweep. Folding the cells' parallel fingers, a 100 ps step cap,
+a shorter lead into the sweep, DC states with slow edges and a looser
+truncation error, model slices in their own runs and a quad fault that
+reruns only bench ``quad`` brought CI on commit d8c7794 to 1112 s and
+92.9 CPU minutes on 8 cores, within the 100 CPU minutes allowed. The 80
+sought are not reached, and this stays open in ``signoff/pending``.
 
 Follower sinks short of the fall after a symbol edge
 ----------------------------------------------------
