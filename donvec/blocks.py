@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import phase
-from .post import logged, read_waves
+from .post import logged, read_waves, window_mean
 
 UNITS = 26
 SINKS = 48
@@ -97,8 +97,7 @@ def quad_figures(folder):
         return phase.fundamental(t, waves[plus] - waves[minus], f_lo, start, stop)
 
     def level(plus, minus):
-        times, values = phase.window(t, (waves[plus] + waves[minus]) / 2, start, stop)
-        return float(np.trapezoid(values, times) / (stop - start))
+        return window_mean(t, (waves[plus] + waves[minus]) / 2, start, stop)
 
     lo_i = phasor("v(lo_ip_src)", "v(lo_in_src)")
     lo_q = phasor("v(lo_qp_src)", "v(lo_qn_src)")
