@@ -46,7 +46,7 @@ build/donvec_logic.spice: build/donvec_logic.v build/donvec_logic.spef tools/log
 	ln -sf $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/sky130_fd_sc_hd.lib
 	TMPDIR=/tmp yosys -q -p "read_liberty -lib build/sky130_fd_sc_hd.lib; read_verilog build/donvec_logic.v; hierarchy -check -top donvec_logic; write_json build/donvec_logic.json"
 	$(PYTHON) tools/logic_netlist.py build/donvec_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ \
-	  --rename steering=steer --order "clk rst_n sym test_en test_q steering" \
+	  --rename steering=steer --order "clk rst_n sym mode squelch test_en test_q steering tie" \
 	  --spef build/donvec_logic.spef --output-wire 10e-15
 
 model: build/donvec_model.osdi

@@ -98,8 +98,8 @@ xdac vbn vbc ip in qp qn vdd 0
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
 + steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
 + donvec_dac
-xquadi ip in lo_ip lo_in outp outn 0 donvec_quad
-xquadq qp qn lo_qp lo_qn outp outn 0 donvec_quad
+xquadi ip in lo_ip lo_in 0 outp outn 0 donvec_quad
+xquadq qp qn lo_qp lo_qn 0 outp outn 0 donvec_quad
 xout outp outn vbf op on vdd 0 donvec_output
 
 * next stage

@@ -44,9 +44,17 @@ rsym2 sym2_src sym2 100
 rsym3 sym3_src sym3 100
 
 xbias iref vbn vbc vbf vdd 0 donvec_bias
-xlogic clk rst_n sym0 sym1 sym2 sym3 test_en test_q
+* 16-PSK, squelch off
+vmode0 mode0_src 0 0
+rmode0 mode0_src mode0 100
+vmode1 mode1_src 0 0
+rmode1 mode1_src mode1 100
+vsquelch squelch_src 0 0
+rsquelch squelch_src squelch 100
+
+xlogic clk rst_n sym0 sym1 sym2 sym3 mode0 mode1 squelch test_en test_q
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
-+ steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
++ steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23 tie
 + vdd 0 donvec_logic
 xdac vbn vbc ip in qp qn vdd 0
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11

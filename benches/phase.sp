@@ -42,7 +42,15 @@ rsym1 sym1_src sym1 100
 rsym2 sym2_src sym2 100
 rsym3 sym3_src sym3 100
 
-xdut iref lo_ip lo_in lo_qp lo_qn clk rst_n sym0 sym1 sym2 sym3 test_en test_q op on vdd 0 donvec_top
+* 16-PSK, squelch off
+vmode0 mode0_src 0 0
+rmode0 mode0_src mode0 100
+vmode1 mode1_src 0 0
+rmode1 mode1_src mode1 100
+vsquelch squelch_src 0 0
+rsquelch squelch_src squelch 100
+
+xdut iref lo_ip lo_in lo_qp lo_qn clk rst_n sym0 sym1 sym2 sym3 mode0 mode1 squelch test_en test_q op on vdd 0 donvec_top
 
 * next stage
 rop op 0 2k

@@ -1,4 +1,4 @@
-.subckt donvec_quad tp tn lop lon outp outn vss
+.subckt donvec_quad tp tn lop lon tie outp outn vss
 
 * switches of tail tp
 * lvt because nfet_01v8 leaves the tail below 0.55 v at the lo crossing at ss, 1.62 v, -40 c
@@ -10,6 +10,10 @@ xtpn outp lon tp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.7
 * switches of tail tn
 xtnp outp lop tn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
 xtnn outn lon tn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+
+* squelch tie, closed only in squelch, so the recharge of the floating tails is common mode
+* first cut at the least width, sized by bench squelch
+xtie tp tie tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wiring
 ctp tp vss 5f $ estimated wiring, tail inside the quad

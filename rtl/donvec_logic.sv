@@ -2,9 +2,12 @@ module donvec_logic (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [3:0]  sym,
+  input  logic [1:0]  mode,
+  input  logic        squelch,
   input  logic        test_en,
   input  logic        test_q,
-  output logic [23:0] steering
+  output logic [23:0] steering,
+  output logic        tie
 );
 
   // groups used by |cos(k x 22.5 deg)|: 13, 12, 9, 5, 0 units
@@ -29,31 +32,45 @@ module donvec_logic (
     end
   endfunction
 
-  logic [3:0]  sym_sin;
-  logic [3:0]  sym_cos_sign;
+  logic [3:0]  code;
+  logic [3:0]  code_sin;
+  logic [3:0]  code_cos_sign;
   logic        i_enable;
   logic        q_enable;
   logic [23:0] steering_next;
 
+  // 16-PSK, 8-PSK, QPSK and BPSK share the sixteen codes
+  always_comb
+    case (mode)
+      2'd0:    code = sym;
+      2'd1:    code = {sym[2:0], 1'b0};
+      2'd2:    code = {sym[1:0], 2'b0};
+      default: code = {sym[0], 3'b0};
+    endcase
+
   // sin(k) is cos(k - 4). Bit 3 of k + 4 is the sign of cos(k), except at
   // k = 4 and 12, where no group is used and the sign does not matter.
-  assign sym_sin      = sym - 4'd4;
-  assign sym_cos_sign = sym + 4'd4;
+  assign code_sin      = code - 4'd4;
+  assign code_cos_sign = code + 4'd4;
 
-  assign i_enable = !test_en || !test_q;
-  assign q_enable = !test_en || test_q;
+  // squelch overrides the test mode
+  assign i_enable = !squelch && (!test_en || !test_q);
+  assign q_enable = !squelch && (!test_en || test_q);
 
-  assign steering_next[11:0]  = array_lines(cos_groups(sym), sym_cos_sign[3], i_enable);
-  assign steering_next[23:12] = array_lines(cos_groups(sym_sin), sym[3], q_enable);
+  assign steering_next[11:0]  = array_lines(cos_groups(code), code_cos_sign[3], i_enable);
+  assign steering_next[23:12] = array_lines(cos_groups(code_sin), code[3], q_enable);
 
-  // no decoding after these flops, so all 24 lines move on the same edge. The flow keeps set
-  // flops out, because they miss the 1.5 ns clock-to-steering budget at the slow corner, so
-  // each dump line leaves a reset flop through one inverter.
+  // no decoding after these flops, so all 24 lines and the tie move on the same edge. The flow
+  // keeps set flops out, because they miss the 1.5 ns clock-to-steering budget at the slow corner,
+  // so each dump line and the tie leave a reset flop through one inverter.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       steering <= {8{3'b100}};
-    else
+      tie      <= 1'b1;
+    end else begin
       steering <= steering_next;
+      tie      <= squelch;
+    end
   end
 
 endmodule

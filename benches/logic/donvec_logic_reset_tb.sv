@@ -5,9 +5,12 @@ module donvec_logic_reset_tb;
   logic        clk;
   logic        rst_n;
   logic [3:0]  sym;
+  logic [1:0]  mode;
+  logic        squelch;
   logic        test_en;
   logic        test_q;
   wire  [23:0] steering;
+  wire         tie;
 
   int unknown = 0;
   int failures = 0;

@@ -8,9 +8,12 @@ module donvec_logic_tb;
   logic        clk = 1'b0;
   logic        rst_n;
   logic [3:0]  sym = 4'd0;
+  logic [1:0]  mode = 2'd0;
+  logic        squelch = 1'b0;
   logic        test_en = 1'b0;
   logic        test_q = 1'b0;
   wire  [23:0] steering;
+  wire         tie;
 
   int failures = 0;
   int checks = 0;
