@@ -64,8 +64,13 @@ build/layout/donvec_dac.gds: layout/donvec_dac.py
 tables:
 	$(PYTHON) tools/tables.py
 
+# code 0000 runs beside the chosen code, and the last line gives the code's phase from it
+phase_runs := build/signoff/donvec.sim.phase
+phase_codes = $(if $(filter 0,$(code_value)),0,0$(comma)$(code_value))
+
 phase: logic layout
-	$(SIGNOFF) sim $(CONFIG) phase --corner $(corner_name) --at code=$(code_value) $(conditions)
+	$(SIGNOFF) sim $(CONFIG) phase --corner $(corner_name) --at code=$(phase_codes) $(conditions) -j 2 --out $(phase_runs)
+	$(PYTHON) -m donvec.relative $(phase_runs)/spec/phase $(CODE)
 
 sweep: logic layout
 	$(SIGNOFF) sim $(CONFIG) sweep --corner $(corner_name) $(conditions)

@@ -5,6 +5,7 @@ donvec phase: one code held at steady state, phase and fundamental of v(op) - v(
 .param code=2
 .param ramp=125p
 .csparam lo_hz={f_lo}
+.csparam symbol={code}
 
 * supply and reference
 vvdd vdd 0 {vdd}
@@ -67,6 +68,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata phase.dat v(op) v(on)
 print lo_hz
+print symbol
 let accepted_points = length(time)
 print accepted_points
 rusage trantime

@@ -102,12 +102,17 @@ def sweep(folder):
     print(f"output_max_v = {result['output_max_v']:.4f}")
 
 
-def phase_bench(folder):
+def phase_phasor(folder):
+    """Phasor of the output fundamental over the last three LO periods of a phase run."""
     waves = read_waves(Path(folder) / "phase.dat")
     f_lo = logged(folder, "lo_hz")
     t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
     stop = t[-1]
-    phasor = phase.fundamental(t, out, f_lo, stop - 3 / f_lo, stop)
+    return phase.fundamental(t, out, f_lo, stop - 3 / f_lo, stop)
+
+
+def phase_bench(folder):
+    phasor = phase_phasor(folder)
     print(f"phase_deg = {phase.wrap(math.degrees(np.angle(phasor))):.4f}")
     print(f"fundamental_mvpp = {2e3 * abs(phasor):.3f}")
 
