@@ -138,7 +138,19 @@ symbol (code 0010 at typical by default):
 
     make phase
 
-and this builds everything from source and passes the tests (pytest, then
+It simulates the chosen code and code 0000 on the same netlist at the same
+corner, and its last line gives the code's phase measured from code 0000
+beside the nominal k x 22.5 deg and the difference, then the phase against
+the LO source and the differential fundamental. The phase against the LO
+also holds the modulator's own rotation, so the phase from code 0000 is the
+one to compare with the nominal. Every phase is wrapped into (-180, 180]
+deg, and with CODE=0000 the code runs once and reads 0 deg. On commit
+e6d4195 (bench phase, extracted), code 0000 lies at -39.96 deg from the LO
+at typical, and `make phase CODE=0101 CORNER=ss VDD=1.62 TEMP=-40` ends with
+
+    code 0101 at ss_n40C_1v62_temp_-40.0_vdd_1.62: 112.61 deg from code 0000 (nominal 112.50 deg, off by +0.11 deg), 67.42 deg from the LO, fundamental 408.3 mVpp
+
+This builds everything from source and passes the tests (pytest, then
 `signoff run` on each configuration in `signoff/`):
 
     make test
@@ -151,7 +163,7 @@ and this builds everything from source and passes the tests (pytest, then
 | `make flow` | the routed flow alone, and its figures from `build/flow/figures.txt`, which bench `flow` reads |
 | `make layout` | draws donvec_dac into `build/layout/donvec_dac.gds` |
 | `make tables` | gm/ID, fT and Cgg/gm tables of nfet_01v8 and pfet_01v8 in `build/tables/` |
-| `make phase CODE=0101 CORNER=ss VDD=1.62 TEMP=-40` | one symbol's phase and amplitude |
+| `make phase CODE=0101 CORNER=ss VDD=1.62 TEMP=-40` | one symbol's phase from code 0000 and from the LO, and its amplitude |
 | `make sweep CORNER=all` | all sixteen codes at 250 MHz (and at 400 MHz) at every corner |
 | `make mc` | the DC test-mode run over 30 fixed mismatch seeds at ss, 1.62 V, -40 C |
 | `make tester` | the tester's phase table at one corner |
