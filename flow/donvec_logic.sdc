@@ -8,7 +8,7 @@ set_input_transition 0.1 [all_inputs]
 # inputs
 # They change 5 ns after the falling edge. rst_n is among them, so recovery and removal
 # are checked at the flops.
-set data_inputs [get_ports {sym[*] test_en test_q rst_n}]
+set data_inputs [get_ports {sym[*] mode[*] squelch test_en test_q rst_n}]
 set_input_delay -clock clk -max 15 $data_inputs
 set_input_delay -clock clk -min 15 $data_inputs
 

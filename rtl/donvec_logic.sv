@@ -21,6 +21,16 @@ module donvec_logic (
     endcase
   endfunction
 
+  // 16-PSK, 8-PSK, QPSK and BPSK share the sixteen codes
+  function automatic logic [3:0] mode_code(input logic [1:0] m, input logic [3:0] k);
+    case (m)
+      2'd0:    mode_code = k;
+      2'd1:    mode_code = {k[2:0], 1'b0};
+      2'd2:    mode_code = {k[1:0], 2'b0};
+      default: mode_code = {k[0], 3'b0};
+    endcase
+  endfunction
+
   // per group {dump, negative, positive}
   function automatic logic [11:0] array_lines(input logic [3:0] used, input logic negative,
                                               input logic enable);
@@ -39,14 +49,7 @@ module donvec_logic (
   logic        q_enable;
   logic [23:0] steering_next;
 
-  // 16-PSK, 8-PSK, QPSK and BPSK share the sixteen codes
-  always_comb
-    case (mode)
-      2'd0:    code = sym;
-      2'd1:    code = {sym[2:0], 1'b0};
-      2'd2:    code = {sym[1:0], 2'b0};
-      default: code = {sym[0], 3'b0};
-    endcase
+  assign code = mode_code(mode, sym);
 
   // sin(k) is cos(k - 4). Bit 3 of k + 4 is the sign of cos(k), except at
   // k = 4 and 12, where no group is used and the sign does not matter.

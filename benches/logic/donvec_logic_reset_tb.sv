@@ -31,6 +31,14 @@ module donvec_logic_reset_tb;
     end
     if ($isunknown(steering))
       $display("FAIL %s: steering %b", state, steering);
+
+    // the quads' tails are tied while the units sit at the dump
+    if ($isunknown(tie))
+      unknown++;
+    else if (tie !== 1'b1) begin
+      failures++;
+      $display("FAIL %s: tie is %b, not high", state, tie);
+    end
   endtask
 
   // power-up with every input unknown, then reset alone

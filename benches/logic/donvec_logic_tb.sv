@@ -18,9 +18,15 @@ module donvec_logic_tb;
   int failures = 0;
   int checks = 0;
   bit watching = 1'b0;
+
+  // states 0 to 15 are the codes, 16 is every group at its dump
+  localparam int DUMPED = 16;
   bit normal_before = 1'b0;
-  logic [3:0] sym_before;
-  bit transitions [16][16];
+  int state_before;
+  bit live_before = 1'b0;
+  int mode_before = 0;
+  bit transitions [17][17];
+  bit mode_changes [4][4];
 
   donvec_logic dut (.*);
 
@@ -37,11 +43,21 @@ module donvec_logic_tb;
       $display("FAIL at %0t: %s", $realtime, message);
   endtask
 
+  // points of the scheme: 16-PSK, 8-PSK, QPSK, BPSK
+  function automatic int points(input int m);
+    return 16 >> m;
+  endfunction
+
+  // symbol k of mode m sits at 360 / points x (k mod points) deg
+  function automatic real nominal_deg(input int k, input int m);
+    return 360.0 / points(m) * (k % points(m));
+  endfunction
+
   // signed units of one array, round(13 x value) with the sign of the value
-  function automatic int reference_units(input int k, input bit sine);
+  function automatic int reference_units(input real degrees, input bit sine);
     real angle;
     real value;
-    angle = k * 22.5 * PI / 180.0;
+    angle = degrees * PI / 180.0;
     value = sine ? $sin(angle) : $cos(angle);
     return int'(13.0 * value);
   endfunction
@@ -111,45 +127,77 @@ module donvec_logic_tb;
     check_array(state, "Q", steering[23:12], q_units);
   endtask
 
+  task automatic check_tie(input string state, input bit expected);
+    checks++;
+    if (tie !== expected)
+      fail($sformatf("%s: tie is %b, expected %b", state, tie, expected));
+  endtask
+
   // drive one cycle and check it
-  task automatic step(input int k, input bit test, input bit q, input bit reset = 1'b0);
+  task automatic step(input int k, input bit test, input bit q, input bit reset = 1'b0,
+                      input int m = 0, input bit quiet = 1'b0);
     string state;
     int i_units;
     int q_units;
+    int code;
+    bit dumped;
 
     @(negedge clk);
     #5;
     sym = k[3:0];
+    mode = m[1:0];
+    squelch = quiet;
     test_en = test;
     test_q = q;
     rst_n = !reset;
-    state = $sformatf("sym %0d test_en %0b test_q %0b rst_n %0b", k, test, q, !reset);
+    state = $sformatf("sym %0d mode %0d squelch %0b test_en %0b test_q %0b rst_n %0b",
+                      k, m, quiet, test, q, !reset);
 
     if (reset) begin
       #4;
       check_state({state, " before the clock"}, 0, 0);
+      check_tie({state, " before the clock"}, 1'b1);
     end
 
-    i_units = reset || (test && q) ? 0 : reference_units(k, 1'b0);
-    q_units = reset || (test && !q) ? 0 : reference_units(k, 1'b1);
+    dumped = reset || quiet;
+    i_units = dumped || (test && q) ? 0 : reference_units(nominal_deg(k, m), 1'b0);
+    q_units = dumped || (test && !q) ? 0 : reference_units(nominal_deg(k, m), 1'b1);
     @(posedge clk);
     #9;
     check_state(state, i_units, q_units);
+    check_tie(state, dumped);
 
+    code = dumped ? DUMPED : int'(nominal_deg(k, m) / 22.5);
     if (normal_before && !test && !reset)
-      transitions[sym_before][k] = 1'b1;
+      transitions[state_before][code] = 1'b1;
+    if (live_before && !test && !dumped)
+      mode_changes[mode_before][m] = 1'b1;
     normal_before = !test && !reset;
-    sym_before = k[3:0];
+    live_before = !test && !dumped;
+    state_before = code;
+    mode_before = m;
+  endtask
+
+  // one symbol of mode m, squelch off
+  task automatic symbol(input int k, input int m);
+    step(k, 1'b0, 1'b0, 1'b0, m);
+  endtask
+
+  // squelch on with this symbol, mode and test mode
+  task automatic squelched(input int k, input int m, input bit test = 1'b0, input bit q = 1'b0);
+    step(k, test, q, 1'b0, m, 1'b1);
   endtask
 
   // A group with no line high leaves its units without a path and kicks the bias lines, so
   // one-hot is also judged whenever the outputs move. The check waits 1 ps, so that changes
   // within one time step, which last no time, are judged once they have settled.
-  always @(steering)
+  always @(steering or tie)
     if (watching) begin
       #0.001;
       if (group_problems(steering[11:0]) != "" || group_problems(steering[23:12]) != "")
         fail($sformatf("steering %b between samples", steering));
+      if ($isunknown(tie))
+        fail("tie unknown between samples");
     end
 
   initial begin
@@ -196,13 +244,68 @@ module donvec_logic_tb;
     step(2, 1'b1, 1'b0, 1'b1);
     step(7, 1'b0, 1'b0);
 
+    // every symbol of every mode, unused bits set and cleared, after a symbol of every mode,
+    // with the mode changing on the same edge as the symbol and alone
+    for (int m = 0; m < 4; m++)
+      for (int from = 0; from < 4; from++)
+        for (int k = 0; k < 16; k++) begin
+          symbol((7 * k + 3 * from + 5) % 16, from);
+          symbol(k, m);
+          symbol(k, from);
+          symbol(k, m);
+        end
+
+    // squelch into and out of every code, the symbol and mode changing on the same edges
+    for (int k = 0; k < 16; k++) begin
+      symbol(k, 0);
+      squelched((k + 5) % 16, k % 4);
+      squelched(k, (k + 1) % 4);
+      symbol((k + 9) % 16, 0);
+      squelched(k, 0);
+      symbol(k, 0);
+    end
+
+    // squelch in every mode, the symbol held
+    for (int m = 0; m < 4; m++)
+      for (int k = 0; k < 16; k++) begin
+        symbol(k, m);
+        squelched(k, m);
+        symbol(k, m);
+      end
+
+    // squelch over the test mode, into and out of both halves
+    for (int q = 0; q < 2; q++)
+      for (int k = 0; k < 16; k++) begin
+        step(k, 1'b1, q[0]);
+        squelched(k, k % 4, 1'b1, q[0]);
+        step((k + 3) % 16, 1'b1, q[0]);
+        squelched((k + 6) % 16, 0, 1'b1, !q[0]);
+        squelched(k, 0, 1'b0, q[0]);
+        step(k, 1'b1, !q[0]);
+      end
+
+    // reset with squelch on and off, and squelch held through its release
+    symbol(5, 1);
+    step(5, 1'b0, 1'b0, 1'b1, 1, 1'b1);
+    squelched(5, 1);
+    step(3, 1'b0, 1'b0, 1'b1, 2, 1'b0);
+    step(3, 1'b0, 1'b0, 1'b1, 2, 1'b1);
+    squelched(3, 2);
+    symbol(3, 2);
+    step(1, 1'b1, 1'b1, 1'b1, 3, 1'b1);
+    symbol(1, 3);
+
     @(negedge clk);
     watching = 1'b0;
 
-    for (int from = 0; from < 16; from++)
-      for (int to = 0; to < 16; to++)
-        if (!transitions[from][to])
-          fail($sformatf("transition from %0d to %0d never ran", from, to));
+    for (int from = 0; from < 17; from++)
+      for (int to = 0; to < 17; to++)
+        if (!transitions[from][to] && (from < DUMPED || to < DUMPED))
+          fail($sformatf("transition from state %0d to %0d never ran", from, to));
+    for (int from = 0; from < 4; from++)
+      for (int to = 0; to < 4; to++)
+        if (!mode_changes[from][to])
+          fail($sformatf("no symbol of mode %0d followed one of mode %0d", to, from));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
