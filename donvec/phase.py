@@ -33,12 +33,7 @@ def window(t, v, start, stop):
     return times, values
 
 
-def fundamental(t, v, f, start, stop):
-    """Phasor of v at f over [start, stop] against t = 0, so A cos(2 pi f t + phi) gives A exp(j phi).
-
-    The samples are taken as piecewise linear, as ngspice interpolates them,
-    and each segment is integrated exactly.
-    """
+def _samples(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -47,6 +42,25 @@ def fundamental(t, v, f, start, stop):
         raise ValueError("time or value holds NaN or inf")
     if np.any(np.diff(t) < 0):
         raise ValueError("time points are not in order")
+    return t, v
+
+
+def _segment_integrals(t0, length, v0, v1, omega):
+    """Exact integral of (v0 + slope (t - t0)) exp(-j w t) over [t0, t0 + length], length > 0."""
+    slope = (v1 - v0) / length
+    e0 = np.exp(-1j * omega * t0)
+    e1 = np.exp(-1j * omega * (t0 + length))
+    de = -2j * np.sin(omega * length / 2) * np.exp(-1j * omega * (t0 + length / 2))
+    return 1j / omega * (v1 * e1 - v0 * e0) + slope / omega**2 * de
+
+
+def fundamental(t, v, f, start, stop):
+    """Phasor of v at f over [start, stop] against t = 0, so A cos(2 pi f t + phi) gives A exp(j phi).
+
+    The samples are taken as piecewise linear, as ngspice interpolates them,
+    and each segment is integrated exactly.
+    """
+    t, v = _samples(t, v)
     if not (f > 0 and stop > start):
         raise ValueError(f"bad frequency {f} or window [{start}, {stop}]")
     if start < t[0] or stop > t[-1]:
@@ -61,30 +75,25 @@ def fundamental(t, v, f, start, stop):
     # ngspice can repeat a time point at a breakpoint
     step = np.diff(times)
     keep = step > 0
-    step = step[keep]
-    t0 = times[:-1][keep]
-    v0 = values[:-1][keep]
-    v1 = values[1:][keep]
-
-    # exact integral of (v0 + slope (t - t0)) exp(-j w t) over each segment
-    omega = 2 * np.pi * f
-    slope = (v1 - v0) / step
-    e0 = np.exp(-1j * omega * t0)
-    e1 = np.exp(-1j * omega * (t0 + step))
-    de = -2j * np.sin(omega * step / 2) * np.exp(-1j * omega * (t0 + step / 2))
-    integral = np.sum(1j / omega * (v1 * e1 - v0 * e0) + slope / omega**2 * de)
+    integral = np.sum(_segment_integrals(times[:-1][keep], step[keep], values[:-1][keep], values[1:][keep],
+                                         2 * np.pi * f))
     return complex(2 * integral / (stop - start))
+
+
+def rotation(phases, nominal):
+    """Angle in degrees of the sum of exp(j (phase - nominal)) over the symbols."""
+    phases = _finite(phases, "phases", None)
+    nominal = _finite(nominal, "nominal phases", phases.size)
+    total = np.sum(np.exp(1j * np.radians(phases - nominal)))
+    if abs(total) < 1e-9 * phases.size:
+        raise ValueError("phases have no mean rotation")
+    # round off float dust so that an exact half turn reads 180, not -180
+    return wrap(round(float(np.degrees(np.angle(total))), 9))
 
 
 def mean_rotation(phases):
     """Angle in degrees of the sum over codes of exp(j (phi_k - k x 22.5 deg))."""
-    phases = _per_code(phases, "phases")
-    ideal = np.arange(CODES) * STEP_DEG
-    total = np.sum(np.exp(1j * np.radians(phases - ideal)))
-    if abs(total) < 1e-9 * CODES:
-        raise ValueError("phases have no mean rotation")
-    # round off float dust so that an exact half turn reads 180, not -180
-    return wrap(round(float(np.degrees(np.angle(total))), 9))
+    return rotation(_per_code(phases, "phases"), np.arange(CODES) * STEP_DEG)
 
 
 def phase_errors(phases):
@@ -149,3 +158,71 @@ def sweep_figures(final, early):
     result["settling"] = settling(np.degrees(np.angle(early)), phases)
     result["max_settling"] = settling_error(np.degrees(np.angle(early)), phases)
     return result
+
+
+def sliding(t, v, f, first, last, step):
+    """Phasors over the LO cycles [s, s + 1/f] that start at s = first, first + step, ... last.
+
+    Each window stands for the time at which it starts, so the output of an ideal switch
+    that acts at ts is the new one in every window from ts on. Each phasor is the one that
+    fundamental gives for its window, taken as a difference of one running integral.
+    """
+    t, v = _samples(t, v)
+    if not (f > 0 and step > 0 and last >= first):
+        raise ValueError(f"bad frequency {f} or window starts {first} to {last} by {step}")
+    period = 1 / f
+    starts = first + step * np.arange(int(np.floor((last - first) / step + 1e-6)) + 1)
+    if starts[0] < t[0] or starts[-1] + period > t[-1]:
+        raise ValueError(f"windows from {starts[0]} to {starts[-1] + period} are outside the data [{t[0]}, {t[-1]}]")
+
+    omega = 2 * np.pi * f
+    length = np.diff(t)
+    keep = length > 0
+    pieces = np.zeros(length.size, dtype=complex)
+    pieces[keep] = _segment_integrals(t[:-1][keep], length[keep], v[:-1][keep], v[1:][keep], omega)
+    running = np.concatenate(([0], np.cumsum(pieces)))
+
+    def integral_to(x):
+        at = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
+        part = x - t[at]
+        inside = part > 0
+        tail = np.zeros(x.size, dtype=complex)
+        tail[inside] = _segment_integrals(t[at][inside], part[inside], v[at][inside],
+                                          np.interp(x[inside], t, v), omega)
+        return running[at] + tail
+
+    return starts, 2 * (integral_to(starts + period) - integral_to(starts)) / period
+
+
+def lasting_from(starts, good):
+    """First window start from which every later window is good, or None if the last is not."""
+    good = np.asarray(good, dtype=bool)
+    if good.size == 0 or good.size != len(starts):
+        raise ValueError("no windows to judge")
+    bad = np.flatnonzero(~good)
+    if bad.size == 0:
+        return float(starts[0])
+    if bad[-1] == good.size - 1:
+        return None
+    return float(starts[bad[-1] + 1])
+
+
+def down_after(starts, phasors, reference, edge, db):
+    """Time from edge until the windows stay db or more under the reference phasor, or None."""
+    if not abs(reference) > 0:
+        raise ValueError("the reference phasor is zero")
+    good = np.abs(phasors) <= abs(reference) * 10 ** (-db / 20)
+    start = lasting_from(starts, good)
+    return None if start is None else start - edge
+
+
+def settled_after(starts, phasors, final, edge, db, deg):
+    """Time from edge until the windows stay within db and deg of the final phasor, or None."""
+    if not abs(final) > 0:
+        raise ValueError("the final phasor is zero")
+    ratio = np.asarray(phasors, dtype=complex) / final
+    with np.errstate(divide="ignore"):
+        level = np.abs(20 * np.log10(np.abs(ratio)))
+    good = (level <= db) & (np.abs(wrap(np.degrees(np.angle(ratio)))) <= deg)
+    start = lasting_from(starts, good)
+    return None if start is None else start - edge

@@ -15,6 +15,17 @@ SWEEP_FIRST_EDGE = 30e-9
 SYMBOL = 20e-9
 SETTLE = 10e-9
 
+MODES_FIRST_EDGE = 10e-9
+MODE_RUNS = [("8psk", 8, [0, 3, 6, 1, 4, 7, 2, 5]), ("qpsk", 4, [0, 2, 3, 1]), ("bpsk", 2, [1, 0])]
+MODE_SYMBOLS = [(scheme, symbol * 16 // points) for scheme, points, symbols in MODE_RUNS for symbol in symbols]
+SQUELCH_EDGE = MODES_FIRST_EDGE + len(MODE_SYMBOLS) * SYMBOL
+RELEASE_EDGE = SQUELCH_EDGE + 2 * SYMBOL
+MODES_STOP = RELEASE_EDGE + 30e-9
+SQUELCH_DB = 40.0
+RELEASE_DB = 0.1
+RELEASE_DEG = 2.0
+SLIDE_STEP = 10e-12
+
 DC_FIRST_EDGE = 70e-9
 DC_SYMBOL = 40e-9
 DC_AVERAGE = 4e-9
@@ -102,6 +113,74 @@ def sweep(folder):
     print(f"output_max_v = {result['output_max_v']:.4f}")
 
 
+def modes_result(folder):
+    """Phasor and error of every symbol of bench modes, and the times into and out of squelch."""
+    waves = read_waves(Path(folder) / "modes.dat")
+    f_lo = logged(folder, "lo_hz")
+    stop = logged(folder, "stop_s")
+    if not math.isclose(stop, MODES_STOP, rel_tol=1e-9):
+        raise SystemExit(f"the deck stops at {stop:g} s, the schedule at {MODES_STOP:g} s")
+    t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
+    if t[-1] < stop * (1 - 1e-9):
+        raise SystemExit(f"the run ends at {t[-1]:g} s, short of {stop:g} s")
+    period = 1 / f_lo
+
+    phasors = []
+    for n in range(len(MODE_SYMBOLS)):
+        end = MODES_FIRST_EDGE + (n + 1) * SYMBOL
+        phasors.append(phase.fundamental(t, out, f_lo, end - period, end))
+    phasors = np.array(phasors)
+    phases = np.degrees(np.angle(phasors))
+    nominal = np.array([code * phase.STEP_DEG for _, code in MODE_SYMBOLS])
+    rotation = phase.rotation(phases, nominal)
+    errors = phase.wrap(phases - nominal - rotation)
+
+    # a symbol too weak to have a phase counts as wrong
+    amplitudes = np.abs(phasors)
+    correct = (np.abs(errors) < phase.DECISION_DEG) & (amplitudes > phase.WEAK_FRACTION * np.median(amplitudes))
+    schemes = np.array([scheme for scheme, _ in MODE_SYMBOLS])
+    result = {"phasors": phasors, "errors": errors, "rotation": rotation, "correct": correct,
+              "max_error": float(np.max(np.abs(errors)))}
+    for scheme, _, _ in MODE_RUNS:
+        result[f"correct_{scheme}"] = int(np.sum(correct[schemes == scheme]))
+
+    before = phase.fundamental(t, out, f_lo, SQUELCH_EDGE - period, SQUELCH_EDGE)
+    starts, squelched = phase.sliding(t, out, f_lo, SQUELCH_EDGE, RELEASE_EDGE - period, SLIDE_STEP)
+    result["squelch_on"] = phase.down_after(starts, squelched, before, SQUELCH_EDGE, SQUELCH_DB)
+    result["squelch_depth_db"] = float(20 * np.log10(abs(before) / abs(squelched[-1])))
+
+    final = phase.fundamental(t, out, f_lo, stop - period, stop)
+    starts, released = phase.sliding(t, out, f_lo, RELEASE_EDGE, stop - period, SLIDE_STEP)
+    result["squelch_off"] = phase.settled_after(starts, released, final, RELEASE_EDGE, RELEASE_DB, RELEASE_DEG)
+    return result
+
+
+def modes(folder):
+    result = modes_result(folder)
+    table = ["symbol  scheme  code  phase_deg  error_deg  amplitude_mvpp"]
+    for n, (scheme, code) in enumerate(MODE_SYMBOLS):
+        phasor = result["phasors"][n]
+        table.append(f"{n:6d}  {scheme:>6}  {code:4d}  {math.degrees(np.angle(phasor)):9.3f}"
+                     f"  {result['errors'][n]:9.3f}  {2e3 * abs(phasor):14.1f}")
+    table.append(f"squelch depth over the last cycle before the release: {result['squelch_depth_db']:.1f} dB")
+    (Path(folder) / "symbols.txt").write_text("\n".join(table) + "\n")
+    print("\n".join(table))
+
+    for scheme, _, _ in MODE_RUNS:
+        print(f"symbols_correct_{scheme} = {result[f'correct_{scheme}']}")
+    print(f"max_phase_error_deg = {result['max_error']:.4f}")
+
+    missed = []
+    for name, wanted, span in (("squelch_on", f"{SQUELCH_DB:g} dB down", RELEASE_EDGE - SQUELCH_EDGE),
+                               ("squelch_off", "at its final value", MODES_STOP - RELEASE_EDGE)):
+        if result[name] is None:
+            missed.append(f"{name}: the output is not {wanted} at the end of the {span * 1e9:g} ns after its edge")
+        else:
+            print(f"{name}_ns = {result[name] * 1e9:.3f}")
+    if missed:
+        raise SystemExit("; ".join(missed))
+
+
 def phase_bench(folder):
     waves = read_waves(Path(folder) / "phase.dat")
     f_lo = logged(folder, "lo_hz")
@@ -150,7 +229,7 @@ def dac_dc(folder):
     report_dc(folder, "phases.txt", dc_readings(Path(folder) / "dac_dc.dat", 0.0))
 
 
-BENCHES = {"sweep": sweep, "phase": phase_bench, "dc_test": dc_test, "dac_dc": dac_dc}
+BENCHES = {"sweep": sweep, "modes": modes, "phase": phase_bench, "dc_test": dc_test, "dac_dc": dac_dc}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -191,3 +191,85 @@ def test_sweep_figures():
     assert result["spread_db"] == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
         phase.sweep_figures(final[:15], early[:15])
+
+
+def test_sliding_known_sine():
+    # window starts off the LO grid read the same phasor, against t = 0
+    t, v = sine_record(0.3, -70.0)
+    starts, phasors = phase.sliding(t, v, LO, 10.013e-9, 30.013e-9, 0.37e-9)
+    assert starts.size == 55
+    assert starts[-1] == pytest.approx(10.013e-9 + 54 * 0.37e-9)
+    assert np.abs(phasors) == pytest.approx(np.full(55, 0.3), rel=1e-3)
+    assert np.degrees(np.angle(phasors)) == pytest.approx(np.full(55, -70.0), abs=0.05)
+
+
+def test_sliding_matches_fundamental_with_repeated_points():
+    t, v = sine_record(0.2, 25.0)
+    t = np.sort(np.concatenate((t, t[::97])))
+    v = 0.05 + 0.2 * np.cos(2 * np.pi * LO * t + 0.4) + np.where(t > 17.3e-9, 0.1, 0.0)
+    starts, phasors = phase.sliding(t, v, LO, 12e-9, 22e-9, 0.25e-9)
+    direct = [phase.fundamental(t, v, LO, start, start + PERIOD) for start in starts]
+    assert np.max(np.abs(phasors - direct)) < 1e-9
+
+
+def test_sliding_step_reads_at_its_start():
+    # a tone switched on at 13 ns: windows from 13 ns on hold all of it, earlier ones less
+    t = np.union1d(uneven_times(30e-9, 6000), [13e-9, 13e-9 + 1e-15])
+    v = np.where(t > 13e-9, np.cos(2 * np.pi * LO * t), 0.0)
+    starts, phasors = phase.sliding(t, v, LO, 10e-9, 20e-9, 0.5e-9)
+    full = np.abs(phasors[starts >= 13e-9 - 1e-15])
+    assert full == pytest.approx(np.ones(full.size), abs=1e-3)
+    # three quarters of a cycle: 0.75 and the part of the double-frequency term that is left
+    assert phasors[np.isclose(starts, 12e-9, rtol=0, atol=1e-15)][0] == pytest.approx(0.75 + 0.5j / np.pi, abs=1e-3)
+    assert np.all(np.abs(phasors[starts <= 13e-9 - PERIOD + 1e-15]) < 1e-3)
+
+
+@pytest.mark.parametrize("first, last", [(-1e-9, 10e-9), (10e-9, 36.5e-9), (10e-9, 9e-9)])
+def test_sliding_rejects_windows_outside(first, last):
+    t, v = sine_record(0.3, 0.0)
+    with pytest.raises(ValueError):
+        phase.sliding(t, v, LO, first, last, 0.1e-9)
+
+
+@pytest.mark.parametrize("good, expected", [
+    ([False, True, True, True], 1.0),
+    ([True, False, True, True], 2.0),
+    ([False, True, False, True], 3.0),
+    ([True, True, True, True], 0.0),
+    ([True, True, True, False], None),
+])
+def test_lasting_from(good, expected):
+    assert phase.lasting_from(np.arange(4.0), good) == expected
+
+
+def test_lasting_from_needs_windows():
+    with pytest.raises(ValueError):
+        phase.lasting_from([], [])
+    with pytest.raises(ValueError):
+        phase.lasting_from([0.0, 1.0], [True])
+
+
+def test_down_after_40_db():
+    starts = np.arange(6.0) + 100
+    levels = np.array([1.0, 0.02, 0.009, 0.011, 0.0099, 0.001])
+    assert phase.down_after(starts, levels * np.exp(0.3j), 1j, 100.0, 40) == pytest.approx(4.0)
+    assert phase.down_after(starts, levels, 1.0, 100.0, 38) == pytest.approx(2.0)
+    assert phase.down_after(starts, levels[::-1], 1.0, 100.0, 40) is None
+    with pytest.raises(ValueError):
+        phase.down_after(starts, levels, 0.0, 100.0, 40)
+
+
+def test_settled_after_level_and_phase():
+    starts = np.arange(5.0)
+    final = 0.2 * np.exp(1j * np.radians(-100.0))
+    gain_db = np.array([0.0, 0.12, -0.05, 0.0, 0.0])
+    turn = np.array([0.0, 0.0, 0.0, -2.1, 1.9])
+    phasors = final * 10 ** (gain_db / 20) * np.exp(1j * np.radians(turn))
+    assert phase.settled_after(starts, phasors, final, -1.0, 0.1, 2.0) == pytest.approx(5.0)
+    assert phase.settled_after(starts, phasors, final, -1.0, 0.1, 2.2) == pytest.approx(3.0)
+    assert phase.settled_after(starts, phasors, final, -1.0, 0.15, 2.2) == pytest.approx(1.0)
+    across = np.full(5, np.exp(-1j * np.radians(179.5)))
+    assert phase.settled_after(starts, across, np.exp(1j * np.radians(179.5)), -1.0, 0.1, 2.0) == pytest.approx(1.0)
+    assert phase.settled_after(starts, np.zeros(5), final, 0.0, 0.1, 2.0) is None
+    with pytest.raises(ValueError):
+        phase.settled_after(starts, phasors, 0.0, 0.0, 0.1, 2.0)
