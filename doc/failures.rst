@@ -310,3 +310,16 @@ parallel fingers of every kit cell into one device, so a ``buf_12`` costs
 0.19 ns at ss and sf, -40 C (bench ``gap`` on the circuit of commit
 d8c7794), and row ``output_level`` reads 0.393 V at ss, -40 C in the CI run
 of that commit.
+
+Mode and squelch inputs left out of timing
+------------------------------------------
+
+The first cut of the mode and squelch logic (commit 0844946) gave
+``mode[1:0]`` and ``squelch`` no input delay, so OpenSTA reported all three
+as inputs without ``set_input_delay`` and the tie flip-flop's D pin as an
+unconstrained endpoint, and the flow's slack covered none of their paths.
+They are now among the data inputs of the constraints. The slowest of
+their paths, from ``mode`` to a steering flip-flop, has 1.65 ns of setup
+slack at ss, -40 C, 1.60 V, and the routed figures are unchanged (162
+cells, 0.186 ns setup and 0.333 ns hold slack, ``make logic`` on commit
+0a6d4d9).
