@@ -14,7 +14,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from donvec import phase  # noqa: E402
-from donvec.post import SWEEP_CODES, SWEEP_FIRST_EDGE, SYMBOL, logged, read_waves  # noqa: E402
+from donvec.post import (MODES_STOP, RELEASE_EDGE, SQUELCH_DB, SQUELCH_EDGE, SWEEP_CODES, SWEEP_FIRST_EDGE,  # noqa: E402
+                         SYMBOL, logged, read_waves)
 
 TYPICAL = "tt_027C_1v80"
 SETTLE_CODE = 14
@@ -118,6 +119,28 @@ def settling(spec, out):
     save(fig, out / "settling.png")
 
 
+def squelch(spec, out):
+    folder = corner_folders(spec, "modes")[TYPICAL]
+    waves = read_waves(folder / "modes.dat")
+    f_lo = logged(folder, "lo_hz")
+    period = 1 / f_lo
+    t, signal = waves["time"], waves["v(op)"] - waves["v(on)"]
+
+    # fundamental over one lo cycle, slid along, against the symbol before squelch
+    before = phase.fundamental(t, signal, f_lo, SQUELCH_EDGE - period, SQUELCH_EDGE)
+    starts, phasors = phase.sliding(t, signal, f_lo, SQUELCH_EDGE - SYMBOL, MODES_STOP - period, 0.05e-9)
+    level = 20 * np.log10(np.abs(phasors) / abs(before))
+
+    fig, axes = figure()
+    axes.plot((starts - SQUELCH_EDGE) * 1e9, level, linewidth=1)
+    axes.axhline(-SQUELCH_DB, color="grey", linewidth=0.8, linestyle="--")
+    for edge in (SQUELCH_EDGE, RELEASE_EDGE):
+        axes.axvline((edge - SQUELCH_EDGE) * 1e9, color="red", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("start of the LO cycle after the clock edge that takes squelch (ns)")
+    axes.set_ylabel("fundamental against the symbol before (dB)")
+    save(fig, out / "squelch.png")
+
+
 def mismatch(spec, out):
     values = []
     for folder in sorted((spec / "dc_test").glob("*_sample_*")):
@@ -148,6 +171,7 @@ def main():
     phase_errors(spec, out)
     constellation(spec, out)
     settling(spec, out)
+    squelch(spec, out)
     mismatch(spec, out)
 
 
