@@ -136,8 +136,8 @@ def squelch(spec, out):
     axes.axhline(-SQUELCH_DB, color="grey", linewidth=0.8, linestyle="--")
     for edge in (SQUELCH_EDGE, RELEASE_EDGE):
         axes.axvline((edge - SQUELCH_EDGE) * 1e9, color="red", linewidth=0.8, linestyle=":")
-    axes.set_xlabel("start of the LO cycle after the clock edge that takes squelch (ns)")
-    axes.set_ylabel("fundamental against the symbol before (dB)")
+    axes.set_xlabel("LO cycle start after the squelch edge (ns)")
+    axes.set_ylabel("fundamental (dB)")
     save(fig, out / "squelch.png")
 
 
