@@ -12,8 +12,9 @@ xtnp outp lop tn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.7
 xtnn outn lon tn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
 
 * squelch tie, closed only in squelch, so the recharge of the floating tails is common mode
-* first cut at the least width, sized by bench squelch
-xtie tp tie tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* native, because the tails float up to within a threshold of vdd, where an nfet_01v8 or lvt tie
+* with its gate at vdd no longer conducts. least size, 0.3 fF on each tail.
+xtie tp tie tn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wiring
 ctp tp vss 5f $ estimated wiring, tail inside the quad

@@ -20,6 +20,7 @@ DC_SYMBOL = 40e-9
 DC_AVERAGE = 4e-9
 EDGE_MARGIN = 1e-9
 DC_I_UNITS = [13, 12, 9, 5, 0, -5, -9, -12, -13]
+SQUELCH_HOLD = 100e-9
 DC_Q_UNITS = [-13, -12, -9, -5, 0, 5, 9, 12, 13]
 
 
@@ -150,7 +151,36 @@ def dac_dc(folder):
     report_dc(folder, "phases.txt", dc_readings(Path(folder) / "dac_dc.dat", 0.0))
 
 
-BENCHES = {"sweep": sweep, "phase": phase_bench, "dc_test": dc_test, "dac_dc": dac_dc}
+def squelch_attenuation_db(t, out, f_lo, edge):
+    """(dB, reference, residue): the fundamental of the LO cycle before the edge against that of the cycle
+    that ends SQUELCH_HOLD after it, with both amplitudes in volts."""
+    period = 1 / f_lo
+    end = edge + SQUELCH_HOLD
+    if t[-1] < end * (1 - 1e-9):
+        raise SystemExit(f"the waveform stops at {t[-1]:g} s, short of {end:g} s")
+
+    # the deck's end time can round a few attoseconds under edge + hold
+    end = min(end, t[-1])
+    reference = abs(phase.fundamental(t, out, f_lo, edge - period, edge))
+    residue = abs(phase.fundamental(t, out, f_lo, end - period, end))
+    if not (reference > 0 and residue > 0):
+        raise SystemExit(f"no fundamental to compare: {reference:g} V before the edge, {residue:g} V in squelch")
+    return float(20 * np.log10(reference / residue)), reference, residue
+
+
+def squelch(folder):
+    from .model import check_run
+
+    check_run(folder)
+    waves = read_waves(Path(folder) / "squelch.dat")
+    t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
+    attenuation, reference, residue = squelch_attenuation_db(t, out, logged(folder, "lo_hz"), logged(folder, "edge_s"))
+    print(f"reference_mvpp = {2e3 * reference:.3f}")
+    print(f"residue_uvpp = {2e6 * residue:.4f}")
+    print(f"squelch_attenuation_db = {attenuation:.3f}")
+
+
+BENCHES = {"sweep": sweep, "phase": phase_bench, "dc_test": dc_test, "dac_dc": dac_dc, "squelch": squelch}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
