@@ -310,3 +310,35 @@ parallel fingers of every kit cell into one device, so a ``buf_12`` costs
 0.19 ns at ss and sf, -40 C (bench ``gap`` on the circuit of commit
 d8c7794), and row ``output_level`` reads 0.393 V at ss, -40 C in the CI run
 of that commit.
+
+Squelch tie without gate drive
+------------------------------
+
+In squelch the dumped tails float up to within a threshold of vdd, because
+the quad switch whose LO gate is high keeps charging them. A tie switch from
+``tp`` to ``tn`` whose gate is at vdd is then nearly off. With a tie of
+nfet_01v8 at w = 0.42 um, l = 0.15 um (the first cut), the tails of a quad
+still ended 0.19 V apart 100 ns after the edge, and bench ``squelch`` read
+61.25 dB at ss, 1.62 V, -40 C, no better than 61.29 dB with no tie. A width
+of 4 um gave 60.71 dB, and nfet_01v8_lvt gave 61.26 dB at 0.42 um and
+61.48 dB at 4 um. These runs are the deck of commit 0fed4aa on the schematic
+quads, with only the tie replaced and no mismatch. The tie is a native
+nfet_03v3_nvt of the least size (w = 0.42 um, l = 0.5 um), which holds the
+two tails within 0.2 mV of each other and reads 141 to 145 dB at the five
+corners without mismatch (``signoff sim`` squelch on commit 0fed4aa).
+
+Squelch residue from quad switch mismatch
+-----------------------------------------
+
+With the native tie, 30 mismatch seeds at ss, 1.62 V, -40 C read 84.2 dB
+at worst (seed 6) and 93.5 dB on average, which meets the 80 dB row but
+not the 100 dB goal (``signoff sim`` squelch on commit 0fed4aa). The tied
+tails rest near 1.09 V, where the quad switch whose gate is high still
+conducts, so the mismatch of the quad switches lets the LO through. A tie
+of 4 um moved seed 6 only from 84.22 to 84.73 dB. A native switch of the
+same size from ``tp`` to ``outp`` and another from ``tn`` to ``outn``, both
+gated by ``tie``, lifts the tails to within 0.07 V of vdd, where every quad switch is off, and
+gave 123.1, 125.6 and 124.0 dB for seeds 6, 1 and 3 (deck of commit 0fed4aa
+with the two switches added). That option is open. It adds a second
+junction to each tail and one to ``outp`` and ``outn``, and has not been
+run through the sweep and the quad benches.
