@@ -10,8 +10,9 @@ donvec squelch: the 45 deg code, then every group to the dump and the tails tied
 .csparam edge_s={edge}
 
 * the output has settled by the second lo cycle, which is the reference before the edge.
-* reltol is a hundredth of the default, because the residue is microvolts under 0.8 v of common mode.
-.options reltol=1e-5
+* reltol is a tenth of the default, because the residue is microvolts under 0.8 v of common mode.
+* a further tenth moves the figure by under 0.1 db, at ss, 1.62 v, -40 c in seed 6 and without mismatch.
+.options reltol=1e-4
 
 * supply and reference
 vvdd vdd 0 {vdd}

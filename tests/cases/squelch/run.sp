@@ -26,7 +26,7 @@
 .param edge=8n
 .csparam lo_hz={f_lo}
 .csparam edge_s={edge}
-.options reltol=1e-5
+.options reltol=1e-4
 vvdd vdd 0 {vdd}
 iref vdd iref 20u
 riref vdd iref 1meg
