@@ -20,8 +20,9 @@ DC_SYMBOL = 40e-9
 DC_AVERAGE = 4e-9
 EDGE_MARGIN = 1e-9
 DC_I_UNITS = [13, 12, 9, 5, 0, -5, -9, -12, -13]
-SQUELCH_HOLD = 100e-9
 DC_Q_UNITS = [-13, -12, -9, -5, 0, 5, 9, 12, 13]
+
+SQUELCH_HOLD = 100e-9
 
 
 def read_waves(path):
@@ -159,7 +160,7 @@ def squelch_attenuation_db(t, out, f_lo, edge):
     if t[-1] < end * (1 - 1e-9):
         raise SystemExit(f"the waveform stops at {t[-1]:g} s, short of {end:g} s")
 
-    # the deck's end time can round a few attoseconds under edge + hold
+    # edge + hold in floating point can land an attosecond past the deck's last point
     end = min(end, t[-1])
     reference = abs(phase.fundamental(t, out, f_lo, edge - period, edge))
     residue = abs(phase.fundamental(t, out, f_lo, end - period, end))
@@ -169,6 +170,7 @@ def squelch_attenuation_db(t, out, f_lo, edge):
 
 
 def squelch(folder):
+    # imported here because donvec.model imports this module
     from .model import check_run
 
     check_run(folder)
