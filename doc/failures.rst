@@ -350,8 +350,25 @@ tails rest near 1.09 V, where the quad switch whose gate is high still
 conducts, so the mismatch of the quad switches lets the LO through. A tie
 of 4 um moved seed 6 only from 84.22 to 84.73 dB. A native switch of the
 same size from ``tp`` to ``outp`` and another from ``tn`` to ``outn``, both
-gated by ``tie``, lifts the tails to within 0.07 V of vdd, where every quad switch is off, and
-gave 123.1, 125.6 and 124.0 dB for seeds 6, 1 and 3 (deck of commit 0fed4aa
-with the two switches added). That option is open. It adds a second
-junction to each tail and one to ``outp`` and ``outn``, and has not been
-run through the sweep and the quad benches.
+gated by ``tie``, lifts the tails to within 0.07 V of vdd, where the
+quad switches carry no recharge current, and gave 123.1, 125.6 and
+124.0 dB for seeds 6, 1 and 3 (deck of commit 0fed4aa with the two
+switches added). These lifts are now part of each quad. Over the 30 seeds
+the worst is then 108.3 dB (seed 16) and every corner without mismatch
+reads 135 to 146 dB (``signoff sim`` squelch on commit 6ea6f6e). What is
+left is the LO feedthrough through the quad switches' mismatched
+capacitance, which lifting the tails does not remove (see the review of
+the squelch lifts in the design review).
+
+Planted tie fault that the lifts hide
+-------------------------------------
+
+The first planted fault of the squelch wired each quad's tie switch from
+``tp`` back to ``tp``. With the tie alone it took the attenuation to 58.9
+to 62.0 dB at the five corners (commit 512313e). Once the lifts hold each
+tail at its summing node, the tails rest alike without the tie, and the
+same slip read 109.8 to 144.4 dB, over the 80 dB row at every corner
+(``signoff sim`` squelch on a patched copy of commit 6ea6f6e). It no
+longer guards anything, so the planted fault of the squelch circuit is
+now the three squelch switches entered as nfet_01v8, which reads 58.9 to
+62.2 dB at the five corners on the same commit.
