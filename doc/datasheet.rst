@@ -10,15 +10,18 @@ the positive tail, the negative tail or a dump at vdd, which sets the sign
 and keeps the supply current constant. Two NMOS switching quads commutate
 the tails with the quadrature LO, res_high_po loads sum both quads, and
 NMOS source followers drive the next stage. The steering logic registers
-the symbol on the symbol clock.
+the symbol on the symbol clock. The same sixteen steering states also serve
+8-PSK, QPSK and BPSK, and a squelch dumps every unit and ties each quad's
+tails, so that the output falls more than 100 dB without a change in the
+supply current.
 
 Block diagram
 -------------
 
 ::
 
-   sym[3:0], clk ---> donvec_logic ---- 24 steering lines ----+
-                                                              v
+   sym[3:0], mode[1:0], squelch, clk ---> donvec_logic ---- 24 steering lines, tie ----+
+                                                                                      v
    iref ---> donvec_bias -- vbn, vbc --> donvec_dac: I array (13 units), Q array (13 units), dump to vdd
                   |                         | ip, in               | qp, qn
                   | vbf         lo_i ---> donvec_quad          donvec_quad <--- lo_q
@@ -39,14 +42,17 @@ Block diagram
        switches, in groups of 5, 4, 3 and 1 units an array, with 29 dummy
        units, drawn
    * - donvec_quad
-     - one switching quad of nfet_01v8_lvt (12/0.15 um), used for I and Q
+     - one switching quad of nfet_01v8_lvt (12/0.15 um), used for I and Q,
+       with three native squelch switches (nfet_03v3_nvt, 0.42/0.5 um) that
+       join its tails and lift them to the summing nodes in squelch
    * - donvec_output
      - two res_high_po loads of about 850 ohm, two shaping capacitors for a
        pole at 1.74 x 250 MHz at typical with the quad drains and the
        followers, two source followers (64/0.5 um) with 24 sinks each
    * - donvec_logic
-     - 24 reset flip-flops behind the decoder, routed by the stock flow on
-       sky130_fd_sc_hd (129 cells, 2479 um2 die)
+     - 25 reset flip-flops (the steering and the tie line) behind the mode
+       and symbol decoder, routed by the stock flow on sky130_fd_sc_hd
+       (162 cells, 2885 um2 die)
 
 Pins
 ----
@@ -72,10 +78,18 @@ Pins
      - symbol clock, symbols taken on the rising edge
    * - rst_n
      - input
-     - asynchronous reset, active low, steers every unit to the dump
+     - asynchronous reset, active low, steers every unit to the dump and
+       ties the quads' tails, over every other input
    * - sym[3:0]
      - input
-     - symbol k, phase k x 22.5 deg
+     - symbol, decoded by the mode (see Modes and squelch)
+   * - mode[1:0]
+     - input
+     - modulation: 16-PSK, 8-PSK, QPSK or BPSK, taken with the symbol
+   * - squelch
+     - input
+     - high steers every unit to the dump and ties the quads' tails on the
+       next clock edge, over the mode and the test mode
    * - test_en, test_q
      - input
      - test mode: with test_en high the array that test_q does not select
@@ -150,6 +164,59 @@ group to the dump.
      - -9
      - -5
 
+Modes and squelch
+-----------------
+
+The decoder maps the mode and the symbol to one of the sixteen codes, and
+then the code to the steering, so every mode uses the same steering states
+and every steering line still leaves a flip-flop directly. Unused symbol
+bits are ignored. A change of mode takes effect on the next clock edge, as
+a change of symbol does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode[1:0]
+     - Modulation
+     - Symbol bits
+     - Code
+     - Phase
+   * - 00
+     - 16-PSK
+     - sym[3:0]
+     - sym
+     - sym x 22.5 deg
+   * - 01
+     - 8-PSK
+     - sym[2:0]
+     - 2 x sym[2:0]
+     - sym[2:0] x 45 deg
+   * - 10
+     - QPSK
+     - sym[1:0]
+     - 4 x sym[1:0]
+     - sym[1:0] x 90 deg
+   * - 11
+     - BPSK
+     - sym[0]
+     - 8 x sym[0]
+     - sym[0] x 180 deg
+
+With ``squelch`` high, the next clock edge steers every group to the dump
+and raises the ``tie`` line, which leaves its own flip-flop with the
+steering. The units keep flowing into the dump, so the supply current does
+not change. Dumping the units alone would leave each quad's tails floating
+at their last level, where the quad switch whose LO gate is high goes on
+recharging them in subthreshold and the LO commutates that current into the
+output. ``tie`` therefore closes three native switches in each quad: one
+joins the two tails, and one from each tail to its summing node lifts the
+tails to the summing nodes, which the loads hold at vdd while no unit flows.
+The quad switches then carry no recharge current, and what is left is the
+LO feedthrough through their mismatched capacitance. Native devices are
+needed because the tails rise to within a threshold of vdd, where an
+nfet_01v8 with its gate at vdd no longer conducts. The edge that releases
+squelch lowers ``tie`` and returns the units together.
+
 Operating conditions
 --------------------
 
@@ -171,7 +238,7 @@ Operating conditions
        on each line
    * - Symbol clock
      - up to 50 MHz, 100 ps edges, 100 ohm source
-   * - sym, test_en, test_q, rst_n
+   * - sym, mode, squelch, test_en, test_q, rst_n
      - full swing, change 5 ns after the falling clock edge, 100 ohm source
    * - Load on op and on
      - 2 kohm and 1 pF to ground each
@@ -459,6 +526,12 @@ typical:
 Constellation at typical, mean rotation removed:
 
 .. image:: plots/constellation.png
+
+Output fundamental through squelch at typical (bench ``modes``), over one
+LO cycle from each instant against the symbol before squelch, with the
+edges that take and release squelch dotted and the 40 dB line dashed:
+
+.. image:: plots/squelch.png
 
 Output and its phase after the clock edge that starts code 14 at typical,
 the phase taken over one LO cycle from each instant against the last cycle

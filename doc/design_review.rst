@@ -702,3 +702,173 @@ clean clone of commit d8c7794.
        sizing alone left the lines slow enough to pull ``op`` under
        0.35 V (design failures, Slow steering lines without port
        buffers). Their fingers are folded instead.
+
+Third review
+------------
+
+The squelch finding of the second review (S1) and the third review's
+findings on the landed design of commit fe2cf4e are kept here. The third
+review ran ``bash .ci/run`` on a clean clone of that commit, ran the
+README's main job as a new user would, and read the waveforms of the sweep
+at ss, 1.62 V, -40 C. Its findings on the quadrature generator (G1 to G5)
+concern a block that is not built and are not kept here. Figures marked
+CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Squelch by dumping the units alone leaves each quad's tails
+       floating. The quad switch whose LO gate is high recharges a tail in
+       subthreshold, commutated by the LO, and the two tails of a quad rest
+       at different levels. A reset taken after the 45 deg code left the
+       output 55 to 57 dB down 20 ns after the edge and 60 to 62 dB at
+       100 ns, at tt, ss -40 C and ss 85 C (commit b031ca1).
+     - high
+     - Squelch steers every group to the dump and raises the ``tie`` line
+       on the same edge. In each quad a native nfet_03v3_nvt of
+       0.42/0.5 um joins the two tails, and two more lift the tails to the
+       summing nodes, which the loads hold at vdd in squelch (see Review
+       of the squelch lifts). A tie of nfet_01v8 or nfet_01v8_lvt could
+       not join the risen tails (design failures, Squelch tie without gate
+       drive).
+     - Rows ``squelch_attenuation`` (every corner) and
+       ``squelch_attenuation_mc`` (each of 30 seeds at ss, 1.62 V,
+       -40 C), at least 80 dB: CI_SQ_CORNER and CI_SQ_SEED (CI). Bench
+       ``squelch`` runs at reltol 1e-4. RELTOL_CHECK. A tone 80 dB under
+       400 mVpp on 0.8 V of common mode in ``tests/test_squelch.py``.
+       Rows ``squelch_on_time`` and ``squelch_off_time`` from bench
+       ``modes``. The planted fault of the squelch switches entered as
+       nfet_01v8.
+   * - L1
+     - Absolute phase depends on the time step. The sweep's 100 ps cap
+       moves every code's absolute phase by about 0.1 deg, so the model
+       read 0.154 deg against the sweep (code 3, CI of fe2cf4e) where the
+       static slices of the row, at 20 ps, give 0.080 deg.
+     - low
+     - Every absolute-phase comparison runs at a step of 20 ps or less and
+       names its run.
+     - Row ``model_agreement``, whose transistor side is the static slices
+       of bench ``quad`` at a 20 ps cap. The comparison with the sweep
+       quoted under D2 was at the sweep's 100 ps cap and is kept only as
+       the record of that run.
+   * - L2
+     - ``make phase``, the README's main job, printed only the phase
+       against the LO. For code 0101 at ss, 1.62 V, -40 C it printed
+       67.4 deg, where the nominal phase is 112.5 deg and the modulator's
+       own rotation is about -45 deg.
+     - low
+     - ``make phase`` also runs code 0000 at the same corner and prints
+       the code's phase from it beside the nominal k x 22.5 deg, and the
+       phase against the LO as before.
+     - Known-answer tests of the printed line in
+       ``tests/test_relative.py``. ``.ci/run`` runs ``make phase``:
+       CI_PHASE_LINE (CI).
+   * - L3
+     - 97.6 of the 100 CPU minutes were spent (clean clone of fe2cf4e),
+       while the squelch with its 30 seeds, the modes, the drawn core and
+       the generator each add benches. CI stops at 120 minutes and a later
+       machine may have only 2 cores.
+     - medium
+     - 120 CPU minutes with the modes and the squelch, 130 with the drawn
+       core and 150 with the generator. Bench ``squelch`` drives the
+       steering from the bench and has no logic, and the faults of the
+       logic rerun only the RTL half of bench ``logic``, with no second
+       flow run.
+     - ``.ci/run`` prints its CPU time: CI_CPU (CI). The README's table
+       gives each bench's cost.
+
+The budget of 2 ns of setup and of hold slack for the logic could not be
+met under the 1.5 ns clock-to-steering limit, because on an output path
+the two slacks add up to at most 1.5 ns less the spread between the slow
+and fast corners. It was replaced by the budget that bounds a real risk: at
+least 0.15 ns of setup slack at the slow corner with the real 67 fF line
+load, where the 1.5 ns window is spent, and hold slack of at least 0. The
+routed logic with the modes and the squelch meets it with CI_SLACK (CI).
+
+Review of the squelch lifts
+---------------------------
+
+With the tie alone, the worst of 30 seeds at ss, 1.62 V, -40 C read
+84.2 dB against the 100 dB sought, because the tied tails rest near
+1.09 V, where the quad switch whose LO gate is high still conducts. The
+lifts from each tail to its summing node changed the plan's squelch, so
+the change was reviewed by a reviewer given only the requirements, the
+plan and the change. The reviewer worked its cases with ngspice decks of
+single devices of the kit and of one quad with its loads, ideal unit
+currents and the plan's LO (deck Q below), and by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The change claimed that the residue no longer depends on mismatch.
+       In deck Q with the lifts the worst seeds read 109.2 to 112.3 dB and
+       the two tails end up to 32 mV apart. A 5 mV offset on one quad
+       switch gives 112.2 dB, so the residue is the LO feedthrough through
+       the switches' mismatched, bias-dependent capacitance, which the lift
+       does not remove.
+     - low
+     - The circuit's comment and this document state the residue as
+       limited by mismatch. Every squelch switch and quad switch is an
+       instance of its own, so each has its own mismatch draw.
+     - Row ``squelch_attenuation_mc``: CI_SQ_SEED (CI), against 108.3 dB
+       worst (seed 16) in ``signoff sim`` on commit 6ea6f6e.
+   * - T2
+     - The natives add 0.30 fF to a tail at each terminal, 0.6 fF a tail
+       with the tie and the lift, and 0.28 fF a summing node from each
+       quad, where the change gave 0.3 and 0.15 fF. In deck Q this adds
+       0.008 deg of lag spread.
+     - low
+     - None needed for the schematic. When the quads are drawn, the three
+       natives of a quad are one diffusion strip (outp, tp, tn, outn under
+       three gates on the tie line), placed beside the quad and counted in
+       the total tail capacitance.
+     - Row ``model_lag_spread``: CI_LAG (CI), 0.784 deg before the
+       squelch (CI of d8c7794). The drawn strip is not built yet.
+   * - T3
+     - The native needs HVI, LVTN and LVID with it, or it extracts as
+       another device. It must keep 0.36 um from LV diffusion, 0.36 to
+       0.415 um from lvt gates, 0.7 um between HVI islands, and 0.48 um
+       from res_high_po.
+     - low
+     - One HVI island a quad holding the strip of T2, drawn with its
+       layers by the layout script, and LVS shows the device as
+       nfet_03v3_nvt.
+     - Not built yet: the quads are not drawn.
+   * - T4
+     - The change gave the tails as 0.55 to 0.9 V and the summing nodes
+       as 1.2 to 1.7 V outside squelch. At 1.98 V the tails sit at 0.96 to
+       1.24 V and the summing nodes reach vdd in a half cycle with no
+       current.
+     - none
+     - Ranges corrected: tails 0.55 to 1.25 V, summing nodes up to vdd.
+       Higher tails only turn the natives off harder.
+     - Row ``tail_headroom``.
+
+The reviewer found these to hold. With the gate at 0 V a native leaks at
+most 4.3 nA (sf, 85 C, 1.98 V, tail at 0.55 V), which bounds its effect at
+0.005 deg and 0.0004 dB, and at -40 C at most 1.2 pA. In squelch the tails
+rise to within 0.065 to 0.116 V of the summing nodes at every corner,
+within 2.2 to 5.8 ns, and the summing nodes sit within 1 mV of vdd. After
+the release the active tail falls to its level within about 1 ns, and the
+output is within 0.0005 dB and 0.024 deg of its final value 10 ns after the
+edge. No node exceeds vdd. These are the reviewer's own ngspice runs of
+deck Q and of single devices at tt, ss, ff, sf and fs, -40 to 85 C, 1.62
+and 1.98 V, with the kit's mismatch section for the seeds, and none of them
+is a run of this project's netlists. The lifts moved the sweep's phase error by
+under 0.001 deg and its power at typical by under 0.001 mW at tt and at
+ss, 1.62 V, -40 C (``signoff sim`` sweep on commit 0fed4aa without them and
+on commit 6ea6f6e with them).

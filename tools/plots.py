@@ -91,12 +91,16 @@ def constellation(spec, out):
     save(fig, out / "constellation.png")
 
 
+def typical_output(spec, bench):
+    """Time, v(op) - v(on) and LO frequency of a bench's run at typical."""
+    folder = corner_folders(spec, bench)[TYPICAL]
+    waves = read_waves(folder / f"{bench}.dat")
+    return waves["time"], waves["v(op)"] - waves["v(on)"], logged(folder, "lo_hz")
+
+
 def settling(spec, out):
-    folder = corner_folders(spec, "sweep")[TYPICAL]
-    waves = read_waves(folder / "sweep.dat")
-    f_lo = logged(folder, "lo_hz")
+    t, signal, f_lo = typical_output(spec, "sweep")
     period = 1 / f_lo
-    t, signal = waves["time"], waves["v(op)"] - waves["v(on)"]
     edge = SWEEP_FIRST_EDGE + SWEEP_CODES.index(SETTLE_CODE) * SYMBOL
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=110, sharex=True)
@@ -120,11 +124,8 @@ def settling(spec, out):
 
 
 def squelch(spec, out):
-    folder = corner_folders(spec, "modes")[TYPICAL]
-    waves = read_waves(folder / "modes.dat")
-    f_lo = logged(folder, "lo_hz")
+    t, signal, f_lo = typical_output(spec, "modes")
     period = 1 / f_lo
-    t, signal = waves["time"], waves["v(op)"] - waves["v(on)"]
 
     # fundamental over one lo cycle, slid along, against the symbol before squelch
     before = phase.fundamental(t, signal, f_lo, SQUELCH_EDGE - period, SQUELCH_EDGE)

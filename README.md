@@ -9,13 +9,15 @@ switches steer every unit into the positive tail, the negative tail or a
 dump at vdd, which sets the sign and keeps the supply current constant. Two
 NMOS switching quads commutate the I and Q tail currents with the quadrature
 LO, res_high_po loads sum both quads, and NMOS source followers drive the
-next stage. There is no trim. The two unit arrays with their data switches
+next stage. The same sixteen steering states also serve 8-PSK, QPSK and
+BPSK, and a squelch dumps every unit while native switches join each quad's
+tails and lift them to the summing nodes. There is no trim. The two unit arrays with their data switches
 (donvec_dac) are drawn, interleaved and common-centroid inside a ring of
 dummy units, and every bench simulates their extracted netlist.
 
 ```
- sym[3:0], clk ---> donvec_logic ---- 24 steering lines ----+
-                                                            v
+ sym[3:0], mode[1:0], squelch, clk ---> donvec_logic ---- 24 steering lines, tie ----+
+                                                                                    v
  iref ---> donvec_bias -- vbn, vbc --> donvec_dac: I array (13 units), Q array (13 units), dump to vdd
                 |                         | ip, in               | qp, qn
                 | vbf         lo_i ---> donvec_quad          donvec_quad <--- lo_q
@@ -184,8 +186,8 @@ The plots and the layout picture are generated files, made by `make plots`.
 | `flow/` | the stock flow's configuration, constraints and run script for the logic |
 | `model/` | the Verilog-A model |
 | `layout/` | the gdstk script that draws donvec_dac |
-| `benches/` | ngspice decks run by `signoff`: the whole-circuit sweep, phase and DC test, the block benches (bias, quad, output, units), the DC bench of the drawn arrays and the gap bench of the logic; the logic's testbenches in `benches/logic/` |
-| `donvec/` | phase measurement, the tester routine, the benches' post scripts, and the model's fit, runs and yield |
+| `benches/` | ngspice decks run by `signoff`: the whole-circuit sweep, phase, DC test and modes, the squelch bench, the block benches (bias, quad, output, units), the DC bench of the drawn arrays and the gap bench of the logic; the logic's testbenches in `benches/logic/` |
+| `donvec/` | phase measurement, the tester routine, the benches' post scripts, the line of `make phase`, and the model's fit, runs and yield |
 | `tools/` | the gm/ID table sweep, the kit-cell netlist writer, the plot script and the bench cost table |
 | `signoff/` | the sign-off configurations (the whole modulator, and the drawn arrays alone), the locked limits, the pending list, and the crossed corners for design work |
 | `tests/` | pytest known-answer tests of the measurements, and the planted faults in `tests/faults/` |
