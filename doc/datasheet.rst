@@ -246,7 +246,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run of commit d8c7794
+Every figure below is from the sign-off run of commit 50fff80
 (``bash .ci/run`` on a clean clone, ``signoff run signoff/donvec.toml`` and
 ``signoff/donvec_dac.toml``), at the corners of ``signoff/donvec.toml``:
 tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62 and ff_085C_1v98 (res and cap high
@@ -274,7 +274,7 @@ wiring. Mismatch rows use fixed seeds.
    * - Phase error, mean rotation removed
      - 250 MHz, every corner
      - 3.0 deg max
-     - 0.207 deg (tt)
+     - 0.213 deg (tt)
      - extracted
    * - Phase error, test mode at DC
      - tt
@@ -284,12 +284,12 @@ wiring. Mismatch rows use fixed seeds.
    * - Phase error at DC, mean + 3 sigma
      - ss, 1.62 V, -40 C, 30 seeds
      - 2.0 deg max
-     - 0.653 deg
+     - 0.667 deg
      - extracted
    * - Amplitude spread over the codes
      - 250 MHz, every corner
      - 0.6 dB max
-     - 0.322 dB (ss 85 C)
+     - 0.320 dB (ss -40 C)
      - extracted
    * - Fundamental at the 45 deg code
      - ss, 1.62 V, -40 C, 2 kohm and 1 pF
@@ -304,17 +304,17 @@ wiring. Mismatch rows use fixed seeds.
    * - Settling, phase 10 ns after the clock edge
      - every corner, worst symbol
      - 2 deg max
-     - 0.082 deg (ss -40 C)
+     - 0.098 deg (tt)
      - extracted
    * - Supply power, logic included
      - tt, 250 MHz sweep
      - 6 mW max
-     - 4.18 mW
+     - 4.19 mW
      - extracted
    * - Lowest quad tail voltage
      - every corner, LO crossings included
      - 0.55 V min
-     - 0.612 V (ss -40 C)
+     - 0.601 V (ss -40 C)
      - extracted
    * - Lowest level of ``op`` and ``on``
      - every corner, symbol edges and reset included
@@ -339,12 +339,12 @@ wiring. Mismatch rows use fixed seeds.
    * - Model against transistors, absolute phase of each code
      - tt, 250 MHz
      - 0.3 deg max
-     - 0.080 deg
+     - 0.081 deg
      - model and extracted
    * - Fitted quad lag, 5 to 13 units
      - tt, 250 MHz
      - 1.0 deg max
-     - 0.784 deg
+     - 0.778 deg
      - model fit
    * - Model yield, draws under 2.5 deg (stretch)
      - ss, 1.62 V, -40 C, 3 samples of 10,000 draws
@@ -359,12 +359,41 @@ wiring. Mismatch rows use fixed seeds.
    * - Routing violations, setup and hold slack
      - 50 MHz, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - 0, 0 ns min, 0 ns min
-     - 0, 0.186 ns, 0.331 ns
+     - 0, 0.186 ns, 0.333 ns
      - routed logic
+   * - Symbols within 11.25 deg of nominal, 8-PSK, QPSK, BPSK
+     - 250 MHz, tt and ss, 1.62 V, -40 C, bench ``modes``
+     - 8, 4, 2
+     - 8, 4, 2 (both)
+     - extracted
+   * - Squelch attenuation, 100 ns after the edge, against the 45 deg code
+     - every corner
+     - 80 dB min
+     - 135.3 dB (ss 85 C)
+     - extracted
+   * - Squelch attenuation, each of 30 seeds
+     - ss, 1.62 V, -40 C
+     - 80 dB min
+     - 108.3 dB (seed 16)
+     - extracted
+   * - Squelch on, output 40 dB down
+     - tt and ss, 1.62 V, -40 C, from the clock edge
+     - 20 ns max
+     - 2.11 ns (ss -40 C)
+     - extracted
+   * - Squelch off, output within 0.1 dB and 2 deg of final
+     - tt and ss, 1.62 V, -40 C, from the clock edge
+     - 20 ns max
+     - 1.76 ns (ss -40 C)
+     - extracted
 
 In this run ``op`` and ``on`` stay within 0.393 to 0.966 V over the 250 MHz
 sweep at every corner, symbol edges included, read from the sweep's
-waveforms, and the top is at ff, 85 C, 1.98 V. The ten crossings of the
+waveforms, and the top is at ff, 85 C, 1.98 V. The squelch attenuation
+is 135.3 to 145.9 dB at the five corners and 108.3 to 136.3 dB over the 30
+seeds (mean 119.2 dB). The two times are read from a fundamental over one
+LO cycle that starts at each instant, so a time stands for the LO cycle
+that follows it. The ten crossings of the
 design review (``make crossings``, outside CI) were last run on commit
 4d57f01 with the synthesised logic and the earlier output stage.
 
@@ -426,29 +455,29 @@ Fitted at tt_027C_1v80 in that run:
      - the followers' phase into 2 kohm and 1 pF in the 13-unit slice and
        the slice of both quads
    * - ``lag_5``, ``lag_9``, ``lag_12``, ``lag_13``
-     - 19.89, 23.08, 26.35, 27.33 ps
+     - 20.16, 23.29, 26.54, 27.52 ps
      - one quad on 5 to 13 units
    * - ``load_lag``, ``load_gain``
-     - 0.158 ps and -0.049 % a unit
+     - 0.160 ps and -0.050 % a unit
      - the slice of both quads on 9 units
    * - ``tail_n_lag``
-     - 0.79 ps
+     - 0.78 ps
      - the negative tail on 13 units
    * - ``gain_5`` to ``gain_13``
-     - 0.9895, 0.9874, 0.9865, 0.9863
+     - 0.9892, 0.9871, 0.9862, 0.9860
      - one quad on 5 to 13 units
    * - ``skew``
-     - 0.037 ps
+     - 0.038 ps
      - the Q quad on 9 units
    * - ``feed_g``, ``feed_c``
      - under 0.1 nS and 0.001 aF, as the schematic quads are symmetric
      - every unit dumped
 
-The model's phase error is 0.194 deg at worst against the transistors'
-0.216 deg. Their absolute phases differ by 0.080 deg at most (code 7), their
-phase errors by 0.057 deg and their amplitudes by 0.24 %. In the three yield
-samples the unit sigma read 1.46, 0.86 and 0.86 %, the I/Q skew 0.043,
-0.006 and 0.032 ps, and the worst code's mean + 3 sigma over the draws
+The model's phase error is 0.193 deg at worst against the transistors'
+0.217 deg. Their absolute phases differ by 0.081 deg at most (code 7), their
+phase errors by 0.058 deg and their amplitudes by 0.24 %. In the three yield
+samples the unit sigma read 1.46, 0.86 and 0.86 %, the I/Q skew 0.001,
+-0.002 and -0.011 ps, and the worst code's mean + 3 sigma over the draws
 0.70, 0.45 and 0.45 deg. Each sample's unit sigma rests on eight group
 currents, 7 degrees of freedom, so by the design review's arithmetic it
 reads within 0.56 to 1.42 times the true sigma nine times in ten. The model
@@ -458,8 +487,8 @@ output path was refitted.
 Logic
 -----
 
-``rtl/donvec_logic.sv`` registers the decoded steering of the symbol on the
-rising clock edge. ``make logic`` runs the stock OpenROAD flow on it
+``rtl/donvec_logic.sv`` registers the decoded steering of the mode and the
+symbol, and the tie line, on the rising clock edge. ``make logic`` runs the stock OpenROAD flow on it
 (``flow/``, sky130hd, 50 MHz, slow ss_n40C_1v60 and fast ff_n40C_1v95
 Liberty, 5 % derate) and converts the routed netlist into the subcircuit
 that every bench simulates, so the analog benches see the port buffers and
@@ -469,7 +498,8 @@ the flow's extraction (SPEF), and every steering line 10 fF more for the
 wire to the arrays. Identical parallel fingers of a cell are folded into one
 device, which ngspice simulates exactly as the copies but at a sixth of the
 cost for a ``buf_12``. The flip-flops take ``clk`` from the port with no
-clock tree, and each dump line leaves a reset flip-flop through an inverter.
+clock tree, and each dump line and the tie line leave a reset flip-flop
+through an inverter.
 The outputs are constrained to change within 1.5 ns of the clock edge into
 67 fF, the heaviest drawn steering line with its switch gates and wire.
 
@@ -479,25 +509,32 @@ The outputs are constrained to change within 1.5 ns of the clock edge into
    * - Figure
      - Value
    * - Cells, die area
-     - 129 (24 ``dfrtp_1``, 24 ``buf_12`` port buffers), 2479 um2 (CI run of commit d8c7794)
+     - 162 (25 ``dfrtp_1``, 25 ``buf_12`` port buffers), 2885 um2 (CI run of commit 50fff80)
    * - Setup slack, ss_n40C_1v60
      - 0.186 ns against 1.5 ns clock-to-steering
    * - Hold slack, ff_n40C_1v95
-     - 0.331 ns
+     - 0.333 ns
    * - Routing and antenna violations
      - 0, 0
    * - Testbench checks
-     - 1316 a run, on the RTL and on the routed netlist with the kit's cell
+     - 6524 a run, on the RTL and on the routed netlist with the kit's cell
        models
 
 The testbench checks every code, both test modes, reset at time zero and
 in use, and all 256 code-to-code transitions against a reference decoder
-written from cos and sin, with every group one-hot in every state.
+written from cos and sin, with every group one-hot in every state. It also
+checks every symbol of every mode against a reference decoder written from
+the mode's angle step, every mode after every mode with the mode changing on
+the same edge as the symbol and alone, squelch into and out of every code
+and in every mode, squelch in both test modes, and the tie line in every
+state. The reset test fails on any unknown output and on a tie line that is
+not high in reset.
 
 In a move from one tail to the other, or from a tail to the dump, a group
 has no line above 1.25 V, where a switch carries its unit, for up to
-0.185 ns at ss, 1.62 V, -40 C and 0.190 ns at sf, 1.62 V, -40 C (bench
-``gap``, ``make gap``, on the circuit of commit d8c7794).
+0.183 ns at ss, 1.62 V, -40 C and 0.189 ns at sf, 1.62 V, -40 C (bench
+``gap``, ``make gap``, on the circuit of commit 50fff80 with the bench's
+symbols set 6 ns before the edge).
 
 Layout
 ------
@@ -555,10 +592,7 @@ not, and stand in ``signoff/pending`` with their figures:
 - The top of the output window, 0.9 V. ``op`` and ``on`` reach 0.966 V at
   ff, 85 C, 1.98 V. The floor sought, 0.38 V, is met with 0.393 V at ss,
   1.62 V, -40 C.
-- The logic's setup and hold slack are 0.186 and 0.331 ns against 2 ns
-  sought. Under the 1.5 ns clock-to-steering limit the two add up to less
-  than 1.5 ns.
 - A group moving to the dump or between tails has no line above 1.25 V
   for up to 0.19 ns at ss and sf, 1.62 V, -40 C.
-- CI takes 1112 s and 92.9 CPU minutes on 8 cores (commit d8c7794) against
+- CI takes 911 s and 85.0 CPU minutes on 8 cores (commit 50fff80) against
   the 15 minutes and 80 CPU minutes sought.

@@ -739,13 +739,16 @@ CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
        not join the risen tails (design failures, Squelch tie without gate
        drive).
      - Rows ``squelch_attenuation`` (every corner) and
-       ``squelch_attenuation_mc`` (each of 30 seeds at ss, 1.62 V,
-       -40 C), at least 80 dB: CI_SQ_CORNER and CI_SQ_SEED (CI). Bench
-       ``squelch`` runs at reltol 1e-4. RELTOL_CHECK. A tone 80 dB under
-       400 mVpp on 0.8 V of common mode in ``tests/test_squelch.py``.
-       Rows ``squelch_on_time`` and ``squelch_off_time`` from bench
-       ``modes``. The planted fault of the squelch switches entered as
-       nfet_01v8.
+       ``squelch_attenuation_mc`` (each of 30 seeds at ss, 1.62 V, -40 C), at
+       least 80 dB: 135.3 dB at worst over the corners (ss, 1.62 V, 85 C) and
+       108.3 dB in the worst seed (seed 16) (CI). Bench ``squelch`` runs at
+       reltol 1e-4. At reltol 1e-5 the 30 seeds and the corner run moved by
+       0.06 dB at most, and the worst seed read 108.29 against 108.33 dB
+       (``signoff sim`` squelch with the deck's reltol edited in a copy of
+       commit 50fff80). A tone 80 dB under 400 mVpp on 0.8 V of common mode in
+       ``tests/test_squelch.py``. Rows ``squelch_on_time`` and
+       ``squelch_off_time`` from bench ``modes``. The planted fault of the
+       squelch switches entered as nfet_01v8.
    * - L1
      - Absolute phase depends on the time step. The sweep's 100 ps cap
        moves every code's absolute phase by about 0.1 deg, so the model
@@ -767,9 +770,9 @@ CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
      - ``make phase`` also runs code 0000 at the same corner and prints
        the code's phase from it beside the nominal k x 22.5 deg, and the
        phase against the LO as before.
-     - Known-answer tests of the printed line in
-       ``tests/test_relative.py``. ``.ci/run`` runs ``make phase``:
-       CI_PHASE_LINE (CI).
+     - Known-answer tests of the printed line in ``tests/test_relative.py``.
+       ``.ci/run`` runs ``make phase``: code 0010 at typical reads 45.27 deg
+       from code 0000 against 45.00 nominal, 5.27 deg from the LO (CI).
    * - L3
      - 97.6 of the 100 CPU minutes were spent (clean clone of fe2cf4e),
        while the squelch with its 30 seeds, the modes, the drawn core and
@@ -781,16 +784,17 @@ CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
        steering from the bench and has no logic, and the faults of the
        logic rerun only the RTL half of bench ``logic``, with no second
        flow run.
-     - ``.ci/run`` prints its CPU time: CI_CPU (CI). The README's table
-       gives each bench's cost.
+     - ``.ci/run`` prints its CPU time: 85.0 CPU minutes and 911 s on 8 cores
+       (CI). The README's table gives each bench's cost.
 
-The budget of 2 ns of setup and of hold slack for the logic could not be
-met under the 1.5 ns clock-to-steering limit, because on an output path
-the two slacks add up to at most 1.5 ns less the spread between the slow
-and fast corners. It was replaced by the budget that bounds a real risk: at
-least 0.15 ns of setup slack at the slow corner with the real 67 fF line
-load, where the 1.5 ns window is spent, and hold slack of at least 0. The
-routed logic with the modes and the squelch meets it with CI_SLACK (CI).
+The budget of 2 ns of setup and of hold slack for the logic could not be met
+under the 1.5 ns clock-to-steering limit, because on an output path the two
+slacks add up to at most 1.5 ns less the spread between the slow and fast
+corners. It was replaced by the budget that bounds a real risk: at least
+0.15 ns of setup slack at the slow corner with the real 67 fF line load,
+where the 1.5 ns window is spent, and hold slack of at least 0. The routed
+logic with the modes and the squelch meets it with 0.186 ns of setup slack
+at ss_n40C_1v60 and 0.333 ns of hold slack at ff_n40C_1v95 (CI).
 
 Review of the squelch lifts
 ---------------------------
@@ -824,8 +828,9 @@ currents and the plan's LO (deck Q below), and by hand.
      - The circuit's comment and this document state the residue as
        limited by mismatch. Every squelch switch and quad switch is an
        instance of its own, so each has its own mismatch draw.
-     - Row ``squelch_attenuation_mc``: CI_SQ_SEED (CI), against 108.3 dB
-       worst (seed 16) in ``signoff sim`` on commit 6ea6f6e.
+     - Row ``squelch_attenuation_mc``: 108.3 dB in the worst seed (seed 16)
+       (CI), where the tie alone gave 84.2 dB (seed 6, ``signoff sim`` squelch
+       on commit 512313e).
    * - T2
      - The natives add 0.30 fF to a tail at each terminal, 0.6 fF a tail
        with the tie and the lift, and 0.28 fF a summing node from each
@@ -836,7 +841,7 @@ currents and the plan's LO (deck Q below), and by hand.
        natives of a quad are one diffusion strip (outp, tp, tn, outn under
        three gates on the tie line), placed beside the quad and counted in
        the total tail capacitance.
-     - Row ``model_lag_spread``: CI_LAG (CI), 0.784 deg before the
+     - Row ``model_lag_spread``: 0.778 deg (CI), 0.784 deg before the
        squelch (CI of d8c7794). The drawn strip is not built yet.
    * - T3
      - The native needs HVI, LVTN and LVID with it, or it extracts as

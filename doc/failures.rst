@@ -372,3 +372,19 @@ same slip read 109.8 to 144.4 dB, over the 80 dB row at every corner
 longer guards anything, so the planted fault of the squelch circuit is
 now the three squelch switches entered as nfet_01v8, which reads 58.9 to
 62.2 dB at the five corners on the same commit.
+
+Gap bench inside the decoder's setup time
+-----------------------------------------
+
+Bench ``gap`` clocks the logic every 8 ns and set each symbol 2 ns before
+the edge that takes it. With the mode decoder in front of the flip-flops
+that is less than the input path, which the flow times at about 3.3 ns at
+ss_n40C_1v60 against the interface's 15 ns. ``make gap`` on commit
+50fff80 then read a group of one unit with no line high for 2.93 ns at
+sf, 1.62 V, -40 C and 0.38 ns at ss, 1.62 V, -40 C, because the flip-flops
+caught the decoder mid-change. No bench of the sign-off was affected, since
+each changes its inputs 5 ns after the falling edge of a 20 ns or 40 ns
+clock. The bench now sets each symbol 2 ns after a rising edge, 6 ns before
+the next, and also judges the first edge out of reset. It then reads
+0.183 ns below 1.25 V at ss and 0.189 ns at sf, -40 C, 1.62 V (``make gap``
+on the same circuit), against 0.185 and 0.190 ns before the modes.

@@ -5,7 +5,7 @@ from donvec import gap
 
 VDD = 1.62
 STEP = 1e-12
-T = np.arange(0, 154e-9, STEP)
+T = np.arange(0, 162e-9, STEP)
 
 
 def ramp(t, start, width, rising):

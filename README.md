@@ -28,9 +28,9 @@ dummy units, and every bench simulates their extracted netlist.
 ## Results
 
 Worst figure of each row over the corners of the sign-off run, from
-`bash .ci/run` on a clean clone of commit d8c7794 with an empty HOME. It
+`bash .ci/run` on a clean clone of commit 50fff80 with an empty HOME. It
 ended SIGNOFF PASS for both configurations, caught every planted fault, and
-took 1112 s and 92.9 CPU minutes on 8 cores. The datasheet,
+took 911 s and 85.0 CPU minutes on 8 cores. The datasheet,
 `doc/datasheet.rst`, gives each figure with its conditions and the model's
 parameters. donvec_dac, the drawn core, is simulated from the netlist that
 Magic extracts from its layout (capacitance only). The bias, quads and
@@ -45,70 +45,83 @@ fundamental is least there.
 |---|---|---|---|---|
 | function_tt, function: codes within 11.25 deg at 250 MHz | at least 16 | 16 codes | every corner | extracted |
 | dc_phase_error_tt: maximum phase error, test mode at DC | at most 1.2 deg | 0.224 deg | tt_027C_1v80 | extracted |
-| phase_error_250m: maximum phase error at 250 MHz | at most 3.0 deg | 0.207 deg | tt_027C_1v80 | extracted |
-| dc_phase_error_mc: mean + 3 sigma of the DC maximum phase error, 30 seeds | at most 2.0 deg | 0.653 deg | ss_n40C_1v62 | extracted |
-| amplitude_spread_250m: amplitude spread over the codes | at most 0.6 dB | 0.322 dB | ss_085C_1v62 | extracted |
+| phase_error_250m: maximum phase error at 250 MHz | at most 3.0 deg | 0.213 deg | tt_027C_1v80 | extracted |
+| dc_phase_error_mc: mean + 3 sigma of the DC maximum phase error, 30 seeds | at most 2.0 deg | 0.667 deg | ss_n40C_1v62 | extracted |
+| amplitude_spread_250m: amplitude spread over the codes | at most 0.6 dB | 0.320 dB | ss_n40C_1v62 | extracted |
 | fundamental_45: differential fundamental at the 45 deg code | at least 300 mVpp | 402 mVpp | ss_n40C_1v62 | extracted |
-| settling: phase 10 ns after the clock edge against its final value | at most 2 deg | 0.082 deg | ss_n40C_1v62 | extracted |
-| power_tt: supply power over the sweep | at most 6 mW | 4.18 mW | tt_027C_1v80 | extracted |
-| model_agreement: model against transistors, absolute phase of each code | at most 0.3 deg | 0.080 deg | tt_027C_1v80 | model and extracted |
+| settling: phase 10 ns after the clock edge against its final value | at most 2 deg | 0.098 deg | tt_027C_1v80 | extracted |
+| power_tt: supply power over the sweep | at most 6 mW | 4.19 mW | tt_027C_1v80 | extracted |
+| model_agreement: model against transistors, absolute phase of each code | at most 0.3 deg | 0.081 deg | tt_027C_1v80 | model and extracted |
 | logic_bench, logic_reset: testbench failures, unknown bits after reset | 0, 0 | 0, 0 | RTL and routed netlist | Icarus |
 | logic_route: routing violations | 0 | 0 | slow and fast | routed logic |
-| logic_setup_slack, logic_hold_slack: at 50 MHz, 5 % derate | at least 0 ns | 0.186 ns, 0.331 ns | slow, fast | routed logic |
+| logic_setup_slack, logic_hold_slack: at 50 MHz, 5 % derate | at least 0 ns | 0.186 ns, 0.333 ns | slow, fast | routed logic |
 | phase_error_400m (stretch): maximum phase error at 400 MHz | at most 2.0 deg | 0.354 deg | tt_027C_1v80 | extracted |
 | model_yield (stretch): draws under 2.5 deg, 3 samples | at least 99 % | 100 % | ss_n40C_1v62 | model |
 | fundamental_45_res_low: fundamental at the 45 deg code, low resistor corner | at least 300 mVpp | 349 mVpp | ss_085C_1v62_rlow | extracted |
-| tail_headroom: lowest quad tail voltage over the sweep | at least 0.55 V | 0.612 V | ss_n40C_1v62 | extracted |
+| tail_headroom: lowest quad tail voltage over the sweep | at least 0.55 V | 0.601 V | ss_n40C_1v62 | extracted |
 | output_level: lowest level of op and on over the sweep | at least 0.35 V | 0.393 V | ss_n40C_1v62 | extracted |
 | bias_startup: unit current within 1 % after a 1 us ramp of supply and reference | at most 2 us | 1.063 us | ff_085C_1v98 | extracted |
-| model_lag_spread: fitted quad lag from 5 to 13 units (bench quad) | at most 1.0 deg | 0.784 deg | tt_027C_1v80 | model fit |
+| model_lag_spread: fitted quad lag from 5 to 13 units (bench quad) | at most 1.0 deg | 0.778 deg | tt_027C_1v80 | model fit |
+| modes_8psk, modes_qpsk, modes_bpsk: symbols within 11.25 deg (bench modes) | at least 8, 4, 2 | 8, 4, 2 | tt and ss_n40C_1v62 | extracted |
+| squelch_on_time: output 40 dB down after the clock edge | at most 20 ns | 2.11 ns | ss_n40C_1v62 | extracted |
+| squelch_off_time: output within 0.1 dB and 2 deg of final after the clock edge | at most 20 ns | 1.76 ns | ss_n40C_1v62 | extracted |
+| squelch_attenuation: 100 ns after the edge, against the 45 deg code | at least 80 dB | 135.3 dB | ss_085C_1v62 | extracted |
+| squelch_attenuation_mc: the same in each of 30 seeds | at least 80 dB | 108.3 dB | ss_n40C_1v62, seed 16 | extracted |
 | dac_dc_phase_error: DC phase error of the drawn arrays alone (``signoff/donvec_dac.toml``) | at most 0.4 deg | 0.255 deg | ss_085C_1v62 | extracted |
 
 The rows from fundamental_45_res_low on are the project's own, from the
-architecture's headroom, start-up, output-level and switching-skew budgets
-and from the schematic figure of the arrays. The model is judged on each
+architecture's headroom, start-up, output-level, switching-skew, modes and
+squelch budgets and from the schematic figure of the arrays. The modes and
+the squelch times are judged at typical and at ss, 1.62 V, -40 C, where the
+logic is slowest, because the sixteen steering states that every mode uses
+are judged at every corner by the sweep. The model is judged on each
 code's absolute phase with no mean rotation taken off, against the sixteen
 codes held static on the same netlist. Every planted fault was caught in
 that run: shaping capacitors of four times the area take the 45 deg
 fundamental to 192 mVpp, quad switches 4 um wide in place of 12 take the
-fitted lag spread to 1.17 deg, a reset that clears the dump lines gives 90
-testbench failures, and a unit wired to the wrong steering group fails LVS.
+fitted lag spread to 1.17 deg, squelch switches entered as nfet_01v8 in
+place of the native device leave the output only 58.9 to 62.2 dB down, a
+reset that clears the dump lines gives 64 testbench failures and BPSK taken
+from sym[3] gives 145 (both on the RTL, whose faults rerun no flow), and a
+unit wired to the wrong steering group fails LVS.
 
 The budgets that are not met stand in `signoff/pending`: the margin of the
 fundamental at the low resistor corner (349 mVpp against 375 sought), the
-top of the output window (0.966 V at ff, 85 C, against 0.9 V), the logic's
-slack against the 2 ns sought, the brief gap in a group's path during a
-transition, and the CI cost against the 15 minutes and 80 CPU minutes
-sought.
+top of the output window (0.966 V at ff, 85 C, against 0.9 V), the brief
+gap in a group's path during a transition, and the CI cost against the
+15 minutes and 80 CPU minutes sought.
 
 ### Cost of CI
 
 `.ci/run` prints the CPU time of everything it ran beside its wall time.
 A whole-circuit bench costs about 40 ms of one core for each accepted time
-point in the sweep and 65 ms in the DC test, where more Newton iterations
-follow each edge. The table gives each bench's accepted time points and the CPU time
-of its transient analyses in the CI run of commit d8c7794, from the table
-that `python3 tools/bench_cost.py --runs build/signoff` prints from the run
-folders, with each folder named here by what made it. The command benches log the CPU time of each simulation they run.
-Netlist set-up before each analysis, the routed flow (run by `make logic`
-and again when the reset fault is planted), pytest and the layout checks
-make up the rest of the 92.9 CPU minutes.
+point in the sweep and 57 ms in the DC test, where more Newton iterations
+follow each edge. The table gives each bench's accepted time points and the
+CPU time of its transient analyses in the CI run of commit 50fff80, from the
+table that `python3 tools/bench_cost.py --runs build/signoff` prints from
+the run folders, with each folder named here by what made it. The command
+benches log the CPU time of each simulation they run. Netlist set-up before
+each analysis, the routed flow (run once, by `make logic`), pytest and the
+layout checks make up the rest of the 85.0 CPU minutes.
 
 | Configuration | Bench | Runs | Time points a run | CPU s |
 |---|---|---|---|---|
-| donvec | sweep, 250 MHz | 5 | 5,927 to 6,010 | 1174 |
-| donvec | sweep, 400 MHz | 5 | 7,096 to 7,197 | 1456 |
-| donvec | dc_test | 31 | 634 to 736 | 1442 |
-| donvec | phase | 2 | 1,153 to 1,165 | 82 |
-| donvec | model | 1 | not printed | 144 |
-| donvec | model_yield | 3 | not printed | 182 |
-| donvec | quad | 1 | not printed | 55 |
+| donvec | sweep, 250 MHz | 5 | 5,945 to 6,035 | 1207 |
+| donvec | sweep, 400 MHz | 5 | 7,113 to 7,205 | 1136 |
+| donvec | dc_test | 31 | 668 to 774 | 1284 |
+| donvec | modes | 2 | 6,087 to 6,149 | 383 |
+| donvec | squelch | 35 | 1,737 to 1,768 | 187 |
+| donvec | phase | 2 | 1,156 to 1,172 | 70 |
+| donvec | model | 1 | not printed | 88 |
+| donvec | model_yield | 3 | not printed | 108 |
+| donvec | quad | 1 | not printed | 31 |
 | donvec | bias | 5 | not printed | not printed |
-| `make phase` | phase | 1 | 1,161 | 43 |
-| fault output_shaping_cap | phase | 1 | 1,153 | 43 |
-| fault quad_narrow_switches | quad | 1 | not printed | 53 |
+| `make phase` | phase | 2 | 1,163 | 72 |
+| fault output_shaping_cap | phase | 1 | 1,156 | 29 |
+| fault quad_narrow_switches | quad | 1 | not printed | 29 |
+| fault squelch_switches_not_native | squelch | 5 | 1,748 to 1,792 | 26 |
 | donvec_dac | dac_dc | 4 | not printed | not printed |
-| all | | 60 | | 4673 |
+| all | | 103 | | 4651 |
 
 The whole-circuit decks are cheap in three ways. The netlist writer folds
 the identical parallel fingers of every kit cell into one device, so the
@@ -121,7 +134,10 @@ truncation error, since it reads settled levels. Each of these moved no
 phase error by more than 0.03 deg in the runs that the decks' comments
 name.
 The model benches run each slice in its own ngspice, and the quad fault
-reruns only bench ``quad``.
+reruns only bench ``quad``. Bench ``squelch`` drives the steering and the
+tie line from the bench, with no logic, so a seed costs about 5 CPU
+seconds. The two faults of the logic rerun only bench ``logic``, whose RTL
+half catches them, with no second flow run.
 
 ## Tools
 
