@@ -11,7 +11,7 @@ donvec squelch: the 45 deg code, then every group to the dump and the tails tied
 
 * the output has settled by the second lo cycle, which is the reference before the edge.
 * reltol is a tenth of the default, because the residue is microvolts under 0.8 v of common mode.
-* a further tenth moves the figure by under 0.1 db, at ss, 1.62 v, -40 c in seed 6 and without mismatch.
+* a further tenth moved each of the 30 seeds and the corner run at ss, 1.62 v, -40 c by under 0.1 db.
 .options reltol=1e-4
 
 * supply and reference

@@ -111,9 +111,8 @@ def settling(spec, out):
 
     # phase over one lo cycle, slid along after the edge, against the last cycle of the symbol
     final = phase.fundamental(t, signal, f_lo, edge + SYMBOL - period, edge + SYMBOL)
-    starts = edge + np.arange(0, SYMBOL - period + 1e-12, 0.1e-9)
-    change = [phase.wrap(np.degrees(np.angle(phase.fundamental(t, signal, f_lo, start, start + period) / final)))
-              for start in starts]
+    starts, phasors = phase.sliding(t, signal, f_lo, edge, edge + SYMBOL - period, 0.1e-9)
+    change = phase.wrap(np.degrees(np.angle(phasors / final)))
     bottom.plot((starts - edge) * 1e9, change, linewidth=1)
     bottom.axvline(10, color="grey", linewidth=0.8, linestyle="--")
     bottom.set_ylim(-5, 5)
