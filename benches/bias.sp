@@ -1,7 +1,6 @@
-donvec bias: donvec_bias with both unit arrays dumped and the output stage sinks, levels and start-up from a supply ramp
+donvec bias: donvec_bias with the drawn core, every unit dumped, the quads off, levels, sinks and start-up from a supply ramp
 .include ../circuit/donvec_bias.sp
-.include ../circuit/donvec_dac.sp
-.include ../circuit/donvec_output.sp
+.include ../circuit/donvec_core.sp
 
 .param ramp_time=1u
 .csparam supply_v={vdd}
@@ -21,11 +20,13 @@ vsink_meter out_vss 0 0
 
 xbias iref vbn vbc vbf bias_vdd 0 donvec_bias
 
-* every group to the dump, lines from the logic supply through 100 ohm
-xdac vbn vbc vdd vdd vdd vdd dac_vdd 0
+* every group to the dump, lines from the logic supply through 100 ohm, lo lines low so the quads
+* are off, and the output stage with no quad current. the core's ground returns the units and the
+* follower sinks through vsink_meter
+xcore vbn vbc vbf 0 0 0 0 0 ip in qp qn outp outn op on dac_vdd out_vdd out_vss
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
 + steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
-+ donvec_dac
++ donvec_core
 rsteer0 steer0 0 100
 rsteer1 steer1 0 100
 rsteer2 steer2 vdd 100
@@ -51,9 +52,6 @@ rsteer21 steer21 0 100
 rsteer22 steer22 0 100
 rsteer23 steer23 vdd 100
 
-* output stage with no quad current, its sinks return through vsink_meter
-xout outp outn vbf op on out_vdd out_vss donvec_output
-
 * next stage
 rop op 0 2k
 cop op 0 1p
@@ -66,7 +64,9 @@ set wr_singlescale
 set wr_vecnames
 op
 let follower_ref = @m.xbias.xfollower_ref.msky130_fd_pr__nfet_01v8[id]
-wrdata bias_op.dat v(vbn) v(vbc) v(vbf) i(vdump_meter) i(vbias_meter) i(vsink_meter) follower_ref
+* the sinks alone: the core's ground current less the units', which the dump rail carries
+let sinks = i(vsink_meter) - i(vdump_meter)
+wrdata bias_op.dat v(vbn) v(vbc) v(vbf) i(vdump_meter) i(vbias_meter) sinks follower_ref
 tran 2n 4u 0 2n
 wrdata bias_start.dat i(vdump_meter)
 print supply_v

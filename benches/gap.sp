@@ -58,10 +58,11 @@ xlogic clk rst_n sym0 sym1 sym2 sym3 mode0 mode1 squelch test_en test_q
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
 + steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23 tie
 + vdd 0 donvec_logic
-xdac vbn vbc ip in qp qn vdd 0
+* the drawn core as the steering lines' load, lo lines static
+xcore vbn vbc vbf vdd vdd vdd vdd tie ip in qp qn outp outn op on vdd vdd 0
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
 + steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
-+ donvec_dac
++ donvec_core
 
 .control
 save v(clk) v(rst_n) v(steer0) v(steer1) v(steer2) v(steer3) v(steer4) v(steer5) v(steer6) v(steer7) v(steer8) v(steer9) v(steer10) v(steer11) v(steer12) v(steer13) v(steer14) v(steer15) v(steer16) v(steer17) v(steer18) v(steer19) v(steer20) v(steer21) v(steer22) v(steer23)

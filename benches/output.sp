@@ -1,6 +1,6 @@
-donvec output: donvec_output driven at outp and outn by quad currents of 0 to 18 units a side, levels, gain, shaping pole and supply
+donvec output: the drawn core's output stage driven at outp and outn by quad currents of 0 to 18 units a side, every unit dumped, levels, gain, shaping pole and supply
 .include ../circuit/donvec_bias.sp
-.include ../circuit/donvec_output.sp
+.include ../circuit/donvec_core.sp
 
 .param unit_current=20u
 .csparam unit_a={unit_current}
@@ -12,9 +12,16 @@ ciref vdd iref 1p
 
 xbias iref vbn vbc vbf vdd 0 donvec_bias
 
-* quad currents, 9 units a side at rest, the ac drive on outp
+* every group dumped, the quads off with their tails held at a working level, so that the
+* drains load outp and outn with no current of their own
+vdump_meter vdd dump_vdd 0
+vtail tail 0 {vdd-0.85}
 vout_meter vdd out_vdd 0
-xout outp outn vbf op on out_vdd 0 donvec_output
+xcore vbn vbc vbf 0 0 0 0 0 tail tail tail tail outp outn op on dump_vdd out_vdd 0
++ 0 0 dump_vdd 0 0 dump_vdd 0 0 dump_vdd 0 0 dump_vdd
++ 0 0 dump_vdd 0 0 dump_vdd 0 0 dump_vdd 0 0 dump_vdd
++ donvec_core
+* quad currents, 9 units a side at rest, the ac drive on outp
 isp outp 0 dc {9*unit_current} ac 1
 isn outn 0 dc {9*unit_current}
 

@@ -1,14 +1,12 @@
 donvec quad: both quads with the i quad on 0, 5, 9, 12 and 13 real units and on 13 negative ones, the q quad on 9 and both on 9, lag of the output fundamental against the lo source
 .include ../circuit/donvec_bias.sp
-.include ../circuit/donvec_dac.sp
-.include ../circuit/donvec_quad.sp
-.include ../circuit/donvec_output.sp
+.include ../circuit/donvec_core.sp
 
 .param f_lo=250e6
 .param ramp=125p
 .csparam lo_hz={f_lo}
 
-* one slice: the whole analog path with static steering, set0..set23 as the logic's lines
+* one slice: the bias and the drawn core with static steering, set0..set23 as the logic's lines
 .subckt quad_slice lo_ip_src lo_in_src lo_qp_src lo_qn_src op on vdd
 + set0 set1 set2 set3 set4 set5 set6 set7 set8 set9 set10 set11
 + set12 set13 set14 set15 set16 set17 set18 set19 set20 set21 set22 set23
@@ -23,13 +21,10 @@ rloqp lo_qp_src lo_qp 100
 rloqn lo_qn_src lo_qn 100
 
 xbias iref vbn vbc vbf vdd 0 donvec_bias
-xdac vbn vbc ip in qp qn vdd 0
+xcore vbn vbc vbf lo_ip lo_in lo_qp lo_qn 0 ip in qp qn outp outn op on vdd vdd 0
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
 + steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
-+ donvec_dac
-xquadi ip in lo_ip lo_in 0 outp outn 0 donvec_quad
-xquadq qp qn lo_qp lo_qn 0 outp outn 0 donvec_quad
-xout outp outn vbf op on vdd 0 donvec_output
++ donvec_core
 
 rsteer0 steer0 set0 100
 rsteer1 steer1 set1 100

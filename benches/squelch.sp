@@ -1,7 +1,6 @@
 donvec squelch: the 45 deg code, then every group to the dump and the tails tied on one edge, held for 100 ns
 .include ../circuit/donvec_bias.sp
-.include ../circuit/donvec_quad.sp
-.include ../circuit/donvec_output.sp
+.include ../circuit/donvec_core.sp
 
 .param f_lo=250e6
 .param ramp=125p
@@ -68,13 +67,10 @@ rsteer23 steer_high_src steer23 100
 
 * analog path
 xbias iref vbn vbc vbf vdd 0 donvec_bias
-xdac vbn vbc ip in qp qn vdd 0
+xcore vbn vbc vbf lo_ip lo_in lo_qp lo_qn tie ip in qp qn outp outn op on vdd vdd 0
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
 + steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
-+ donvec_dac
-xquadi ip in lo_ip lo_in tie outp outn 0 donvec_quad
-xquadq qp qn lo_qp lo_qn tie outp outn 0 donvec_quad
-xout outp outn vbf op on vdd 0 donvec_output
++ donvec_core
 
 * next stage
 rop op 0 2k

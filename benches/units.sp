@@ -1,6 +1,6 @@
-donvec units: the current of each steering group of both arrays, tails held near their working level
+donvec units: the current of each steering group of both arrays of the drawn core, tails held near their working level, quads off
 .include ../circuit/donvec_bias.sp
-.include ../circuit/donvec_dac.sp
+.include ../circuit/donvec_core.sp
 
 vvdd vdd 0 {vdd}
 iref vdd iref 20u
@@ -16,10 +16,12 @@ vmeter_in tail in 0
 vmeter_qp tail qp 0
 vmeter_qn tail qn 0
 
-xdac vbn vbc ip in qp qn vdd 0
+* lo lines and tie low, so that the quads and the squelch switches are off and each tail's
+* current is its units' alone
+xcore vbn vbc vbf 0 0 0 0 0 ip in qp qn outp outn op on vdd vdd 0
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
 + steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
-+ donvec_dac
++ donvec_core
 
 * state a: groups of 5 to the positive tails, groups of 4 to the negative ones, the rest dumped
 * state b: groups of 3 to the positive tails, single units to the negative ones, the rest dumped

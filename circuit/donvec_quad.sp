@@ -21,10 +21,4 @@ xtie tp tie tn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.
 xliftp outp tie tp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xliftn outn tie tn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wiring
-ctp tp vss 5f $ estimated wiring, tail inside the quad
-ctn tn vss 5f $ estimated wiring, tail inside the quad
-coutp outp vss 10f $ estimated wiring, quad to loads
-coutn outn vss 10f $ estimated wiring, quad to loads
-
 .ends donvec_quad

@@ -6,15 +6,16 @@ xlogic clk rst_n sym0 sym1 sym2 sym3 mode0 mode1 squelch test_en test_q
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11 steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23 tie
 + vdd vss donvec_logic
 
-* unit arrays
-xdac vbn vbc ip in qp qn vdd vss
-+ steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11 steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
-+ donvec_dac
+* the drawn signal path: arrays, quads, loads, shaping capacitors and followers.
+* the dump rail and the output stage's supply are joined here.
+xcore vbn vbc vbf lo_ip lo_in lo_qp lo_qn tie ip in qp qn outp outn op on vdd vdd vss
++ steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 steer8 steer9 steer10 steer11
++ steer12 steer13 steer14 steer15 steer16 steer17 steer18 steer19 steer20 steer21 steer22 steer23
++ donvec_core
 
-* switching quads, summed at outp and outn
-xquadi ip in lo_ip lo_in tie outp outn vss donvec_quad
-xquadq qp qn lo_qp lo_qn tie outp outn vss donvec_quad
-
-* loads and followers
-xout outp outn vbf op on vdd vss donvec_output
+* estimated wiring between the cells, from the floorplan in the readme: the bias beside the core's
+* top edge, each bias line about 60 um of met2 to the core's bias risers
+cwire_vbn vbn vss 6f
+cwire_vbc vbc vss 6f
+cwire_vbf vbf vss 6f
 .ends

@@ -64,7 +64,7 @@ def bias(folder):
 
     print(f"unit_ua = {unit * 1e6:.4f}")
     print(f"follower_ref_ua = {point['follower_ref'] * 1e6:.4f}")
-    print(f"sink_ua = {point['i(vsink_meter)'] / SINKS * 1e6:.4f}")
+    print(f"sink_ua = {point['sinks'] / SINKS * 1e6:.4f}")
     print(f"bias_supply_ua = {point['i(vbias_meter)'] * 1e6:.4f}")
     for line in ("vbn", "vbc", "vbf"):
         print(f"{line}_v = {point[f'v({line})']:.4f}")

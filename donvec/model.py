@@ -18,7 +18,7 @@ from .tester import I_UNITS, Q_UNITS
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "donvec_model.osdi"
-CELLS = ("donvec_bias", "donvec_dac", "donvec_quad", "donvec_output", "donvec_logic")
+CELLS = ("donvec_bias", "donvec_core", "donvec_logic")
 
 NEXT_STAGE_OHM = 2e3
 NEXT_STAGE_FARAD = 1e-12

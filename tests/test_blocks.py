@@ -26,7 +26,7 @@ def figures(text):
 def bias_record(folder, unit=20.6e-6, tau=0.2e-6, start=1e-6, end_error=0.0):
     write_table(folder / "bias_op.dat", {
         "vbn": 0.79, "v(vbn)": 0.79, "v(vbc)": 1.05, "v(vbf)": 0.88,
-        "i(vdump_meter)": 26 * unit, "i(vbias_meter)": 52e-6, "i(vsink_meter)": blocks.SINKS * 20.8e-6,
+        "i(vdump_meter)": 26 * unit, "i(vbias_meter)": 52e-6, "sinks": blocks.SINKS * 20.8e-6,
         "follower_ref": 21.1e-6})
     t = np.linspace(0, 4e-6, 4001)
     trace = unit * (1 - np.exp(-np.clip(t - start, 0, None) / tau)) * (1 + end_error * (t / t[-1]) ** 8)
