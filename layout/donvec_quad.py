@@ -28,13 +28,12 @@ LEAD_X = 0.4
 FINGER = SWITCH_WIDTH / 2
 ROW_T = (1.02, 1.02 + FINGER)     # outn drains, tn between lon gates, tp between lop gates
 ROW_B = (-1.11 - FINGER, -1.11)   # outp drains, tn between lop gates, tp between lon gates
-TOP = ROW_T[1] + 1.8
+TOP = ROW_T[1] + 0.6
 BOTTOM = ROW_B[0] - 1.8
 
-# met2 tracks
-LO_UPPER = {"lop": ROW_T[1] + 0.94, "lon": ROW_T[1] + 1.52}
-LO_LOWER = {"lop": ROW_B[0] - 0.94, "lon": ROW_B[0] - 1.52}
-LO_RISER = {"lop": -1.85, "lon": -2.3}
+# met2 tracks. the lo lines run only under the quad, where no tail crosses them
+LO = {"lop": ROW_B[0] - 0.94, "lon": ROW_B[0] - 1.52}
+GATE_CONTACT = {"T": 1.75, "B": 1.3}
 DRAIN_Y = {"outn": ROW_T[0] + 0.34, "outp": ROW_B[1] - 0.34}
 TIE_Y = -0.525
 LEFT, RIGHT = -2.6, 2.9
@@ -75,7 +74,7 @@ def gate_contact(cell, x, y0, y1):
     rect(cell, M1, x - 0.115, ym - 0.145, x + 0.115, ym + 0.145)
 
 
-def draw_row(cell, y0, y1, left_gate, right_gate, gate_side):
+def draw_row(cell, y0, y1, left_gate, right_gate, gate_side, contact_x):
     """one row: drain, two gates, tail, drain shared in the middle, two gates, tail, drain"""
     half = COLUMNS[-1] + REGION / 2
     rect(cell, DIFF, -half, y0, half, y1)
@@ -96,10 +95,10 @@ def draw_row(cell, y0, y1, left_gate, right_gate, gate_side):
             by0, by1 = y1 + 0.13, y1 + 0.49
         else:
             by0, by1 = y0 - 0.49, y0 - 0.13
-        inner, outer = side * (min(abs(x) for x in gates) - GATE / 2), side * 1.465
+        inner, outer = side * (min(abs(x) for x in gates) - GATE / 2), side * (contact_x + 0.165)
         rect(cell, POLY, min(inner, outer), by0, max(inner, outer), by1)
-        gate_contact(cell, side * 1.3, by0, by1)
-        bars[net] = (side * 1.3, (by0 + by1) / 2)
+        gate_contact(cell, side * contact_x, by0, by1)
+        bars[net] = (side * contact_x, (by0 + by1) / 2)
     return bars
 
 
@@ -144,8 +143,8 @@ def draw_squelch(cell):
 
 def draw(labels=True):
     cell = gdstk.Cell("donvec_quad")
-    upper = draw_row(cell, *ROW_T, "lon", "lop", 1)
-    lower = draw_row(cell, *ROW_B, "lop", "lon", -1)
+    upper = draw_row(cell, *ROW_T, "lon", "lop", 1, GATE_CONTACT["T"])
+    lower = draw_row(cell, *ROW_B, "lop", "lon", -1, GATE_CONTACT["B"])
     draw_squelch(cell)
 
     # tails: a lead from the top edge, then the strap of each row and the native's own contact
@@ -161,16 +160,13 @@ def draw(labels=True):
             pad(cell, x, y)
         rect(cell, M2, COLUMNS[0] - 0.17, y - 0.14, RIGHT, y + 0.14)
 
-    # lo lines: an upper and a lower met2 track each, joined on the left
-    for net in ("lop", "lon"):
-        for bars, tracks in ((upper, LO_UPPER), (lower, LO_LOWER)):
+    # lo lines: row T's gates come down outside both rows
+    for net, yt in LO.items():
+        for bars in (upper, lower):
             x, y = bars[net]
-            yt = tracks[net]
             rect(cell, M1, x - 0.115, min(y, yt), x + 0.115, max(y, yt))
             pad(cell, x, yt)
-            pad(cell, LO_RISER[net], yt)
-            rect(cell, M2, LEFT, yt - 0.14, 1.6, yt + 0.14)
-        rect(cell, M1, LO_RISER[net] - 0.115, LO_LOWER[net], LO_RISER[net] + 0.115, LO_UPPER[net])
+        rect(cell, M2, LEFT, yt - 0.14, GATE_CONTACT["T"] + 0.3, yt + 0.14)
 
     # substrate tap on the inner side
     x0, x1 = TAP_X
@@ -184,7 +180,7 @@ def draw(labels=True):
 
     if labels:
         ports = {"tp": (LEAD_X, TOP - 0.1, M1_LABEL), "tn": (-LEAD_X, TOP - 0.1, M1_LABEL),
-                 "lop": (LEFT + 0.1, LO_UPPER["lop"], M2_LABEL), "lon": (LEFT + 0.1, LO_UPPER["lon"], M2_LABEL),
+                 "lop": (LEFT + 0.1, LO["lop"], M2_LABEL), "lon": (LEFT + 0.1, LO["lon"], M2_LABEL),
                  "tie": (RIGHT - 0.1, TIE_Y, M2_LABEL), "outp": (RIGHT - 0.1, DRAIN_Y["outp"], M2_LABEL),
                  "outn": (RIGHT - 0.1, DRAIN_Y["outn"], M2_LABEL), "vss": (xm, 0.0, M1_LABEL)}
         for net, (x, y, layer) in ports.items():
