@@ -21,14 +21,16 @@ TAIL_X = {"ip": -2.81, "in": -3.61, "qp": 2 * AXIS + 2.81, "qn": 2 * AXIS + 3.61
 # each riser starts at its own met2 track in the arrays' lowest row of units
 TAIL_TRACK = {net: donvec_dac.H + y for net, y in donvec_dac.TRACKS}
 
-# under the bias risers both tails step out, ip away from the dump riser and in further out,
-# so that the long runs down to the quad couple less to vdump and to each other
-TAIL_STEP = {"ip": (17.4, -3.41), "in": (17.85, -4.81)}
-
-QUAD_X = (TAIL_STEP["ip"][1] + TAIL_STEP["in"][1]) / 2
-QUAD_TOP = -0.6
+# quad i stands beside the dummy row, under the bias risers and one spacing left of the dump riser.
+# below the arrays each tail would need 21 to 24 um more riser, 1.5 fF, which is over the budget.
+DUMP_RISER_EDGE = -2.14
+QUAD_X = DUMP_RISER_EDGE - 0.14 - (donvec_quad.GATE_CONTACT["T"] + 0.145)
+QUAD_TOP = 17.25
 QUAD_Y = QUAD_TOP - donvec_quad.TOP
 LEAD = {"ip": QUAD_X + donvec_quad.LEAD_X, "in": QUAD_X - donvec_quad.LEAD_X}
+
+# each tail steps left onto its lead under the lowest bias riser (vbn, from 18.14 um), in above ip
+STEP_Y = {"ip": 17.4, "in": 17.85}
 
 EDGE = 10.14
 
@@ -50,9 +52,7 @@ def draw():
 
     # tails carried down from the risers to the quads' leads
     for net, twin in (("ip", "qp"), ("in", "qn")):
-        step_y, step_x = TAIL_STEP[net]
-        path = [(TAIL_X[net], step_y), (step_x, step_y), (step_x, QUAD_TOP + 0.3),
-                (LEAD[net], QUAD_TOP + 0.3), (LEAD[net], QUAD_TOP - 0.1)]
+        path = [(TAIL_X[net], STEP_Y[net]), (LEAD[net], STEP_Y[net]), (LEAD[net], QUAD_TOP - 0.1)]
         for top, points in ((TAIL_TRACK[net], path), (TAIL_TRACK[twin], [(mirror(x), y) for x, y in path])):
             points = [(points[0][0], top)] + points
             core.add(gdstk.FlexPath(points, 0.14, layer=M1[0], datatype=M1[1], ends=(0.07, 0.07)))
@@ -65,19 +65,19 @@ def draw():
         rect(core, M2, mirror(inner), y - 0.14, mirror(-EDGE), y + 0.14)
         ports += [(f"lo_i{side}", (-EDGE + 0.1, y)), (f"lo_q{side}", (mirror(-EDGE + 0.1), y))]
 
-    # tie, outp and outn run between the quads' inner edges and meet on the axis
+    # tie, outp and outn cross over the dummy row between the quads' inner edges and meet on the axis
     inner = QUAD_X + donvec_quad.RIGHT - 0.1
     for net, y in [("tie", donvec_quad.TIE_Y)] + list(donvec_quad.DRAIN_Y.items()):
         rect(core, M2, inner, QUAD_Y + y - 0.14, mirror(inner), QUAD_Y + y + 0.14)
         ports.append((net, (AXIS, QUAD_Y + y)))
 
-    # the quads' taps join the arrays' vss risers
-    top = QUAD_Y + donvec_quad.TOP - 0.5
-    tap = QUAD_X + donvec_quad.TAP_X[0]
-    for x0, x1 in ((tap, -1.0), (mirror(-1.0), mirror(tap))):
-        rect(core, M1, x0, top - 0.3, x1, top)
-    for x0, x1 in ((-1.0, 0.0), (mirror(0.0), mirror(-1.0))):
-        rect(core, M1, x0, top - 0.3, x1, 0.3)
+    # the arrays' bottom vss rail runs on under the quads to their taps
+    tap = QUAD_X + sum(donvec_quad.TAP_X) / 2
+    bottom = QUAD_Y + donvec_quad.BOTTOM + 0.6
+    for x in (tap, mirror(tap)):
+        rect(core, M1, x - 0.145, 0.07, x + 0.145, bottom)
+    rect(core, M1, tap - 0.145, 0.07, -0.9, 0.55)
+    rect(core, M1, mirror(-0.9), 0.07, mirror(tap) + 0.145, 0.55)
 
     names = {"vdd": "vdump"}
     for net, (x, y) in ports:

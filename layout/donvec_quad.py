@@ -38,7 +38,7 @@ DRAIN_Y = {"outn": ROW_T[0] + 0.34, "outp": ROW_B[1] - 0.34}
 TIE_Y = -0.525
 LEFT, RIGHT = -2.6, 2.9
 
-TAP_X = (2.3, 2.6)
+TAP_X = (-2.6, -2.3)
 
 
 def pad(cell, x, y):
@@ -166,9 +166,9 @@ def draw(labels=True):
             x, y = bars[net]
             rect(cell, M1, x - 0.115, min(y, yt), x + 0.115, max(y, yt))
             pad(cell, x, yt)
-        rect(cell, M2, LEFT, yt - 0.14, GATE_CONTACT["T"] + 0.3, yt + 0.14)
+        rect(cell, M2, LEFT, yt - 0.14, GATE_CONTACT["T"] + 0.2, yt + 0.14)
 
-    # substrate tap on the inner side
+    # substrate tap on the outer side
     x0, x1 = TAP_X
     rect(cell, TAP, x0, BOTTOM + 0.5, x1, TOP - 0.5)
     rect(cell, PSDM, x0 - 0.125, BOTTOM + 0.375, x1 + 0.125, TOP - 0.375)
