@@ -57,10 +57,10 @@ def contacts(cell, x, y0, y1, pitch, layer):
 
 def strap(cell, x, y0, y1, metal):
     """one source or drain column of a row: licons and li, and on the tails mcons and a met1 strap"""
-    contacts(cell, x, y0 + 0.06, y1 - 0.06, 0.34, LICON)
+    contacts(cell, x, y0 + 0.14, y1 - 0.14, 0.34, LICON)
     rect(cell, LI, x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06)
     if metal:
-        contacts(cell, x, y0 + 0.1, y1 - 0.1, 0.36, MCON)
+        contacts(cell, x, y0 + 0.13, y1 - 0.13, 0.36, MCON)
         rect(cell, M1, x - 0.115, y0 + 0.07, x + 0.115, y1 - 0.07)
 
 
