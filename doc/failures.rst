@@ -388,3 +388,44 @@ clock. The bench now sets each symbol 2 ns after a rising edge, 6 ns before
 the next, and also judges the first edge out of reset. It then reads
 0.183 ns below 1.25 V at ss and 0.189 ns at sf, -40 C, 1.62 V (``make gap``
 on the same circuit), against 0.185 and 0.190 ns before the modes.
+
+Quads below the arrays over the tail budget
+-------------------------------------------
+
+The first core placed each quad below the arrays' bottom corner, fed by its
+tail risers carried straight down past the dummy row (commit 2e331ea). Each
+tail then needed 21 to 24 um more met1, and the extracted wiring that the
+quad and its route added was 6.19 fF on ip, 6.47 fF on in, 6.29 fF on qp and
+6.56 fF on qn, against the 5 fF that the schematic had estimated. The total
+tail capacitance at typical was 68.14, 65.00, 68.21 and 64.42 fF, 0.8 to
+1.1 fF over the schematic's. Most of the extra was the riser's fringe to the
+substrate. The quads now stand beside the dummy row, outside the dump and
+vss risers, and each tail steps onto its quad under the lowest bias riser.
+The added wiring is then 4.58 to 4.95 fF and every tail is under the
+schematic's total (66.53, 63.39, 66.60 and 62.81 fF, commit 6c6c743). The
+total is the capacitance that an AC source at 10 MHz
+sees on the tail at 0.75 V with the tt models, every unit steered to the
+dump, the p LO lines at 1.8 V, the n lines at 1.3 V and the tie low, on the
+extracted core without the output stage, from decks that were not kept.
+
+Drain straps beside the tail straps
+-----------------------------------
+
+With a met1 strap on every source and drain column of a quad row, each tail
+strap had a drain strap 0.21 um away on both sides, and the quad alone added
+5.05 fF of extracted wiring to each tail (working copy before commit
+0e22bf7, quad alone, not kept). The drains now stay on li with met1 only
+under the vias to their met2 bars, which leaves 4.12 fF, and 3.98 fF once
+the lo lines left the tails' path (commit 2e331ea).
+
+Tails of a quad 5 % apart
+-------------------------
+
+The arrays' own wiring gives ip 31.9 fF and in 28.5 fF (qp 31.9 fF, qn
+27.8 fF), because the ip riser runs beside the wide dump riser and its met2
+track lies nearer the dump track. The quads add matched wiring (3.982 fF on
+tp and 3.985 fF on tn, quad alone) and equal junctions, so the totals are
+66.53 and 63.39 fF on ip and in (4.8 %) and 66.60 and 62.81 fF on qp and qn
+(5.9 %) on commit 6c6c743, against 2 %. Evening them out would take about
+3 fF more on in and qn, which would put those two over their own budget.
+This is open.

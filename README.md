@@ -179,7 +179,7 @@ This builds everything from source and passes the tests (pytest, then
 | `make model` | compiles `model/donvec_model.va` with OpenVAF into `build/donvec_model.osdi` |
 | `make logic_bench` | the logic's self-checking testbench and reset test in Icarus, on the RTL and the routed netlist |
 | `make flow` | the routed flow alone, and its figures from `build/flow/figures.txt`, which bench `flow` reads |
-| `make layout` | draws donvec_dac into `build/layout/donvec_dac.gds` |
+| `make layout` | draws donvec_dac and donvec_core into `build/layout/` |
 | `make tables` | gm/ID, fT and Cgg/gm tables of nfet_01v8 and pfet_01v8 in `build/tables/` |
 | `make phase CODE=0101 CORNER=ss VDD=1.62 TEMP=-40` | one symbol's phase from code 0000 and from the LO, and its amplitude |
 | `make sweep CORNER=all` | all sixteen codes at 250 MHz (and at 400 MHz) at every corner |
@@ -201,7 +201,7 @@ The plots and the layout picture are generated files, made by `make plots`.
 | `rtl/` | the steering logic |
 | `flow/` | the stock flow's configuration, constraints and run script for the logic |
 | `model/` | the Verilog-A model |
-| `layout/` | the gdstk script that draws donvec_dac |
+| `layout/` | the gdstk scripts that draw donvec_dac, one switching quad and donvec_core |
 | `benches/` | ngspice decks run by `signoff`: the whole-circuit sweep, phase, DC test and modes, the squelch bench, the block benches (bias, quad, output, units), the DC bench of the drawn arrays and the gap bench of the logic; the logic's testbenches in `benches/logic/` |
 | `donvec/` | phase measurement, the tester routine, the benches' post scripts, the line of `make phase`, and the model's fit, runs and yield |
 | `tools/` | the gm/ID table sweep, the kit-cell netlist writer, the plot script and the bench cost table |
