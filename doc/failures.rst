@@ -397,16 +397,16 @@ tail risers carried straight down past the dummy row (commit 2e331ea). Each
 tail then needed 21 to 24 um more met1, and the extracted wiring that the
 quad and its route added was 6.19 fF on ip, 6.47 fF on in, 6.29 fF on qp and
 6.56 fF on qn, against the 5 fF that the schematic had estimated. The total
-tail capacitance at typical was 68.14, 65.00, 68.21 and 64.42 fF, 0.8 to
-1.1 fF over the schematic's. Most of the extra was the riser's fringe to the
+tail capacitance at typical was 68.14, 65.00, 68.21 and 64.42 fF, 0.8 to 1.1
+fF over the schematic's. Most of the extra was the riser's fringe to the
 substrate. The quads now stand beside the dummy row, outside the dump and
 vss risers, and each tail steps onto its quad under the lowest bias riser.
 The added wiring is then 4.58 to 4.95 fF and every tail is under the
 schematic's total (66.53, 63.39, 66.60 and 62.81 fF, commit 6c6c743). The
-total is the capacitance that an AC source at 10 MHz
-sees on the tail at 0.75 V with the tt models, every unit steered to the
-dump, the p LO lines at 1.8 V, the n lines at 1.3 V and the tie low, on the
-extracted core without the output stage, from decks that were not kept.
+total is the capacitance that an AC source at 10 MHz sees on the tail at
+0.75 V with the tt models, every unit steered to the dump, the p LO lines at
+1.8 V, the n lines at 1.3 V and the tie low, on the extracted core without
+the output stage, from decks that were not kept.
 
 Drain straps beside the tail straps
 -----------------------------------
