@@ -55,11 +55,15 @@ build/donvec_model.osdi: model/donvec_model.va
 	mkdir -p build
 	openvaf -o $@ $<
 
-layout: build/layout/donvec_dac.gds
+layout: build/layout/donvec_dac.gds build/layout/donvec_output.gds
 
 build/layout/donvec_dac.gds: layout/donvec_dac.py
 	mkdir -p build/layout
 	$(PYTHON) layout/donvec_dac.py $@
+
+build/layout/donvec_output.gds: layout/donvec_output.py layout/donvec_dac.py
+	mkdir -p build/layout
+	$(PYTHON) layout/donvec_output.py $@
 
 tables:
 	$(PYTHON) tools/tables.py

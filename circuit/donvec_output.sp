@@ -16,7 +16,8 @@ xfn vdd outn on vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=6
 
 * sinks, 24 x 14 ua at ss 1.62 v (27 ua at ff 1.98 v)
 * 0.34 ma plus 0.175 ma in the 2 kohm load at 0.35 v carries 1.2 x 1 pf x 0.4 v/ns, the steepest fall after a symbol edge
-xsp op vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
-xsn on vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
+* junctions as drawn: each drain strip serves two fingers, and each side has two of the row ends
+xsp op vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.314 pd=2.29 ps=2.48 m=24
+xsn on vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.314 pd=2.29 ps=2.48 m=24
 
 .ends donvec_output
