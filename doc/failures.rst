@@ -388,3 +388,14 @@ clock. The bench now sets each symbol 2 ns after a rising edge, 6 ns before
 the next, and also judges the first edge out of reset. It then reads
 0.183 ns below 1.25 V at ss and 0.189 ns at sf, -40 C, 1.62 V (``make gap``
 on the same circuit), against 0.185 and 0.190 ns before the modes.
+
+Output stage followers on the other side's riser
+------------------------------------------------
+
+The first drawing of donvec_output placed the ``op`` riser by a position
+taken with the wrong sign, so the follower driven by ``outp`` fed the
+``on`` riser and the ``on`` sinks, and the other follower the reverse.
+LVS of the cell alone against its schematic (``signoff run --only
+drc,lvs`` on a scratch configuration, before commit b1af25b) reported both
+followers wired differently. The risers now sit at the mirrored positions
+of their own followers' source buses, and LVS matches.
