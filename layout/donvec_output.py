@@ -177,6 +177,7 @@ def draw():
     rect(half, PSDM, load_tap_x0 - 0.125, load_y0 - 0.2, 0, load_y1 + 0.2)
     for x0, y0, x1, y1 in dummy_heads:
         rect(half, M1, load_tap_x1 - 0.1, y0, x1, y1)
+    # the head's vias keep above the drain strips' vias in the same rail
     rect(half, M1, bottom[0], vdd_y0, bottom[2], bottom[3])
     cuts(half, VIA, bottom[0], vdd_y0 + 0.45, bottom[2], vdd_y1, 0.15, 0.32, 0.085)
 
@@ -218,9 +219,8 @@ def draw():
         top.add(polygon.copy(), polygon.copy().mirror((0, 0), (0, 1)))
 
     # op and on risers to the bottom edge, vbf down the axis from the top edge
-    op_x = -snap(follower_x0 + 0.8 * (follower_x1 - follower_x0))
-    for sign, net in ((-1, "op"), (1, "on")):
-        x = sign * op_x
+    op_x = snap(follower_x0 + 0.8 * (follower_x1 - follower_x0))
+    for x, net in ((op_x, "op"), (-op_x, "on")):
         rect(top, M3, x - SPINE / 2, 0, x + SPINE / 2, source_y + 0.2)
         stack(top, x, source_y, M2)
         for row in ("lower", "upper"):
@@ -235,7 +235,7 @@ def draw():
         rect(top, M2, x0, head[1], x1, top_y)
 
     labels = [("outp", M2_LABEL, (pin_x0 + pin_x1) / 2, top_y - 0.15), ("outn", M2_LABEL, -(pin_x0 + pin_x1) / 2, top_y - 0.15),
-              ("vbf", M3_LABEL, 0, top_y - 0.15), ("op", M3_LABEL, -op_x, 0.15), ("on", M3_LABEL, op_x, 0.15),
+              ("vbf", M3_LABEL, 0, top_y - 0.15), ("op", M3_LABEL, op_x, 0.15), ("on", M3_LABEL, -op_x, 0.15),
               ("vdd", M2_LABEL, edge + 0.4, (vdd_y0 + vdd_y1) / 2), ("vss", M1_LABEL, edge + 0.4, top_y / 2)]
     for net, layer, x, y in labels:
         top.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
