@@ -1,8 +1,8 @@
 .subckt donvec_output outp outn vbf op on vdd vss
 
 * loads, about 850 ohm typical, 940 ohm at ss -40 c with res high
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.2
-xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.2
+xrlp vdd outp vss sky130_fd_pr__res_high_po_2p85 l=6.2
+xrln vdd outn vss sky130_fd_pr__res_high_po_2p85 l=6.2
 
 * shaping capacitors, with the loads, quad drains and followers a pole at 1.74 x 250 mhz at tt
 xcsp outp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=12.5
