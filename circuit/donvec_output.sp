@@ -14,10 +14,6 @@ xcsn outn vss sky130_fd_pr__cap_mim_m3_1 w=13 l=12.5
 xfp vdd outp op op sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xfn vdd outn on on sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
-* p-well to deep n-well junctions, each well about 13 x 10 um
-xwellp op vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=130 perim=46
-xwelln on vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=130 perim=46
-
 * sinks, 24 x 14 ua at ss 1.62 v (27 ua at ff 1.98 v)
 * 0.34 ma plus 0.175 ma in the 2 kohm load at 0.35 v carries 1.2 x 1 pf x 0.4 v/ns, the steepest fall after a symbol edge
 * junctions as drawn: each drain strip serves two fingers, and each side has two of the row ends

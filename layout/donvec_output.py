@@ -10,17 +10,20 @@ import gdstk
 from donvec_dac import DIFF, TAP, NSDM, PSDM, POLY, LICON, NPC, LI, MCON, M1, VIA, M2, M1_LABEL, rect, via
 
 POLY_RES, RPM = (66, 13), (86, 20)
+NWELL, DNWELL = (64, 20), (64, 18)
 VIA2, M3, VIA3, M4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 M2_LABEL, M3_LABEL = (69, 5), (70, 5)
 
 LOAD_W, LOAD_L = 2.85, 6.2
 CAP_W, CAP_L = 13.0, 12.5
-FOLLOWER_W, FOLLOWER_L, FOLLOWER_FINGERS = 64.0, 0.5, 8
+FOLLOWER_W, FOLLOWER_L, FOLLOWER_FINGERS = 48.0, 0.5, 6
 SINK_W, SINK_L, SINK_COUNT = 2.0, 1.0, 24
 
 STRIP = 0.29  # contacted diffusion between gates
 HEAD = 2.08  # resistor end beyond its body, one row of 2 um contact slots
 SPINE = 0.4  # met3 risers
+PIN_X = 2.32  # op and on risers, off the axis
+RING_OUT, RING_IN = 0.4, 1.03  # n-well beyond and within the deep n-well's edge
 GRID = 0.005
 
 
@@ -52,9 +55,9 @@ def stack(cell, x, y, low=M1):
         via(cell, x, y)
 
 
-def tap(cell, x0, y0, x1, y1):
+def tap(cell, x0, y0, x1, y1, implant=PSDM):
     rect(cell, TAP, x0, y0, x1, y1)
-    rect(cell, PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     rect(cell, LI, x0, y0, x1, y1)
     cuts(cell, LICON, x0, y0, x1, y1, 0.17, 0.34, 0.12)
     cuts(cell, MCON, x0, y0, x1, y1, 0.17, 0.36, 0.12)
@@ -146,9 +149,9 @@ def draw():
             y = tracks[row, net]
             rect(top, M2, sink_x0, y - 0.15, -sink_x0, y + 0.15)
 
-    # followers
-    follower_y0 = upper_y0 + SINK_W + 1.5
+    # followers, each in its own p-well over one deep n-well across the axis
     finger_w = FOLLOWER_W / FOLLOWER_FINGERS
+    follower_y0 = upper_y0 + SINK_W + 0.34 + RING_OUT + RING_IN + 0.34
     follower_x1 = -1.0
     follower_x0 = snap(follower_x1 - FOLLOWER_FINGERS * (FOLLOWER_L + STRIP) - STRIP)
     strips, follower_gate = fingers(half, follower_x0, follower_y0, FOLLOWER_FINGERS, finger_w, FOLLOWER_L, False)
@@ -161,7 +164,24 @@ def draw():
             via(half, x, vdd_y0 + 0.2)
         else:
             via(half, x, source_y)
-    rect(half, M2, follower_x0 - 0.05, source_y - 0.15, follower_x1 + 0.05, source_y + 0.15)
+
+    # body tap on the source
+    body_x1 = follower_x0 - 0.4
+    body_x0 = body_x1 - 0.5
+    tap(half, body_x0, follower_y0, body_x1, follower_y0 + finger_w)
+    rect(half, PSDM, body_x1, follower_y0 - 0.125, follower_x0 - 0.125, follower_y0 + finger_w + 0.125)
+    body_x = (body_x0 + body_x1) / 2
+    via(half, body_x, source_y)
+    rect(half, M2, body_x - 0.2, source_y - 0.15, follower_x1 + 0.05, source_y + 0.15)
+
+    # p-well opening, deep n-well and its n-well ring, tapped to vdd under the rail
+    well = (body_x0 - 0.3, follower_y0 - 0.34, follower_x1 + 0.34, follower_y0 + finger_w + 0.34)
+    deep = (well[0] - RING_IN, well[1] - RING_IN, 0, well[3] + RING_IN)
+    ring = gdstk.rectangle((deep[0] - RING_OUT, deep[1] - RING_OUT), (0, deep[3] + RING_OUT))
+    for polygon in gdstk.boolean(ring, gdstk.rectangle(well[:2], well[2:]), "not", layer=NWELL[0], datatype=NWELL[1]):
+        half.add(polygon)
+    rect(half, DNWELL, *deep)
+    tap(half, well[0], well[3] + 0.3, 0, well[3] + 0.8, NSDM)
 
     # loads: dummy, then outp's load next to the axis
     load_y0 = vdd_y1 + 0.6
@@ -211,7 +231,7 @@ def draw():
     rect(half, M2, edge, vdd_y0, 0, vdd_y1)
     middle = snap(load_y0 + HEAD + LOAD_L / 2)
     rect(half, M1, edge + 0.8, middle - 0.3, load_tap_x0, middle + 0.3)
-    follower_tap_x1 = spine_x - SPINE / 2 - 0.4
+    follower_tap_x1 = deep[0] - RING_OUT - 0.5
     tap(half, follower_tap_x1 - 0.5, follower_y0, follower_tap_x1, follower_y0 + finger_w)
     rect(half, M1, edge + 0.8, source_y - 0.3, follower_tap_x1 - 0.5, source_y + 0.3)
 
@@ -219,7 +239,7 @@ def draw():
         top.add(polygon.copy(), polygon.copy().mirror((0, 0), (0, 1)))
 
     # op and on risers to the bottom edge, vbf down the axis from the top edge
-    op_x = snap(follower_x0 + 0.8 * (follower_x1 - follower_x0))
+    op_x = -PIN_X
     for x, net in ((op_x, "op"), (-op_x, "on")):
         rect(top, M3, x - SPINE / 2, 0, x + SPINE / 2, source_y + 0.2)
         stack(top, x, source_y, M2)
