@@ -399,3 +399,17 @@ LVS of the cell alone against its schematic (``signoff run --only
 drc,lvs`` on a scratch configuration, before commit b1af25b) reported both
 followers wired differently. The risers now sit at the mirrored positions
 of their own followers' source buses, and LVS matches.
+
+Well diodes that the layout does not extract
+--------------------------------------------
+
+The body-tied followers entered each p-well to deep n-well junction as a
+sky130_fd_pr__model__parasitic__diode_pw2dn device (commit 71f37d0). Magic's
+sky130A extraction has no device for that junction (its only deep n-well
+diode is the photodiode's ps2dn), so LVS of the drawn cell alone (``signoff
+run --only drc,lvs`` on a scratch configuration, layout of commit 2d10264)
+found 0 such diodes in the layout against 2 in the schematic. The diodes are
+out of the schematic. Magic enters the junction only as a linear capacitance
+of 0.12 fF/um2 over the p-well, which the kit's model exceeds about fourfold
+with its bias dependence and sidewall, so the junction's capacitance has to
+be added as an estimate where the benches take one.
