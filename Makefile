@@ -61,7 +61,7 @@ build/layout/donvec_dac.gds: layout/donvec_dac.py
 	mkdir -p build/layout
 	$(PYTHON) layout/donvec_dac.py $@
 
-build/layout/donvec_core.gds: layout/donvec_core.py layout/donvec_quad.py layout/donvec_dac.py
+build/layout/donvec_core.gds: layout/donvec_core.py layout/donvec_quad.py layout/donvec_output.py layout/donvec_dac.py
 	mkdir -p build/layout
 	$(PYTHON) layout/donvec_core.py $@
 

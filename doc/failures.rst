@@ -429,3 +429,28 @@ tp and 3.985 fF on tn, quad alone) and equal junctions, so the totals are
 (5.9 %) on commit 6c6c743, against 2 %. Evening them out would take about
 3 fF more on in and qn, which would put those two over their own budget.
 This is open.
+
+Output stage followers on the other side's riser
+------------------------------------------------
+
+The first drawing of donvec_output placed the ``op`` riser by a position
+taken with the wrong sign, so the follower driven by ``outp`` fed the
+``on`` riser and the ``on`` sinks, and the other follower the reverse.
+LVS of the cell alone against its schematic (``signoff run --only
+drc,lvs`` on a scratch configuration, before commit b1af25b) reported both
+followers wired differently. The risers now sit at the mirrored positions
+of their own followers' source buses, and LVS matches.
+
+Well diodes that the layout does not extract
+--------------------------------------------
+
+The body-tied followers entered each p-well to deep n-well junction as a
+sky130_fd_pr__model__parasitic__diode_pw2dn device (commit 71f37d0). Magic's
+sky130A extraction has no device for that junction (its only deep n-well
+diode is the photodiode's ps2dn), so LVS of the drawn cell alone (``signoff
+run --only drc,lvs`` on a scratch configuration, layout of commit 2d10264)
+found 0 such diodes in the layout against 2 in the schematic. The diodes are
+out of the schematic. Magic enters the junction only as a linear capacitance
+of 0.12 fF/um2 over the p-well, which the kit's model exceeds about fourfold
+with its bias dependence and sidewall, so the junction's capacitance has to
+be added as an estimate where the benches take one.
