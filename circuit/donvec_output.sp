@@ -13,7 +13,8 @@ xcsn outn vss sky130_fd_pr__cap_mim_m3_1 w=13 l=12.5
 * l=0.5, not 1: the bootstrapped cgs of a 96/1 follower made the quad lag follow the output swing, 1.04 deg of lag spread.
 xfp vdd outp op op sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xfn vdd outn on on sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-* magic extracts no device for the p-well to deep n-well junction (57 um2, 30.5 um a well), so it has none here either.
+* magic extracts no device for the p-well to deep n-well junction (57 um2, 30.5 um a well), so the top level
+* carries it as an estimate
 
 * sinks, 24 x 14 ua at ss 1.62 v (27 ua at ff 1.98 v)
 * 0.34 ma plus 0.175 ma in the 2 kohm load at 0.35 v carries 1.2 x 1 pf x 0.4 v/ns, the steepest fall after a symbol edge

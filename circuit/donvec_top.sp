@@ -14,8 +14,14 @@ xcore vbn vbc vbf lo_ip lo_in lo_qp lo_qn tie ip in qp qn outp outn op on vdd vd
 + donvec_core
 
 * estimated wiring between the cells, from the floorplan in the readme: the bias beside the core's
-* top edge, each bias line about 60 um of met2 to the core's bias risers
+* top edge, vbn and vbc about 60 um of met2 to the arrays' bias risers, vbf about 150 um down the
+* core's side to the output stage
 cwire_vbn vbn vss 6f
 cwire_vbc vbc vss 6f
-cwire_vbf vbf vss 6f
+cwire_vbf vbf vss 15f
+
+* follower p-well to deep n-well junctions, about 57 um2 each, which extraction leaves out
+* but for the linear 6.6 ff that it already counts from op and on to vdd
+cwell_op op vdd 19f
+cwell_on on vdd 19f
 .ends
