@@ -1,6 +1,6 @@
-"""donvec_core, the arrays and both quads as one cell, drawn with gdstk.
+"""donvec_core, the arrays, both quads and the output stage as one cell, drawn with gdstk.
 
-    python3 layout/donvec_core.py build/layout/donvec_core.gds
+    python3 layout/donvec_core.py build/layout/donvec_core.gds [--png doc/donvec_core_layout.png]
 """
 
 import math
@@ -9,8 +9,10 @@ import sys
 import gdstk
 
 import donvec_dac
+import donvec_output
 import donvec_quad
-from donvec_dac import M1, M2, M1_LABEL, rect
+from donvec_dac import DIFF, TAP, POLY, M1, M2, M1_LABEL, rect
+from donvec_output import POLY_RES, VIA2, M3, CAPM
 from donvec_quad import M2_LABEL
 
 AXIS = 24.2
@@ -33,6 +35,14 @@ LEAD = {"ip": QUAD_X + donvec_quad.LEAD_X, "in": QUAD_X - donvec_quad.LEAD_X}
 STEP_Y = {"ip": 17.4, "in": 17.85}
 
 EDGE = 10.14
+
+# top edge of the output stage, whose select implant keeps 0.38 um from the arrays' bottom tap implant
+OUTPUT_TOP = -0.4
+
+# outn's riser must cross outp's line on its way down, so outp's riser runs on past outn's line
+# and both summing nodes see the same crossing
+RISER_W = 0.4
+RISER_TOP = donvec_quad.DRAIN_Y["outn"] + 0.2
 
 
 def mirror(x):
@@ -79,11 +89,65 @@ def draw():
     rect(core, M1, tap - 0.145, 0.07, -0.9, 0.55)
     rect(core, M1, mirror(-0.9), 0.07, mirror(tap) + 0.145, 0.55)
 
+    # output stage centred on the axis below the arrays
+    output = donvec_output.draw()
+    (_, _), (half, height) = output.bounding_box()
+    output_y = OUTPUT_TOP - height
+    pins = {label.text: (label.origin, (label.layer, label.texttype)) for label in output.labels}
+    output.remove(*output.labels)
+    core.add(gdstk.Reference(output, (AXIS, output_y)))
+
+    # outp and outn down to the output stage on met3, mirrored
+    pin_y = output_y + pins["outp"][0][1]
+    for net in ("outp", "outn"):
+        x = AXIS + pins[net][0][0]
+        line_y = QUAD_Y + donvec_quad.DRAIN_Y[net]
+        rect(core, M3, x - RISER_W / 2, pin_y - 1.0, x + RISER_W / 2, QUAD_Y + RISER_TOP)
+        for y in (line_y, pin_y - 0.2, pin_y - 0.6):
+            rect(core, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    # the output stage's vss rails up to the arrays' bottom vss rail
+    for x in (AXIS - half, AXIS + half - 0.8):
+        rect(core, M1, x, OUTPUT_TOP - 0.2, x + 0.8, 0.3)
+
     names = {"vdd": "vdump"}
     for net, (x, y) in ports:
         layer = M2_LABEL if net.startswith(("lo_", "tie", "out")) else M1_LABEL
         core.add(gdstk.Label(names.get(net, net), (x, y), layer=layer[0], texttype=layer[1]))
+    for net in ("vbf", "op", "on", "vdd"):
+        (x, y), layer = pins[net]
+        core.add(gdstk.Label(net, (AXIS + x, output_y + y), layer=layer[0], texttype=layer[1]))
     return core
+
+
+def picture(core, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    fig, ax = plt.subplots(figsize=(5.6, 8.0), dpi=110)
+    polygons = core.get_polygons()
+    for layer, colour, alpha in ((TAP, "tab:brown", 0.6), (DIFF, "tab:green", 0.6), (POLY, "tab:red", 0.5),
+                                 (POLY_RES, "tab:pink", 0.8), (M1, "tab:blue", 0.35), (M2, "tab:orange", 0.4),
+                                 (M3, "tab:cyan", 0.6), (CAPM, "tab:gray", 0.5)):
+        shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
+        ax.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+
+    (_, bottom), _ = core.bounding_box()
+    names = [("donvec_dac\nI and Q arrays", AXIS, 44, 0), ("quad I", QUAD_X, 9, 90), ("quad Q", mirror(QUAD_X), 9, 90),
+             ("loads", AXIS, bottom + 24, 0), ("shaping\ncapacitors", AXIS - 16, bottom + 22, 0),
+             ("shaping\ncapacitors", AXIS + 16, bottom + 22, 0), ("followers", AXIS, bottom + 12, 0),
+             ("sinks", AXIS, bottom + 3.4, 0)]
+    for text, x, y, angle in names:
+        ax.text(x, y, text, ha="center", va="center", fontsize=7, rotation=angle,
+                bbox={"facecolor": "white", "edgecolor": "none", "pad": 0.6, "alpha": 0.85})
+    ax.autoscale_view()
+    ax.set_aspect("equal")
+    ax.set_xlabel("um")
+    ax.set_title("donvec_core: met1 blue, met2 orange, met3 cyan, MIM grey", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
 
 
 def main():
@@ -91,6 +155,8 @@ def main():
     lib = gdstk.Library()
     lib.add(core, *core.dependencies(True))
     lib.write_gds(sys.argv[1])
+    if "--png" in sys.argv:
+        picture(core, sys.argv[sys.argv.index("--png") + 1])
 
 
 if __name__ == "__main__":
