@@ -97,6 +97,7 @@ flow: $(ROUTED)
 plots: layout
 	$(PYTHON) tools/plots.py --runs build/signoff/donvec/spec --out doc/plots
 	$(PYTHON) layout/donvec_dac.py build/layout/donvec_dac.gds --png doc/donvec_dac_layout.png
+	$(PYTHON) layout/donvec_core.py build/layout/donvec_core.gds --png doc/donvec_core_layout.png
 
 pytest: model
 	$(PYTHON) -m pytest -q tests
