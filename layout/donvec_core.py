@@ -106,9 +106,12 @@ def draw():
         for y in (line_y, pin_y - 0.2, pin_y - 0.6):
             rect(core, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
-    # the output stage's vss rails up to the arrays' bottom vss rail
+    # the output stage's vss rails up to the arrays' bottom vss rail, which runs on out to them
+    # when the output stage is the wider
     for x in (AXIS - half, AXIS + half - 0.8):
         rect(core, M1, x, OUTPUT_TOP - 0.2, x + 0.8, 0.3)
+    rect(core, M1, min(AXIS - half, -1.0), 0.07, -1.0, 0.55)
+    rect(core, M1, mirror(-1.0), 0.07, max(AXIS + half, mirror(-1.0)), 0.55)
 
     names = {"vdd": "vdump"}
     for net, (x, y) in ports:
