@@ -34,6 +34,8 @@ STEP = 0.01
 SKEW_STEP = 1e-12
 DRAWS = 10000
 YIELD_LIMIT_DEG = 2.5
+LEAST_LAG = 2e-12
+SHAPING_FLOOR = 0.7
 
 
 # steering
@@ -412,12 +414,43 @@ def fit(folders):
     follower = fit_follower(output, [(quad["outputs"][FOLLOWER_COUNT], quad["nodes"][FOLLOWER_COUNT],
                                       quad["levels"][FOLLOWER_COUNT]),
                                      (quad["both_output_9"], quad["both_node_9"], quad["both_level_9"])], quad["f_lo"])
+    shaping, quad_params = switching_shaping(quad, unit_current, output["load"], output["shaping"])
     params = {"unit_current": unit_current, "switch_width": SWITCH_WIDTH,
-              "load": output["load"], "shaping": output["shaping"]}
+              "load": output["load"], "shaping": shaping, "static_shaping": output["shaping"]}
     params.update({name: follower[name] for name in ("follow_0", "follow_1", "follow_2", "follow_r", "follow_level",
                                                      "follow_r_level")})
-    params.update(fit_quad(quad, unit_current, output["load"], output["shaping"]))
+    params.update(quad_params)
     return params, quad, dict(output, **follower)
+
+
+def switching_shaping(quad, unit_current, load, static, least=LEAST_LAG):
+    """The shaping capacitance of the model and the quad fit on it.
+
+    Bench output reads the summing node with the quads off. While they switch, the
+    slices of the drawn core lead that node's static pole by a few picoseconds at
+    5 units, which an all-pass cannot give, so the capacitance is taken down until
+    the quad at its fewest units lags by least, and no further.
+    """
+    def lags(scale):
+        try:
+            fitted = fit_quad(quad, unit_current, load, scale * static)
+        except SystemExit:
+            return None
+        return fitted if min(fitted[f"lag_{count}"] for count in QUAD_COUNTS) >= least else None
+
+    fitted = lags(1.0)
+    if fitted is not None:
+        return static, fitted
+    low, high = SHAPING_FLOOR, 1.0
+    if lags(low) is None:
+        raise SystemExit(f"the quad fit fails even with {SHAPING_FLOOR:g} of the static shaping capacitance")
+    for _ in range(14):
+        middle = (low + high) / 2
+        if lags(middle) is None:
+            high = middle
+        else:
+            low = middle
+    return low * static, lags(low)
 
 
 def lag_spread_deg(params, f_lo):
@@ -430,6 +463,7 @@ def print_fit(params, f_lo):
     print(f"unit_ua = {params['unit_current'] * 1e6:.4f}")
     print(f"load_ohm = {params['load']:.2f}")
     print(f"shaping_ff = {params['shaping'] * 1e15:.2f}")
+    print(f"static_shaping_ff = {params['static_shaping'] * 1e15:.2f}")
     print(f"follower_ohm = {params['follow_r']:.2f}")
     print(f"follower_slope = {params['follow_1']:.4f}")
     print(f"follower_ohm_per_v = {params['follow_r_level']:.2f}")

@@ -111,6 +111,27 @@ def test_lead_fails():
         model.fit_quad(synthetic_quad(lags=lags), UNIT, LOAD, SHAPING)
 
 
+def test_static_shaping_kept_when_every_lag_is_long():
+    shaping, found = model.switching_shaping(synthetic_quad(), UNIT, LOAD, SHAPING)
+    assert shaping == SHAPING
+    assert found["lag_5"] == pytest.approx(LAGS[5], abs=0.01e-12)
+
+
+def test_shaping_taken_down_until_the_fewest_units_lag():
+    # 30 fF more in the static reading than the switching node carries leads the 5-unit slice
+    with pytest.raises(SystemExit):
+        model.fit_quad(synthetic_quad(), UNIT, LOAD, SHAPING + 30e-15)
+    shaping, found = model.switching_shaping(synthetic_quad(), UNIT, LOAD, SHAPING + 30e-15)
+    assert SHAPING < shaping < SHAPING + 30e-15
+    assert found["lag_5"] == pytest.approx(model.LEAST_LAG, abs=0.05e-12)
+    assert found["lag_13"] - found["lag_5"] == pytest.approx(LAGS[13] - LAGS[5], abs=0.3e-12)
+
+
+def test_shaping_beyond_the_floor_fails():
+    with pytest.raises(SystemExit):
+        model.switching_shaping(synthetic_quad(), UNIT, LOAD, 2 * SHAPING)
+
+
 def test_missing_block_result_fails(tmp_path):
     folders = {name: tmp_path / name for name in ("quad", "output")}
     for folder in folders.values():
