@@ -26,7 +26,7 @@ TAIL_TRACK = {net: donvec_dac.H + y for net, y in donvec_dac.TRACKS}
 # quad i stands beside the dummy row, under the bias risers and one spacing left of the dump riser.
 # below the arrays each tail would need 21 to 24 um more riser, 1.5 fF, which is over the budget.
 DUMP_RISER_EDGE = -2.14
-QUAD_X = DUMP_RISER_EDGE - 0.14 - (donvec_quad.GATE_CONTACT["T"] + 0.145)
+QUAD_X = DUMP_RISER_EDGE - 0.14 - (donvec_quad.GATE_CONTACT + 0.145)
 QUAD_TOP = 17.25
 QUAD_Y = QUAD_TOP - donvec_quad.TOP
 LEAD = {"ip": QUAD_X + donvec_quad.LEAD_X, "in": QUAD_X - donvec_quad.LEAD_X}

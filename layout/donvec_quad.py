@@ -3,11 +3,13 @@
     python3 layout/donvec_quad.py build/layout/donvec_quad.gds
 """
 
+import math
 import sys
 
 import gdstk
 
 from donvec_dac import DIFF, TAP, NSDM, PSDM, POLY, LICON, NPC, LI, MCON, M1, M2, M1_LABEL, rect, via
+from donvec_output import VIA2, M3, VIA3, M4
 
 M2_LABEL = (69, 5)
 
@@ -25,18 +27,27 @@ REGION, GATE = 0.29, 0.15
 # the tails come down from the arrays at +-0.4 and land on their diffusion straps at +-0.44
 LEAD_X = 0.4
 
+# every shape that couples an lo line to a tail or a summing node has its image under a half turn
+# about the origin, which keeps lop and lon and swaps tp with tn and outp with outn. so each tail and
+# each summing node sees the same lop minus lon coupling as its twin
 FINGER = SWITCH_WIDTH / 2
-ROW_T = (1.02, 1.02 + FINGER)     # outn drains, tn between lon gates, tp between lop gates
-ROW_B = (-1.11 - FINGER, -1.11)   # outp drains, tn between lop gates, tp between lon gates
-TOP = ROW_T[1] + 0.6
-BOTTOM = ROW_B[0] - 1.8
+GAP = 1.11
+ROW_T = (GAP, GAP + FINGER)       # outn drains, tn between lon gates, tp between lop gates
+ROW_B = (-GAP - FINGER, -GAP)     # outp drains, tn between lop gates, tp between lon gates
+GATE_CONTACT = 1.5
+BAR_Y = ROW_T[1] + 0.31
 
-# met2 tracks. the lo lines run only under the quad, where no tail crosses them
-LO = {"lop": ROW_B[0] - 0.94, "lon": ROW_B[0] - 1.52}
-GATE_CONTACT = {"T": 1.75, "B": 1.3}
-DRAIN_Y = {"outn": ROW_T[0] + 0.34, "outp": ROW_B[1] - 0.34}
-TIE_Y = -0.525
+# lo rings: lop's on met3 through its gate contacts, lon's wider on met4 and stacked over it at the
+# top and bottom, so that neither adds height to the quad
+RING_W = 0.34
+RING = {"lop": (GATE_CONTACT, M3), "lon": (GATE_CONTACT + 0.8, M4)}
+TOP = BAR_Y + 0.2
+BOTTOM = -TOP
+
 LEFT, RIGHT = -2.6, 2.9
+LO = {"lop": -BAR_Y, "lon": -BAR_Y + 0.8}
+DRAIN_Y = {"outn": ROW_T[0] + 0.34, "outp": ROW_B[1] - 0.34}
+TIE_Y = 0.0
 
 TAP_X = (-2.6, -2.3)
 
@@ -109,8 +120,9 @@ def draw_squelch(cell):
     rect(cell, NSDM, -diff_x - 0.125, -diff_y - 0.125, diff_x + 0.125, diff_y + 0.125)
     gates = (-0.79, 0.0, 0.79)
     for x in gates:
-        rect(cell, POLY, x - 0.25, -0.71, x + 0.25, diff_y + 0.13)
-    rect(cell, POLY, -1.04, -0.71, 1.04, -0.34)
+        rect(cell, POLY, x - 0.25, -0.71, x + 0.25, 0.71)
+    for sign in (-1, 1):
+        rect(cell, POLY, -1.04, sign * 0.34, 1.04, sign * 0.71)
 
     # native and thick-oxide markers
     markers = {HVI: (diff_x + 0.185, diff_y + 0.21), HVNTM: (diff_x + 0.185, diff_y + 0.185),
@@ -131,27 +143,46 @@ def draw_squelch(cell):
     rect(cell, M1, -0.995, -0.145, -0.765, DRAIN_Y["outn"])
     rect(cell, M1, 0.765, DRAIN_Y["outp"], 0.995, 0.145)
 
-    # tie contact under the middle gate
-    rect(cell, LICON, -0.085, -0.61, 0.085, -0.44)
-    rect(cell, NPC, -0.185, -0.71, 0.185, -0.34)
-    rect(cell, LI, -0.085, -0.71, 0.085, -0.34)
-    rect(cell, MCON, -0.085, -0.61, 0.085, -0.44)
-    rect(cell, M1, -0.145, -0.7, 0.145, -0.35)
-    via(cell, 0, TIE_Y)
+    # tie contacts on both poly bars, so that tie sits midway between the summing nodes
+    for sign in (-1, 1):
+        y0, y1 = sorted((sign * 0.34, sign * 0.71))
+        ym = sign * 0.525
+        rect(cell, LICON, -0.085, ym - 0.085, 0.085, ym + 0.085)
+        rect(cell, NPC, -0.185, y0, 0.185, y1)
+        rect(cell, LI, -0.085, y0, 0.085, y1)
+        rect(cell, MCON, -0.085, ym - 0.085, 0.085, ym + 0.085)
+        rect(cell, M1, -0.145, y0 + 0.01, 0.145, y1 - 0.01)
+        via(cell, 0, ym)
+    rect(cell, M2, -0.14, -0.69, 0.14, 0.69)
     rect(cell, M2, LEFT, TIE_Y - 0.14, RIGHT, TIE_Y + 0.14)
+
+
+def stack(cell, x, y, top):
+    """met2 up to the met3 or met4 of a ring"""
+    rect(cell, M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    if top == M4:
+        rect(cell, M3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        rect(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def half_turn(x0, y0, x1, y1):
+    return -x1, -y1, -x0, -y0
 
 
 def draw(labels=True):
     cell = gdstk.Cell("donvec_quad")
-    upper = draw_row(cell, *ROW_T, "lon", "lop", 1, GATE_CONTACT["T"])
-    lower = draw_row(cell, *ROW_B, "lop", "lon", -1, GATE_CONTACT["B"])
+    upper = draw_row(cell, *ROW_T, "lon", "lop", 1, GATE_CONTACT)
+    lower = draw_row(cell, *ROW_B, "lop", "lon", -1, GATE_CONTACT)
     draw_squelch(cell)
 
-    # tails: a lead from the top edge, then the strap of each row and the native's own contact
+    # tails: the straps run through both rows, with the lead to the arrays above and its image below
     for side in (-1, 1):
         x = side * COLUMNS[3]
-        rect(cell, M1, side * LEAD_X - 0.07, ROW_T[1] - 0.07, side * LEAD_X + 0.07, TOP)
         rect(cell, M1, x - 0.115, ROW_B[0] + 0.07, x + 0.115, ROW_T[1] - 0.07)
+        lead = (side * LEAD_X - 0.07, ROW_T[1] - 0.07, side * LEAD_X + 0.07, TOP)
+        rect(cell, M1, *lead)
+        rect(cell, M1, *half_turn(*lead))
 
     # drains joined on met2 and taken out to the right
     for net, y in DRAIN_Y.items():
@@ -160,13 +191,33 @@ def draw(labels=True):
             pad(cell, x, y)
         rect(cell, M2, COLUMNS[0] - 0.17, y - 0.14, RIGHT, y + 0.14)
 
-    # lo lines: row T's gates come down outside both rows
-    for net, yt in LO.items():
-        for bars in (upper, lower):
-            x, y = bars[net]
-            rect(cell, M1, x - 0.115, min(y, yt), x + 0.115, max(y, yt))
-            pad(cell, x, yt)
-        rect(cell, M2, LEFT, yt - 0.14, GATE_CONTACT["T"] + 0.2, yt + 0.14)
+    # lo rings
+    half = RING_W / 2
+    for net, (x, layer) in RING.items():
+        y = BAR_Y
+        rect(cell, layer, -x - half, -y - half, x + half, -y + half)
+        rect(cell, layer, -x - half, y - half, x + half, y + half)
+        rect(cell, layer, -x - half, -y, -x + half, y)
+        rect(cell, layer, x - half, -y, x + half, y)
+
+    # gate contacts out to their rings' corners on met2
+    for bars in (upper, lower):
+        for net, (x, y) in bars.items():
+            corner = math.copysign(RING[net][0], x)
+            pad(cell, x, y)
+            rect(cell, M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            rect(cell, M2, min(x, corner), y - 0.14, max(x, corner), y + 0.14)
+            stack(cell, corner, y, RING[net][1])
+
+    # lo feeds from the left edge, each with the image of its feed as a stub to the right edge
+    for net, (x, layer) in RING.items():
+        y = LO[net]
+        feed = (LEFT, y - 0.14, -x, y + 0.14)
+        for x0, y0, x1, y1 in (feed, half_turn(*feed)):
+            rect(cell, M2, x0, y0, x1, y1)
+        if net == "lon":
+            stack(cell, -x, y, layer)
+            stack(cell, x, -y, layer)
 
     # substrate tap on the outer side
     x0, x1 = TAP_X
