@@ -70,10 +70,12 @@ def draw():
     # lo lines out to the core's edges
     for net, side in (("lop", "p"), ("lon", "n")):
         y = QUAD_Y + donvec_quad.LO[net]
+        layer = donvec_quad.RING[net][1]
         inner = QUAD_X + donvec_quad.LEFT + 0.1
-        rect(core, M2, -EDGE, y - 0.14, inner, y + 0.14)
-        rect(core, M2, mirror(inner), y - 0.14, mirror(-EDGE), y + 0.14)
-        ports += [(f"lo_i{side}", (-EDGE + 0.1, y)), (f"lo_q{side}", (mirror(-EDGE + 0.1), y))]
+        rect(core, layer, -EDGE, y - 0.17, inner, y + 0.17)
+        rect(core, layer, mirror(inner), y - 0.17, mirror(-EDGE), y + 0.17)
+        label = donvec_quad.LABEL[layer]
+        ports += [(f"lo_i{side}", (-EDGE + 0.1, y), label), (f"lo_q{side}", (mirror(-EDGE + 0.1), y), label)]
 
     # tie, outp and outn cross over the dummy row between the quads' inner edges and meet on the axis
     inner = QUAD_X + donvec_quad.RIGHT - 0.1
@@ -114,8 +116,8 @@ def draw():
     rect(core, M1, mirror(-1.0), 0.07, max(AXIS + half, mirror(-1.0)), 0.55)
 
     names = {"vdd": "vdump"}
-    for net, (x, y) in ports:
-        layer = M2_LABEL if net.startswith(("lo_", "tie", "out")) else M1_LABEL
+    for net, (x, y), *label in ports:
+        layer = label[0] if label else M2_LABEL if net.startswith(("tie", "out")) else M1_LABEL
         core.add(gdstk.Label(names.get(net, net), (x, y), layer=layer[0], texttype=layer[1]))
     for net in ("vbf", "op", "on", "vdd"):
         (x, y), layer = pins[net]

@@ -12,6 +12,7 @@ from donvec_dac import DIFF, TAP, NSDM, PSDM, POLY, LICON, NPC, LI, MCON, M1, M2
 from donvec_output import VIA2, M3, VIA3, M4
 
 M2_LABEL = (69, 5)
+LABEL = {M3: (70, 5), M4: (71, 5)}
 
 # quad switches, two fingers each
 SWITCH_WIDTH = 12.0
@@ -31,21 +32,24 @@ LEAD_X = 0.4
 # about the origin, which keeps lop and lon and swaps tp with tn and outp with outn. so each tail and
 # each summing node sees the same lop minus lon coupling as its twin
 FINGER = SWITCH_WIDTH / 2
-GAP = 1.11
+GAP = 1.41
 ROW_T = (GAP, GAP + FINGER)       # outn drains, tn between lon gates, tp between lop gates
 ROW_B = (-GAP - FINGER, -GAP)     # outp drains, tn between lop gates, tp between lon gates
-GATE_CONTACT = 1.5
-BAR_Y = ROW_T[1] + 0.31
-
-# lo rings: lop's on met3 through its gate contacts, lon's wider on met4 and stacked over it at the
-# top and bottom, so that neither adds height to the quad
-RING_W = 0.34
-RING = {"lop": (GATE_CONTACT, M3), "lon": (GATE_CONTACT + 0.8, M4)}
-TOP = BAR_Y + 0.2
+TOP = ROW_T[1] + 0.33
 BOTTOM = -TOP
 
+# the gates are contacted between the rows, so that no lo shape lies near the tail leads or the arrays
+GATE_CONTACT = 1.5
+BAR_Y = ROW_T[0] - 0.31
+
+# lo rings between the rows: lop's on met3 through its gate contacts, lon's wider on met4 and
+# stacked over it at the top and bottom
+RING_W = 0.34
+RING = {"lop": (GATE_CONTACT, M3), "lon": (GATE_CONTACT + 0.8, M4)}
+
 LEFT, RIGHT = -2.6, 2.9
-LO = {"lop": -BAR_Y, "lon": -BAR_Y + 0.8}
+# lo feeds on the rings' own layers, one over the other on the axis midway between the summing nodes
+LO = {"lop": 0.0, "lon": 0.0}
 DRAIN_Y = {"outn": ROW_T[0] + 0.34, "outp": ROW_B[1] - 0.34}
 TIE_Y = 0.0
 
@@ -154,7 +158,7 @@ def draw_squelch(cell):
         rect(cell, M1, -0.145, y0 + 0.01, 0.145, y1 - 0.01)
         via(cell, 0, ym)
     rect(cell, M2, -0.14, -0.69, 0.14, 0.69)
-    rect(cell, M2, LEFT, TIE_Y - 0.14, RIGHT, TIE_Y + 0.14)
+    rect(cell, M2, -RIGHT, TIE_Y - 0.14, RIGHT, TIE_Y + 0.14)
 
 
 def stack(cell, x, y, top):
@@ -172,24 +176,23 @@ def half_turn(x0, y0, x1, y1):
 
 def draw(labels=True):
     cell = gdstk.Cell("donvec_quad")
-    upper = draw_row(cell, *ROW_T, "lon", "lop", 1, GATE_CONTACT)
-    lower = draw_row(cell, *ROW_B, "lop", "lon", -1, GATE_CONTACT)
+    upper = draw_row(cell, *ROW_T, "lon", "lop", -1, GATE_CONTACT)
+    lower = draw_row(cell, *ROW_B, "lop", "lon", 1, GATE_CONTACT)
     draw_squelch(cell)
 
-    # tails: the straps run through both rows, with the lead to the arrays above and its image below
+    # tails: a lead from the top edge, then one strap through both rows
     for side in (-1, 1):
         x = side * COLUMNS[3]
+        rect(cell, M1, side * LEAD_X - 0.07, ROW_T[1] - 0.07, side * LEAD_X + 0.07, TOP)
         rect(cell, M1, x - 0.115, ROW_B[0] + 0.07, x + 0.115, ROW_T[1] - 0.07)
-        lead = (side * LEAD_X - 0.07, ROW_T[1] - 0.07, side * LEAD_X + 0.07, TOP)
-        rect(cell, M1, *lead)
-        rect(cell, M1, *half_turn(*lead))
 
-    # drains joined on met2 and taken out to the right
+    # drains joined on met2 and taken out to the right. each line runs as far to the left, where it
+    # passes the other lo line's contact, so that both see lop and lon alike
     for net, y in DRAIN_Y.items():
         for x in COLUMNS[::2]:
             rect(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
             pad(cell, x, y)
-        rect(cell, M2, COLUMNS[0] - 0.17, y - 0.14, RIGHT, y + 0.14)
+        rect(cell, M2, -RIGHT, y - 0.14, RIGHT, y + 0.14)
 
     # lo rings
     half = RING_W / 2
@@ -209,15 +212,11 @@ def draw(labels=True):
             rect(cell, M2, min(x, corner), y - 0.14, max(x, corner), y + 0.14)
             stack(cell, corner, y, RING[net][1])
 
-    # lo feeds from the left edge, each with the image of its feed as a stub to the right edge
+    # lo feeds from the left edge, each with its image as a stub to the right edge
     for net, (x, layer) in RING.items():
-        y = LO[net]
-        feed = (LEFT, y - 0.14, -x, y + 0.14)
-        for x0, y0, x1, y1 in (feed, half_turn(*feed)):
-            rect(cell, M2, x0, y0, x1, y1)
-        if net == "lon":
-            stack(cell, -x, y, layer)
-            stack(cell, x, -y, layer)
+        feed = (LEFT, LO[net] - RING_W / 2, -x, LO[net] + RING_W / 2)
+        for box in (feed, half_turn(*feed)):
+            rect(cell, layer, *box)
 
     # substrate tap on the outer side
     x0, x1 = TAP_X
@@ -231,7 +230,7 @@ def draw(labels=True):
 
     if labels:
         ports = {"tp": (LEAD_X, TOP - 0.1, M1_LABEL), "tn": (-LEAD_X, TOP - 0.1, M1_LABEL),
-                 "lop": (LEFT + 0.1, LO["lop"], M2_LABEL), "lon": (LEFT + 0.1, LO["lon"], M2_LABEL),
+                 "lop": (LEFT + 0.1, LO["lop"], LABEL[M3]), "lon": (LEFT + 0.1, LO["lon"], LABEL[M4]),
                  "tie": (RIGHT - 0.1, TIE_Y, M2_LABEL), "outp": (RIGHT - 0.1, DRAIN_Y["outp"], M2_LABEL),
                  "outn": (RIGHT - 0.1, DRAIN_Y["outn"], M2_LABEL), "vss": (xm, 0.0, M1_LABEL)}
         for net, (x, y, layer) in ports.items():
