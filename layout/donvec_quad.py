@@ -35,7 +35,7 @@ FINGER = SWITCH_WIDTH / 2
 GAP = 1.41
 ROW_T = (GAP, GAP + FINGER)       # outn drains, tn between lon gates, tp between lop gates
 ROW_B = (-GAP - FINGER, -GAP)     # outp drains, tn between lop gates, tp between lon gates
-TOP = ROW_T[1] + 0.33
+TOP = ROW_T[1] + 0.14
 BOTTOM = -TOP
 
 # the gates are contacted between the rows, so that no lo shape lies near the tail leads or the arrays
@@ -144,8 +144,8 @@ def draw_squelch(cell):
     # outer ends to the drain straps of the rows, outn up to row T, outp down to row B
     rect(cell, M1, -1.3, -0.145, -0.765, 0.145)
     rect(cell, M1, 0.765, -0.145, 1.3, 0.145)
-    rect(cell, M1, -0.995, -0.145, -0.765, DRAIN_Y["outn"])
-    rect(cell, M1, 0.765, DRAIN_Y["outp"], 0.995, 0.145)
+    rect(cell, M1, -1.21, -0.145, -0.98, DRAIN_Y["outn"])
+    rect(cell, M1, 0.98, DRAIN_Y["outp"], 1.21, 0.145)
 
     # tie contacts on both poly bars, so that tie sits midway between the summing nodes
     for sign in (-1, 1):
@@ -157,8 +157,9 @@ def draw_squelch(cell):
         rect(cell, MCON, -0.085, ym - 0.085, 0.085, ym + 0.085)
         rect(cell, M1, -0.145, y0 + 0.01, 0.145, y1 - 0.01)
         via(cell, 0, ym)
-    rect(cell, M2, -0.14, -0.69, 0.14, 0.69)
-    rect(cell, M2, -RIGHT, TIE_Y - 0.14, RIGHT, TIE_Y + 0.14)
+        rect(cell, M2, -0.13, ym - 0.165, 0.13, ym + 0.165)
+    rect(cell, M2, -0.07, -0.525, 0.07, 0.525)
+    rect(cell, M2, -RIGHT, TIE_Y - 0.07, RIGHT, TIE_Y + 0.07)
 
 
 def stack(cell, x, y, top):
@@ -180,11 +181,13 @@ def draw(labels=True):
     lower = draw_row(cell, *ROW_B, "lop", "lon", 1, GATE_CONTACT)
     draw_squelch(cell)
 
-    # tails: a lead from the top edge, then one strap through both rows
+    # tails: a lead from the top edge, a strap through each row and a narrow one between them
     for side in (-1, 1):
         x = side * COLUMNS[3]
         rect(cell, M1, side * LEAD_X - 0.07, ROW_T[1] - 0.07, side * LEAD_X + 0.07, TOP)
-        rect(cell, M1, x - 0.115, ROW_B[0] + 0.07, x + 0.115, ROW_T[1] - 0.07)
+        rect(cell, M1, x - 0.115, ROW_T[0], x + 0.115, ROW_T[1] - 0.07)
+        rect(cell, M1, x - 0.07, ROW_B[1], x + 0.07, ROW_T[0])
+        rect(cell, M1, x - 0.115, ROW_B[0] + 0.07, x + 0.115, ROW_B[1])
 
     # drains joined on met2 and taken out to the right. each line runs as far to the left, where it
     # passes the other lo line's contact, so that both see lop and lon alike
