@@ -12,7 +12,7 @@ import donvec_dac
 import donvec_output
 import donvec_quad
 from donvec_dac import DIFF, TAP, POLY, M1, M2, M1_LABEL, rect
-from donvec_output import POLY_RES, VIA2, M3, CAPM
+from donvec_output import POLY_RES, VIA2, M3, M4, CAPM
 from donvec_quad import M2_LABEL
 
 AXIS = 24.2
@@ -135,7 +135,7 @@ def picture(core, path):
     polygons = core.get_polygons()
     for layer, colour, alpha in ((TAP, "tab:brown", 0.6), (DIFF, "tab:green", 0.6), (POLY, "tab:red", 0.5),
                                  (POLY_RES, "tab:pink", 0.8), (M1, "tab:blue", 0.35), (M2, "tab:orange", 0.4),
-                                 (M3, "tab:cyan", 0.6), (CAPM, "tab:gray", 0.5)):
+                                 (M3, "tab:cyan", 0.6), (M4, "tab:purple", 0.5), (CAPM, "tab:gray", 0.5)):
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
         ax.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
 
@@ -150,7 +150,7 @@ def picture(core, path):
     ax.autoscale_view()
     ax.set_aspect("equal")
     ax.set_xlabel("um")
-    ax.set_title("donvec_core: met1 blue, met2 orange, met3 cyan, MIM grey", fontsize=9)
+    ax.set_title("donvec_core: met1 blue, met2 orange, met3 cyan, met4 purple, MIM grey", fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
 
