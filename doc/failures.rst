@@ -454,3 +454,45 @@ out of the schematic. Magic enters the junction only as a linear capacitance
 of 0.12 fF/um2 over the p-well, which the kit's model exceeds about fourfold
 with its bias dependence and sidewall, so the junction's capacitance has to
 be added as an estimate where the benches take one.
+
+LO feedthrough of the drawn quads in squelch
+--------------------------------------------
+
+With the drawn core of commit 652519d, bench squelch read 67.5 dB at
+tt_027C_1v80 (extracted, 189 uVpp of residue) against 135 dB on the
+schematic, with almost no spread over the seeds. Row T's gates came down to
+the lo lines outside the rows and the lo lines ran under the quad only, so
+lop lay along the right-hand half of the rows (tp, row T's outn drains) and
+lon along the left. The extracted lop minus lon coupling was 195 aF more on
+outp than on outn and 870 aF more on ip than on in. Every shape of the quad
+that couples an lo line to a tail or a summing node now has its image under
+a half turn about the quad's centre, which keeps lop and lon and swaps tp
+with tn and outp with outn.
+
+Quad LO rings around the whole quad
+-----------------------------------
+
+The first symmetric drawing (commit f6a2971) contacted the gates at the
+rows' outer ends and closed the lo lines as rings around the whole quad,
+lop on met3 and lon on met4, with an image of each tail lead below row B.
+The extracted core then read 91.8 dB at tt_027C_1v80 (bench squelch, 11.5
+uVpp), with the lop minus lon coupling 12 aF apart on the summing nodes and
+20 aF apart on the tails. The gate contacts at the quad's top corners lie
+beside the ip riser and its step, which in does not see in the same way,
+and the tails gained 0.28 to 0.32 fF of wiring. The gates are now
+contacted between the rows, so the rings close around the native strip
+only and no lo shape lies near the tail leads.
+
+Quad drain lines leaving past one LO contact
+--------------------------------------------
+
+With the rings between the rows, drain lines that left to the right only
+passed lop's contact on the way out of row T and lon's on the way out of
+row B. The summing nodes' lop minus lon couplings were then 212 aF apart
+(quad alone, scratch extraction before commit 31ee994). Each drain line now
+runs to both edges of the quad, past the other lo line's contact on the
+left, which left 1 aF. Lo feeds on met2 that entered at the lower left
+beside outp's line put 31 aF back on the extracted core, and a tie line
+that started at the lop ring 16 aF. The feeds are now on the rings' own
+layers, one over the other at the tie line's height, and the tie line runs
+to both edges (0.4 aF, core of commit 31ee994).
