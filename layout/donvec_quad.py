@@ -189,8 +189,8 @@ def draw(labels=True):
         rect(cell, M1, x - 0.07, ROW_B[1], x + 0.07, ROW_T[0])
         rect(cell, M1, x - 0.115, ROW_B[0] + 0.07, x + 0.115, ROW_B[1])
 
-    # drains joined on met2 and taken out to the right. each line runs as far to the left, where it
-    # passes the other lo line's contact, so that both see lop and lon alike
+    # drains joined on met2 and taken out to the right. each line also runs out to the left edge, past
+    # the other lo line's contact, so that it passes one lop and one lon contact
     for net, y in DRAIN_Y.items():
         for x in COLUMNS[::2]:
             rect(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
