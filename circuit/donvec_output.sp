@@ -8,11 +8,15 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.2
 xcsp outp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=12.5
 xcsn outn vss sky130_fd_pr__cap_mim_m3_1 w=13 l=12.5
 
-* source followers
-* w/l=128 lifts op by 55 to 130 mv over w=48 l=1, more than the 20 to 40 mv that the 24 sinks below take from it.
+* source followers, body tied to source in a p-well of their own over a deep n-well at vdd.
+* without the body effect the 45 deg fundamental at ss, 85 c with res low is 13 % higher.
 * l=0.5, not 1: the bootstrapped cgs of a 96/1 follower made the quad lag follow the output swing, 1.04 deg of lag spread.
-xfp vdd outp op vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xfn vdd outn on vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xfp vdd outp op op sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xfn vdd outn on on sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+
+* p-well to deep n-well junctions, each well about 13 x 10 um
+xwellp op vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=130 perim=46
+xwelln on vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=130 perim=46
 
 * sinks, 24 x 14 ua at ss 1.62 v (27 ua at ff 1.98 v)
 * 0.34 ma plus 0.175 ma in the 2 kohm load at 0.35 v carries 1.2 x 1 pf x 0.4 v/ns, the steepest fall after a symbol edge
