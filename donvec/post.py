@@ -66,6 +66,19 @@ def window_mean(t, v, start, stop):
     return float(np.trapezoid(values, times) / (stop - start))
 
 
+def symbol_phasors(t, out, f_lo, first_edge, symbol):
+    """Phasors of codes 0..15, each over the last LO cycle of its symbol, played in the order SWEEP_CODES."""
+    final = {}
+    for n, code in enumerate(SWEEP_CODES):
+        end = first_edge + (n + 1) * symbol
+
+        # the last symbol's end can land an attosecond past the deck's last point
+        if t[-1] < end <= t[-1] * (1 + 1e-12):
+            end = t[-1]
+        final[code] = phase.fundamental(t, out, f_lo, end - 1 / f_lo, end)
+    return [final[code] for code in range(16)]
+
+
 def sweep_result(folder):
     """Final and early phasors of the 16 codes, their figures, supply power and the lowest tail."""
     waves = read_waves(Path(folder) / "sweep.dat")
@@ -74,12 +87,11 @@ def sweep_result(folder):
     period = 1 / f_lo
     t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
 
-    final, early = {}, {}
+    phasors = symbol_phasors(t, out, f_lo, SWEEP_FIRST_EDGE, SYMBOL)
+    early = {}
     for n, code in enumerate(SWEEP_CODES):
         edge = SWEEP_FIRST_EDGE + n * SYMBOL
-        final[code] = phase.fundamental(t, out, f_lo, edge + SYMBOL - period, edge + SYMBOL)
         early[code] = phase.fundamental(t, out, f_lo, edge + SETTLE, edge + SETTLE + period)
-    phasors = [final[code] for code in range(16)]
     result = phase.sweep_figures(phasors, [early[code] for code in range(16)])
     result["phasors"] = phasors
 
@@ -113,6 +125,44 @@ def sweep(folder):
     print(f"tail_min_v = {result['tail_min_v']:.4f}")
     print(f"output_min_v = {result['output_min_v']:.4f}")
     print(f"output_max_v = {result['output_max_v']:.4f}")
+
+
+def core_result(folder):
+    """Phasors and figures of the sixteen codes of bench core, whose schedule the deck prints."""
+    # imported here because donvec.model imports this module
+    from .model import check_run
+
+    check_run(folder)
+    waves = read_waves(Path(folder) / "core.dat")
+    f_lo = logged(folder, "lo_hz")
+    first_edge = logged(folder, "first_edge_s")
+    symbol = logged(folder, "symbol_s")
+    t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
+    stop = first_edge + 16 * symbol
+    if not (first_edge > 0 and symbol >= 1 / f_lo) or t[-1] < stop * (1 - 1e-9):
+        raise SystemExit(f"the run ends at {t[-1]:g} s, and its sixteen symbols of {symbol:g} s from {first_edge:g} s"
+                         f" need it to reach {stop:g} s")
+
+    phasors = symbol_phasors(t, out, f_lo, first_edge, symbol)
+    result = phase.summary(np.degrees(np.angle(phasors)), np.abs(phasors))
+    result["phasors"] = phasors
+    return result
+
+
+def core(folder):
+    result = core_result(folder)
+    phasors = result["phasors"]
+    table = ["code  phase_deg  error_deg  amplitude_mvpp"]
+    for code in range(16):
+        table.append(f"{code:4d}  {math.degrees(np.angle(phasors[code])):9.3f}  {result['errors'][code]:9.3f}"
+                     f"  {2e3 * abs(phasors[code]):14.1f}")
+    (Path(folder) / "codes.txt").write_text("\n".join(table) + "\n")
+    print("\n".join(table))
+
+    print(f"codes_correct = {result['codes_correct']}")
+    print(f"max_phase_error_deg = {result['max_error']:.4f}")
+    print(f"amplitude_spread_db = {result['spread_db']:.4f}")
+    print(f"fundamental_45_mvpp = {2e3 * abs(phasors[2]):.3f}")
 
 
 def modes_result(folder):
@@ -266,7 +316,7 @@ def squelch(folder):
     print(f"squelch_attenuation_db = {attenuation:.3f}")
 
 
-BENCHES = {"sweep": sweep, "modes": modes, "phase": phase_bench, "dc_test": dc_test, "dac_dc": dac_dc,
+BENCHES = {"sweep": sweep, "core": core, "modes": modes, "phase": phase_bench, "dc_test": dc_test, "dac_dc": dac_dc,
            "squelch": squelch}
 
 if __name__ == "__main__":
