@@ -84,6 +84,8 @@ save v(op) v(on)
 tran 100p 108n 0 1n
 set wr_singlescale
 set wr_vecnames
+* 16 digits, because without mismatch the residue can lie under the 11 that wrdata writes by default
+set numdgt=16
 wrdata squelch.dat v(op) v(on)
 print lo_hz
 print edge_s

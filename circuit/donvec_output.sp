@@ -11,12 +11,10 @@ xcsn outn vss sky130_fd_pr__cap_mim_m3_1 w=13 l=12.5
 * source followers, body tied to source in a p-well of their own over a deep n-well at vdd.
 * without the body effect the 45 deg fundamental at ss, 85 c with res low is 13 % higher.
 * l=0.5, not 1: the bootstrapped cgs of a 96/1 follower made the quad lag follow the output swing, 1.04 deg of lag spread.
+* the p-well to deep n-well junction, about 50 ff from op to vdd, is left to the extraction: the kit's pw2dn diode
+* carries a series resistance of picoohms that stalls the time step.
 xfp vdd outp op op sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xfn vdd outn on on sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-
-* p-well to deep n-well junctions, each well about 13 x 10 um
-xwellp op vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=130 perim=46
-xwelln on vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=130 perim=46
 
 * sinks, 24 x 14 ua at ss 1.62 v (27 ua at ff 1.98 v)
 * 0.34 ma plus 0.175 ma in the 2 kohm load at 0.35 v carries 1.2 x 1 pf x 0.4 v/ns, the steepest fall after a symbol edge
