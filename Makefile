@@ -22,7 +22,7 @@ code_value = $(or $(shell $(PYTHON) -c 'import sys; print(int(sys.argv[1], 2) if
   $(error CODE must be four binary digits, not '$(CODE)'))
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all logic layout model tables phase sweep mc tester logic_bench flow plots test pytest signoff crossings gap clean
+.PHONY: all logic layout model tables phase sweep mc core_mc tester logic_bench flow plots test pytest signoff crossings gap clean
 
 all: logic layout model
 
@@ -77,6 +77,12 @@ sweep: logic layout
 
 mc: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc_test --corner ss_n40C_1v62 --samples 30
+
+# the core alone over the same 30 seeds, against a 0.8 deg budget for mean + 3 sigma; never run by CI
+core_mc:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/mismatch/donvec_core.toml core --corner ss_n40C_1v62 --samples 30 -j 2 --out build/core_mc \
+	  > build/core_mc.txt; status=$$?; cat build/core_mc.txt; exit $$status
 
 tester: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc_test --corner $(corner_name) --samples 0 $(conditions)

@@ -1,4 +1,4 @@
-donvec core: the sixteen codes on the core alone in the order 7n mod 16, 14 ns each, steering and tie driven from the bench
+donvec core: the sixteen codes on the core alone in the order 7n mod 16, 10 ns each, steering and tie driven from the bench
 .include ../circuit/donvec_bias.sp
 .include ../circuit/donvec_core.sp
 
@@ -6,11 +6,11 @@ donvec core: the sixteen codes on the core alone in the order 7n mod 16, 14 ns e
 .param ramp=125p
 .csparam lo_hz={f_lo}
 .csparam first_edge_s=4n
-.csparam symbol_s=14n
+.csparam symbol_s=10n
 
-* each code is read over the last lo cycle of its symbol, 9 to 13 ns after its steering edge.
-* the largest phase error at typical read 0.259 deg, against 0.246 and 0.251 deg with 20 and 30 ns
-* symbols and 0.216 deg with 10 ns, where the bias kick of the edge has not yet decayed.
+* each code is read over the last lo cycle of its symbol, 5 to 9 ns after its steering edge.
+* with 20 ns symbols the largest phase error at typical read 0.1023 deg against 0.1020 deg,
+* and no code moved by more than 0.011 deg.
 
 * supply and reference
 vvdd vdd 0 {vdd}
@@ -29,32 +29,32 @@ rloqp lo_qp_src lo_qp 100
 rloqn lo_qn_src lo_qn 100
 
 * steering lines (to ip, to in, to dump for each group of 5, 4, 3 and 1 units, i array then q array)
-* code 9 from the operating point, then code 7n mod 16 from 4 ns + 14 ns n, each line moving
+* code 9 from the operating point, then code 7n mod 16 from 4 ns + 10 ns n, each line moving
 * 1 ns after its symbol starts as it does behind the logic's flip-flops
-vsteer0 steer0_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 18.9375n {vdd} 19.0625n 0 32.9375n 0 33.0625n {vdd} 46.9375n {vdd} 47.0625n 0 74.9375n 0 75.0625n {vdd} 88.9375n {vdd} 89.0625n 0 102.9375n 0 103.0625n {vdd} 116.9375n {vdd} 117.0625n 0 130.9375n 0 131.0625n {vdd} 144.9375n {vdd} 145.0625n 0 158.9375n 0 159.0625n {vdd} 172.9375n {vdd} 173.0625n 0 200.9375n 0 201.0625n {vdd} 214.9375n {vdd} 215.0625n 0)
-vsteer1 steer1_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 18.9375n 0 19.0625n {vdd} 32.9375n {vdd} 33.0625n 0 46.9375n 0 47.0625n {vdd} 60.9375n {vdd} 61.0625n 0 88.9375n 0 89.0625n {vdd} 102.9375n {vdd} 103.0625n 0 116.9375n 0 117.0625n {vdd} 130.9375n {vdd} 131.0625n 0 144.9375n 0 145.0625n {vdd} 158.9375n {vdd} 159.0625n 0 186.9375n 0 187.0625n {vdd} 200.9375n {vdd} 201.0625n 0 214.9375n 0 215.0625n {vdd})
-vsteer2 steer2_src 0 pwl(0 0 60.9375n 0 61.0625n {vdd} 74.9375n {vdd} 75.0625n 0 172.9375n 0 173.0625n {vdd} 186.9375n {vdd} 187.0625n 0)
-vsteer3 steer3_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 18.9375n {vdd} 19.0625n 0 32.9375n 0 33.0625n {vdd} 46.9375n {vdd} 47.0625n 0 102.9375n 0 103.0625n {vdd} 116.9375n {vdd} 117.0625n 0 130.9375n 0 131.0625n {vdd} 144.9375n {vdd} 145.0625n 0 200.9375n 0 201.0625n {vdd} 214.9375n {vdd} 215.0625n 0)
-vsteer4 steer4_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 18.9375n 0 19.0625n {vdd} 32.9375n {vdd} 33.0625n 0 88.9375n 0 89.0625n {vdd} 102.9375n {vdd} 103.0625n 0 116.9375n 0 117.0625n {vdd} 130.9375n {vdd} 131.0625n 0 144.9375n 0 145.0625n {vdd} 158.9375n {vdd} 159.0625n 0 214.9375n 0 215.0625n {vdd})
-vsteer5 steer5_src 0 pwl(0 0 46.9375n 0 47.0625n {vdd} 88.9375n {vdd} 89.0625n 0 158.9375n 0 159.0625n {vdd} 200.9375n {vdd} 201.0625n 0)
-vsteer6 steer6_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 18.9375n {vdd} 19.0625n 0 102.9375n 0 103.0625n {vdd} 116.9375n {vdd} 117.0625n 0 130.9375n 0 131.0625n {vdd} 144.9375n {vdd} 145.0625n 0)
-vsteer7 steer7_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 18.9375n 0 19.0625n {vdd} 32.9375n {vdd} 33.0625n 0 116.9375n 0 117.0625n {vdd} 130.9375n {vdd} 131.0625n 0 214.9375n 0 215.0625n {vdd})
-vsteer8 steer8_src 0 pwl(0 0 32.9375n 0 33.0625n {vdd} 102.9375n {vdd} 103.0625n 0 144.9375n 0 145.0625n {vdd} 214.9375n {vdd} 215.0625n 0)
-vsteer9 steer9_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 18.9375n {vdd} 19.0625n 0)
-vsteer10 steer10_src 0 pwl(0 0 116.9375n 0 117.0625n {vdd} 130.9375n {vdd} 131.0625n 0)
-vsteer11 steer11_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 18.9375n 0 19.0625n {vdd} 116.9375n {vdd} 117.0625n 0 130.9375n 0 131.0625n {vdd})
-vsteer12 steer12_src 0 pwl(0 0 18.9375n 0 19.0625n {vdd} 32.9375n {vdd} 33.0625n 0 46.9375n 0 47.0625n {vdd} 60.9375n {vdd} 61.0625n 0 74.9375n 0 75.0625n {vdd} 88.9375n {vdd} 89.0625n 0 102.9375n 0 103.0625n {vdd} 116.9375n {vdd} 117.0625n 0 144.9375n 0 145.0625n {vdd} 158.9375n {vdd} 159.0625n 0 172.9375n 0 173.0625n {vdd} 186.9375n {vdd} 187.0625n 0 200.9375n 0 201.0625n {vdd} 214.9375n {vdd} 215.0625n 0)
-vsteer13 steer13_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 32.9375n 0 33.0625n {vdd} 46.9375n {vdd} 47.0625n 0 60.9375n 0 61.0625n {vdd} 74.9375n {vdd} 75.0625n 0 88.9375n 0 89.0625n {vdd} 102.9375n {vdd} 103.0625n 0 130.9375n 0 131.0625n {vdd} 144.9375n {vdd} 145.0625n 0 158.9375n 0 159.0625n {vdd} 172.9375n {vdd} 173.0625n 0 186.9375n 0 187.0625n {vdd} 200.9375n {vdd} 201.0625n 0 214.9375n 0 215.0625n {vdd})
-vsteer14 steer14_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 18.9375n {vdd} 19.0625n 0 116.9375n 0 117.0625n {vdd} 130.9375n {vdd} 131.0625n 0)
-vsteer15 steer15_src 0 pwl(0 0 46.9375n 0 47.0625n {vdd} 60.9375n {vdd} 61.0625n 0 74.9375n 0 75.0625n {vdd} 88.9375n {vdd} 89.0625n 0 144.9375n 0 145.0625n {vdd} 158.9375n {vdd} 159.0625n 0 172.9375n 0 173.0625n {vdd} 186.9375n {vdd} 187.0625n 0 200.9375n 0 201.0625n {vdd} 214.9375n {vdd} 215.0625n 0)
-vsteer16 steer16_src 0 pwl(0 0 32.9375n 0 33.0625n {vdd} 46.9375n {vdd} 47.0625n 0 60.9375n 0 61.0625n {vdd} 74.9375n {vdd} 75.0625n 0 88.9375n 0 89.0625n {vdd} 102.9375n {vdd} 103.0625n 0 158.9375n 0 159.0625n {vdd} 172.9375n {vdd} 173.0625n 0 186.9375n 0 187.0625n {vdd} 200.9375n {vdd} 201.0625n 0)
-vsteer17 steer17_src 0 pwl(0 {vdd} 32.9375n {vdd} 33.0625n 0 102.9375n 0 103.0625n {vdd} 144.9375n {vdd} 145.0625n 0 214.9375n 0 215.0625n {vdd})
-vsteer18 steer18_src 0 pwl(0 0 46.9375n 0 47.0625n {vdd} 60.9375n {vdd} 61.0625n 0 74.9375n 0 75.0625n {vdd} 88.9375n {vdd} 89.0625n 0 172.9375n 0 173.0625n {vdd} 186.9375n {vdd} 187.0625n 0)
-vsteer19 steer19_src 0 pwl(0 0 60.9375n 0 61.0625n {vdd} 74.9375n {vdd} 75.0625n 0 158.9375n 0 159.0625n {vdd} 172.9375n {vdd} 173.0625n 0 186.9375n 0 187.0625n {vdd} 200.9375n {vdd} 201.0625n 0)
-vsteer20 steer20_src 0 pwl(0 {vdd} 46.9375n {vdd} 47.0625n 0 88.9375n 0 89.0625n {vdd} 158.9375n {vdd} 159.0625n 0 200.9375n 0 201.0625n {vdd})
-vsteer21 steer21_src 0 pwl(0 0 172.9375n 0 173.0625n {vdd} 186.9375n {vdd} 187.0625n 0)
-vsteer22 steer22_src 0 pwl(0 0 60.9375n 0 61.0625n {vdd} 74.9375n {vdd} 75.0625n 0)
-vsteer23 steer23_src 0 pwl(0 {vdd} 60.9375n {vdd} 61.0625n 0 74.9375n 0 75.0625n {vdd} 172.9375n {vdd} 173.0625n 0 186.9375n 0 187.0625n {vdd})
+vsteer0 steer0_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 14.9375n {vdd} 15.0625n 0 24.9375n 0 25.0625n {vdd} 34.9375n {vdd} 35.0625n 0 54.9375n 0 55.0625n {vdd} 64.9375n {vdd} 65.0625n 0 74.9375n 0 75.0625n {vdd} 84.9375n {vdd} 85.0625n 0 94.9375n 0 95.0625n {vdd} 104.9375n {vdd} 105.0625n 0 114.9375n 0 115.0625n {vdd} 124.9375n {vdd} 125.0625n 0 144.9375n 0 145.0625n {vdd} 154.9375n {vdd} 155.0625n 0)
+vsteer1 steer1_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 14.9375n 0 15.0625n {vdd} 24.9375n {vdd} 25.0625n 0 34.9375n 0 35.0625n {vdd} 44.9375n {vdd} 45.0625n 0 64.9375n 0 65.0625n {vdd} 74.9375n {vdd} 75.0625n 0 84.9375n 0 85.0625n {vdd} 94.9375n {vdd} 95.0625n 0 104.9375n 0 105.0625n {vdd} 114.9375n {vdd} 115.0625n 0 134.9375n 0 135.0625n {vdd} 144.9375n {vdd} 145.0625n 0 154.9375n 0 155.0625n {vdd})
+vsteer2 steer2_src 0 pwl(0 0 44.9375n 0 45.0625n {vdd} 54.9375n {vdd} 55.0625n 0 124.9375n 0 125.0625n {vdd} 134.9375n {vdd} 135.0625n 0)
+vsteer3 steer3_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 14.9375n {vdd} 15.0625n 0 24.9375n 0 25.0625n {vdd} 34.9375n {vdd} 35.0625n 0 74.9375n 0 75.0625n {vdd} 84.9375n {vdd} 85.0625n 0 94.9375n 0 95.0625n {vdd} 104.9375n {vdd} 105.0625n 0 144.9375n 0 145.0625n {vdd} 154.9375n {vdd} 155.0625n 0)
+vsteer4 steer4_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 14.9375n 0 15.0625n {vdd} 24.9375n {vdd} 25.0625n 0 64.9375n 0 65.0625n {vdd} 74.9375n {vdd} 75.0625n 0 84.9375n 0 85.0625n {vdd} 94.9375n {vdd} 95.0625n 0 104.9375n 0 105.0625n {vdd} 114.9375n {vdd} 115.0625n 0 154.9375n 0 155.0625n {vdd})
+vsteer5 steer5_src 0 pwl(0 0 34.9375n 0 35.0625n {vdd} 64.9375n {vdd} 65.0625n 0 114.9375n 0 115.0625n {vdd} 144.9375n {vdd} 145.0625n 0)
+vsteer6 steer6_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 14.9375n {vdd} 15.0625n 0 74.9375n 0 75.0625n {vdd} 84.9375n {vdd} 85.0625n 0 94.9375n 0 95.0625n {vdd} 104.9375n {vdd} 105.0625n 0)
+vsteer7 steer7_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 14.9375n 0 15.0625n {vdd} 24.9375n {vdd} 25.0625n 0 84.9375n 0 85.0625n {vdd} 94.9375n {vdd} 95.0625n 0 154.9375n 0 155.0625n {vdd})
+vsteer8 steer8_src 0 pwl(0 0 24.9375n 0 25.0625n {vdd} 74.9375n {vdd} 75.0625n 0 104.9375n 0 105.0625n {vdd} 154.9375n {vdd} 155.0625n 0)
+vsteer9 steer9_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 14.9375n {vdd} 15.0625n 0)
+vsteer10 steer10_src 0 pwl(0 0 84.9375n 0 85.0625n {vdd} 94.9375n {vdd} 95.0625n 0)
+vsteer11 steer11_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 14.9375n 0 15.0625n {vdd} 84.9375n {vdd} 85.0625n 0 94.9375n 0 95.0625n {vdd})
+vsteer12 steer12_src 0 pwl(0 0 14.9375n 0 15.0625n {vdd} 24.9375n {vdd} 25.0625n 0 34.9375n 0 35.0625n {vdd} 44.9375n {vdd} 45.0625n 0 54.9375n 0 55.0625n {vdd} 64.9375n {vdd} 65.0625n 0 74.9375n 0 75.0625n {vdd} 84.9375n {vdd} 85.0625n 0 104.9375n 0 105.0625n {vdd} 114.9375n {vdd} 115.0625n 0 124.9375n 0 125.0625n {vdd} 134.9375n {vdd} 135.0625n 0 144.9375n 0 145.0625n {vdd} 154.9375n {vdd} 155.0625n 0)
+vsteer13 steer13_src 0 pwl(0 {vdd} 4.9375n {vdd} 5.0625n 0 24.9375n 0 25.0625n {vdd} 34.9375n {vdd} 35.0625n 0 44.9375n 0 45.0625n {vdd} 54.9375n {vdd} 55.0625n 0 64.9375n 0 65.0625n {vdd} 74.9375n {vdd} 75.0625n 0 94.9375n 0 95.0625n {vdd} 104.9375n {vdd} 105.0625n 0 114.9375n 0 115.0625n {vdd} 124.9375n {vdd} 125.0625n 0 134.9375n 0 135.0625n {vdd} 144.9375n {vdd} 145.0625n 0 154.9375n 0 155.0625n {vdd})
+vsteer14 steer14_src 0 pwl(0 0 4.9375n 0 5.0625n {vdd} 14.9375n {vdd} 15.0625n 0 84.9375n 0 85.0625n {vdd} 94.9375n {vdd} 95.0625n 0)
+vsteer15 steer15_src 0 pwl(0 0 34.9375n 0 35.0625n {vdd} 44.9375n {vdd} 45.0625n 0 54.9375n 0 55.0625n {vdd} 64.9375n {vdd} 65.0625n 0 104.9375n 0 105.0625n {vdd} 114.9375n {vdd} 115.0625n 0 124.9375n 0 125.0625n {vdd} 134.9375n {vdd} 135.0625n 0 144.9375n 0 145.0625n {vdd} 154.9375n {vdd} 155.0625n 0)
+vsteer16 steer16_src 0 pwl(0 0 24.9375n 0 25.0625n {vdd} 34.9375n {vdd} 35.0625n 0 44.9375n 0 45.0625n {vdd} 54.9375n {vdd} 55.0625n 0 64.9375n 0 65.0625n {vdd} 74.9375n {vdd} 75.0625n 0 114.9375n 0 115.0625n {vdd} 124.9375n {vdd} 125.0625n 0 134.9375n 0 135.0625n {vdd} 144.9375n {vdd} 145.0625n 0)
+vsteer17 steer17_src 0 pwl(0 {vdd} 24.9375n {vdd} 25.0625n 0 74.9375n 0 75.0625n {vdd} 104.9375n {vdd} 105.0625n 0 154.9375n 0 155.0625n {vdd})
+vsteer18 steer18_src 0 pwl(0 0 34.9375n 0 35.0625n {vdd} 44.9375n {vdd} 45.0625n 0 54.9375n 0 55.0625n {vdd} 64.9375n {vdd} 65.0625n 0 124.9375n 0 125.0625n {vdd} 134.9375n {vdd} 135.0625n 0)
+vsteer19 steer19_src 0 pwl(0 0 44.9375n 0 45.0625n {vdd} 54.9375n {vdd} 55.0625n 0 114.9375n 0 115.0625n {vdd} 124.9375n {vdd} 125.0625n 0 134.9375n 0 135.0625n {vdd} 144.9375n {vdd} 145.0625n 0)
+vsteer20 steer20_src 0 pwl(0 {vdd} 34.9375n {vdd} 35.0625n 0 64.9375n 0 65.0625n {vdd} 114.9375n {vdd} 115.0625n 0 144.9375n 0 145.0625n {vdd})
+vsteer21 steer21_src 0 pwl(0 0 124.9375n 0 125.0625n {vdd} 134.9375n {vdd} 135.0625n 0)
+vsteer22 steer22_src 0 pwl(0 0 44.9375n 0 45.0625n {vdd} 54.9375n {vdd} 55.0625n 0)
+vsteer23 steer23_src 0 pwl(0 {vdd} 44.9375n {vdd} 45.0625n 0 54.9375n 0 55.0625n {vdd} 124.9375n {vdd} 125.0625n 0 134.9375n 0 135.0625n {vdd})
 rsteer0 steer0_src steer0 100
 rsteer1 steer1_src steer1 100
 rsteer2 steer2_src steer2 100
@@ -99,7 +99,7 @@ con on 0 1p
 .control
 save v(op) v(on)
 * step capped at 100 ps as in the sweep
-tran 10p 228n 0 100p
+tran 10p 164n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata core.dat v(op) v(on)

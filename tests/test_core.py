@@ -11,7 +11,7 @@ from donvec.model import spice_number, steering
 DECK = Path(__file__).resolve().parents[1] / "benches" / "core.sp"
 LO = 250e6
 FIRST_EDGE = 4e-9
-SYMBOL = 14e-9
+SYMBOL = 10e-9
 STOP = FIRST_EDGE + 16 * SYMBOL
 ERRORS = np.array([0.3, -0.2, 0.1, 0.0, -0.4, 0.2, 0.0, 0.1, -0.1, 0.05, 0.0, -0.05, 0.15, 0.0, -0.1, 0.25])
 ROTATION = -41.0
@@ -72,12 +72,12 @@ def test_largest_error_is_found_in_either_order(tmp_path, capsys, code, other):
 
 
 def test_window_is_the_last_cycle_of_each_symbol(tmp_path, capsys):
-    # a 20 deg error over the first 8 ns after each edge is settling and must not count
+    # a 20 deg error over the first 4 ns after each edge is settling and must not count
     t = times()
     early = np.zeros_like(t, dtype=bool)
     for n in range(16):
         start = FIRST_EDGE + n * SYMBOL + DELAY
-        early |= (t >= start) & (t < start + 8e-9)
+        early |= (t >= start) & (t < start + 4e-9)
     out = np.where(early, core_wave(t, ERRORS + 20.0), core_wave(t))
     write_case(tmp_path / "run", out, t)
     post.core(tmp_path / "run")
