@@ -46,6 +46,15 @@ let outp_im = imag(v(outp))
 let op_re = real(v(op))
 let op_im = imag(v(op))
 wrdata output_ac.dat outp_re outp_im op_re op_im
+* again with no quad current, the empty output whose load and shaping capacitor the model takes
+alter isp dc = 0
+alter isn dc = 0
+ac dec 40 1meg 10g
+let outp_re = real(v(outp))
+let outp_im = imag(v(outp))
+let op_re = real(v(op))
+let op_im = imag(v(op))
+wrdata output_ac_empty.dat outp_re outp_im op_re op_im
 print unit_a
 .endc
 .end

@@ -288,10 +288,14 @@ def solve_lag(angle_of, target, f_lo, name):
 
 
 def fit_output(folder):
-    """Load, shaping capacitor and the followers' loaded transfer from the output stage alone."""
+    """Load, shaping capacitor and the followers' loaded transfer from the output stage alone.
+
+    The shaping capacitor is read with no quad current, at the level of the empty slice. Read at
+    9 units a side, its lag at typical exceeded the whole lag of the 5-unit slice.
+    """
     folder = Path(folder)
     sweep = read_waves(folder / "output_dc.dat")
-    ac = read_waves(folder / "output_ac.dat")
+    ac = read_waves(folder / "output_ac_empty.dat")
     drive = next(iter(sweep.values()))
     if np.ptp(drive) <= 0:
         raise SystemExit("the output stage's dc sweep does not move")

@@ -121,7 +121,7 @@ def test_missing_block_result_fails(tmp_path):
 
 def test_garbled_output_result_fails(tmp_path):
     (tmp_path / "output_dc.dat").write_text("i-sweep v(outp) v(op) v(on)\n0 1.8 0.7\n")
-    (tmp_path / "output_ac.dat").write_text("frequency outp_re outp_im op_re op_im\n1e6 -850 0 -640 0\n")
+    (tmp_path / "output_ac_empty.dat").write_text("frequency outp_re outp_im op_re op_im\n1e6 -850 0 -640 0\n")
     with pytest.raises(SystemExit):
         model.fit_output(tmp_path)
 
