@@ -4,7 +4,7 @@
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.2
 xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.2
 
-* shaping capacitors, with the loads, quad drains and followers a pole at 1.74 x 250 mhz at tt
+* shaping capacitors, with the loads, quad drains and followers a pole at 2.0 x 250 mhz at tt (bench output)
 xcsp outp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=12.5
 xcsn outn vss sky130_fd_pr__cap_mim_m3_1 w=13 l=12.5
 

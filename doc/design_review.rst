@@ -357,6 +357,158 @@ change). The other rows of the sweep hold at these corners on commit
 b9fc5bb: phase error 0.160 to 0.195 deg, amplitude spread 0.302 to
 0.322 dB, settling 0.025 to 0.033 deg, lowest tail 0.613 V.
 
+Body-tied followers and the output window
+-----------------------------------------
+
+The differential fundamental at the 45 deg code is about 23 x RL x Iu.
+The sheet resistance of res_high_po spans 277 to 370 ohm/sq over its
+corners while the unit current follows the bench reference, so the
+fundamental is least where the resistor is low. With the followers in the
+substrate, the body effect took their gain down to about 0.8, and the
+45 deg code read 351.2 mVpp at ss, 85 C, 1.62 V with res and cap low on the
+schematic of commit e378be2. The followers are now nfet_01v8 of 48/0.5 um
+(six 8 um fingers), each with its body tied to its source in a p-well of
+its own over a deep n-well at vdd. Bench ``output`` reads a follower gain
+of 0.909 at typical, and the fundamental is at least 399.6 mVpp at every
+corner and crossing in the table below, against the 375 mVpp sought.
+
+The figures are from ``signoff sim`` on the schematic of commit 375865b:
+bench ``phase`` at code 2, and the 250 MHz sweep (``--at f_lo=250e6`` at
+the locked corners, the benches of ``make crossings`` at the crossings).
+The sweep was not run at ss, 85 C, 1.62 V with res and cap high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 45 deg code (mVpp)
+     - Lowest (V)
+     - Highest (V)
+     - Fall (V/ns)
+     - Needed (mA)
+     - Sinks and load (mA)
+   * - tt, 27 C, 1.8 V
+     - 456.2
+     - 0.636
+     - 0.912
+     - 0.355
+     - 0.426
+     - 0.789
+   * - ss, -40 C, 1.62 V
+     - 473.2
+     - 0.444
+     - 0.736
+     - 0.345
+     - 0.413
+     - 0.568
+   * - ss, 85 C, 1.62 V
+     - 467.5
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff, 85 C, 1.98 V
+     - 424.2
+     - 0.824
+     - 1.076
+     - 0.378
+     - 0.454
+     - 1.034
+   * - ss, 85 C, 1.62 V, res and cap low
+     - 400.5
+     - 0.501
+     - 0.740
+     - 0.336
+     - 0.404
+     - 0.680
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 399.6
+     - 0.487
+     - 0.723
+     - 0.394
+     - 0.473
+     - 0.687
+   * - ff, 85 C, 1.62 V, res and cap high
+     - 475.4
+     - 0.492
+     - 0.789
+     - 0.316
+     - 0.380
+     - 0.593
+   * - ff, -40 C, 1.98 V, res and cap low
+     - 419.4
+     - 0.823
+     - 1.070
+     - 0.406
+     - 0.487
+     - 1.068
+   * - sf, -40 C, 1.62 V
+     - 450.1
+     - 0.501
+     - 0.772
+     - 0.366
+     - 0.439
+     - 0.659
+   * - sf, 85 C, 1.62 V
+     - 449.6
+     - 0.517
+     - 0.789
+     - 0.338
+     - 0.405
+     - 0.655
+   * - fs, -40 C, 1.62 V
+     - 444.3
+     - 0.454
+     - 0.722
+     - 0.347
+     - 0.417
+     - 0.604
+   * - fs, 85 C, 1.62 V
+     - 442.7
+     - 0.473
+     - 0.741
+     - 0.317
+     - 0.381
+     - 0.604
+   * - tt, 27 C, 1.62 V
+     - 445.3
+     - 0.489
+     - 0.758
+     - 0.336
+     - 0.403
+     - 0.633
+   * - tt, 27 C, 1.98 V
+     - 464.8
+     - 0.787
+     - 1.067
+     - 0.364
+     - 0.436
+     - 0.948
+
+The level of ``op`` rises by 60 to 90 mV with the tie, which lifts the floor
+to 0.444 V at ss, -40 C, 1.62 V and the top to 1.076 V at ff, 85 C,
+1.98 V. The plan set the top near 0.9 V as a bound on the followers' load
+current, which it budgeted at 2.0 mA at typical inside the 6 mW row. That
+bound still holds where it was set: at typical the top of the output is
+0.912 V, the followers and sinks draw 1.70 mA (bench ``output``), and the
+supply power over the sweep is 4.31 mW against the 4.5 mW sought. Above
+typical the level follows vdd, because the follower gate sits at vdd less
+the load drop, so the top is highest at 1.98 V. There the 2 kohm load takes
+up to 0.54 mA a side and the supply power is 5.75 mW, which no row limits,
+and the follower keeps 0.9 V from drain to source, so it stays saturated.
+The next stage, modelled as 2 kohm and 1 pF, sets no limit of its own on
+the level. The top is therefore left to rise with the supply, and the
+0.9 V bound applies at typical.
+
+The follower never slews. The fall is the largest drop of ``op`` or ``on``
+over 50 ps within 5 ns of a symbol edge in the 250 MHz sweep, and the
+current is that of the 24 sinks at the corner (bench ``bias``) plus the
+load's at the lowest level. The p-well to deep n-well junction, about
+50 fF from each output to vdd, is not in the schematic (see the design
+failures, Kit well diode under the followers), and moved the fundamental
+by -0.35 % as a fixed capacitor.
+
 Settling and empty tails
 ------------------------
 

@@ -111,6 +111,21 @@ signoff/donvec.toml phase --corner ss_n40C_1v62,ss_085C_1v62_rlow`` on
 commit b9fc5bb), and the top of the output rises to 0.966 V at ff, 85 C,
 1.98 V, as the first attempt found.
 
+With the core's schematic free of estimated wire loads (commit e378be2)
+the figure was 351.2 mVpp (``signoff sim signoff/donvec.toml phase
+--corner ss_085C_1v62_rlow --at code=2``). The followers are now
+nfet_01v8 of 48/0.5 um with each body tied to its source, in a p-well of
+its own over a deep n-well at vdd. Without the body effect the same
+command reads 400.5 mVpp on commit 375865b, and the follower sits 60 to
+90 mV higher, which also lifts the floor of the output window (see the
+design review, Body-tied followers and the output window). A body-tied
+follower of 32/0.5 um read 377.8 mVpp at that crossing, too little margin
+for the wiring that the drawn core adds to the summing nodes, and one of
+64/0.5 um read 412.9 mVpp (the same command on commit 375865b with only
+the followers changed). The wider follower also sat about 50 mV higher at
+ff, 85 C, 1.98 V in a deck of the core alone holding code 2, which was not
+kept, and so 48/0.5 um was taken.
+
 Output level at both ends of the window
 ---------------------------------------
 
@@ -388,3 +403,56 @@ clock. The bench now sets each symbol 2 ns after a rising edge, 6 ns before
 the next, and also judges the first edge out of reset. It then reads
 0.183 ns below 1.25 V at ss and 0.189 ns at sf, -40 C, 1.62 V (``make gap``
 on the same circuit), against 0.185 and 0.190 ns before the modes.
+
+Kit well diode under the followers
+----------------------------------
+
+The first cut of the body-tied followers carried the junction of each
+isolated p-well to the deep n-well as the kit's
+``sky130_fd_pr__model__parasitic__diode_pw2dn`` (area 130 um2, perimeter
+46 um). Its model gives a series resistance of 900e-12 ohm per unit area,
+so ngspice adds an internal node behind a conductance of about 1e11 S.
+Bench ``squelch`` at typical then took 106 s and 4,007 time points
+against 5.4 s and 1,748 without the diode, and read 92.9 dB where the
+symmetric circuit has no residue at all, and bench ``core`` read phase
+errors of 0.14 to 0.30 deg against 0.10 deg without it (``signoff sim``
+on commit a91613a and on the same circuit without the diode). The
+diode is left out of the schematic. Its capacitance, about 50 fF from
+``op`` to vdd, moved the 45 deg fundamental by -0.35 % when it was added
+as a fixed capacitor in the deck of the core alone, and it is left to
+the extraction of the drawn output stage.
+
+Squelch residue under the written digits
+----------------------------------------
+
+With the body-tied followers and no mismatch, ``op`` and ``on`` in
+squelch agree to better than the 11 digits that ``wrdata`` writes, so
+bench ``squelch`` read a residue of exactly zero at typical and its post
+script stopped on it (``signoff sim signoff/donvec.toml squelch --corner
+tt_027C_1v80 --samples 0`` on commit 375865b without the fix). The deck
+now sets ``numdgt`` to 16, and the same run reads 260.5 dB, which is the
+numerical floor of a symmetric circuit. The mismatch run is the figure
+that measures the squelch.
+
+Model's shaping capacitor against the quad lag
+----------------------------------------------
+
+Once the core's schematic lost its estimated wire loads (commit e378be2),
+benches ``quad`` and ``model`` stopped at typical on "the quad at 5 units
+leads the model's load and switching with no lag at all", with the
+original output stage as with the body-tied one. The model's shaping
+capacitor comes from the 3 dB corner of bench ``output`` (466.7 MHz on
+commit e378be2), whose phase at 250 MHz, 28.18 deg, exceeded the whole lag
+of the quad output in the 5-unit slice, 28.09 deg. The fit now reads the
+corner from a second AC analysis with no quad current, the level of the
+empty slice. At typical this leaves 0.002 ps of quad lag at 5 units, and
+the rows read 0.031 deg of model agreement and 0.871 deg of lag spread
+(``signoff sim signoff/donvec.toml quad model --corner tt_027C_1v80`` on
+commit 375865b with the fix). That is no cure. At 5 of the 10 crossings
+(``make crossings`` on the same circuit) the fit still stops, and the AC
+phase at 250 MHz with and without quad current differs by only 0.08 deg,
+so the level of the summing node is not the cause. At ss, -40 C, 1.62 V
+with res and cap low the 5-unit slice lags the LO by 19.21 deg, the corner
+gives 20.37 deg and the AC phase at 250 MHz 21.98 deg, so the switching
+quad loads the summing node less than the idle output stage of bench
+``output`` does. This is open.
