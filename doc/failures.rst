@@ -432,7 +432,9 @@ script stopped on it (``signoff sim signoff/donvec.toml squelch --corner
 tt_027C_1v80 --samples 0`` on commit 375865b without the fix). The deck
 now sets ``numdgt`` to 16, and the same run reads 260.5 dB, which is the
 numerical floor of a symmetric circuit. The mismatch run is the figure
-that measures the squelch.
+that measures the squelch, and its 30 seeds at ss, 1.62 V, -40 C read
+113.1 dB at worst (seed 16, ``signoff sim signoff/donvec.toml squelch
+--corner ss_n40C_1v62 --samples 30`` on commit 375865b).
 
 Model's shaping capacitor against the quad lag
 ----------------------------------------------
@@ -448,7 +450,7 @@ corner from a second AC analysis with no quad current, the level of the
 empty slice. At typical this leaves 0.002 ps of quad lag at 5 units, and
 the rows read 0.031 deg of model agreement and 0.871 deg of lag spread
 (``signoff sim signoff/donvec.toml quad model --corner tt_027C_1v80`` on
-commit 375865b with the fix). That is no cure. At 5 of the 10 crossings
+commit 375865b with the fix). That is no cure. At 6 of the 10 crossings
 (``make crossings`` on the same circuit) the fit still stops, and the AC
 phase at 250 MHz with and without quad current differs by only 0.08 deg,
 so the level of the summing node is not the cause. At ss, -40 C, 1.62 V

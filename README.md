@@ -184,6 +184,7 @@ This builds everything from source and passes the tests (pytest, then
 | `make phase CODE=0101 CORNER=ss VDD=1.62 TEMP=-40` | one symbol's phase from code 0000 and from the LO, and its amplitude |
 | `make sweep CORNER=all` | all sixteen codes at 250 MHz (and at 400 MHz) at every corner |
 | `make mc` | the DC test-mode run over 30 fixed mismatch seeds at ss, 1.62 V, -40 C |
+| `make core_mc` | bench core, the core alone with its steering driven from the bench, over the same 30 seeds, against 0.8 deg for mean + 3 sigma (about 5 CPU minutes, never run by CI) |
 | `make tester` | the tester's phase table at one corner |
 | `make gap` | the one-hot gap of every steering group at ss and sf, -40 C, 1.62 V, into `build/gap.txt` (about 5 CPU minutes a corner, never run by CI) |
 | `make crossings JOBS=6` | the block benches, the sweep and the phase of codes 0 and 2 at the ten crossed corners of `signoff/crossed/donvec_crossed.toml`, into `build/crossings/` (about 100 CPU minutes, never run by CI) |
