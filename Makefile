@@ -83,7 +83,7 @@ mc: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc_test --corner ss_n40C_1v62 --samples 30
 
 # the core alone over the same 30 seeds, against a 0.8 deg budget for mean + 3 sigma; never run by CI
-core_mc:
+core_mc: layout
 	mkdir -p build
 	$(SIGNOFF) sim signoff/mismatch/donvec_core.toml core --corner ss_n40C_1v62 --samples 30 -j 2 --out build/core_mc \
 	  > build/core_mc.txt; status=$$?; cat build/core_mc.txt; exit $$status
