@@ -37,18 +37,22 @@ Block diagram
      - cascoded NMOS mirror from the reference current, the cascode gate
        line, the follower sink reference fed from vdd through res_high_po,
        and a bypass capacitor on every bias line
+   * - donvec_core
+     - the drawn signal path, the three blocks below in one cell
    * - donvec_dac
      - 26 units, each a source (5/1.5 um), a cascode and three data
        switches, in groups of 5, 4, 3 and 1 units an array, with 29 dummy
-       units, drawn
+       units
    * - donvec_quad
      - one switching quad of nfet_01v8_lvt (12/0.15 um), used for I and Q,
        with three native squelch switches (nfet_03v3_nvt, 0.42/0.5 um) that
        join its tails and lift them to the summing nodes in squelch
    * - donvec_output
-     - two res_high_po loads of about 850 ohm, two shaping capacitors for a
-       pole at 1.74 x 250 MHz at typical with the quad drains and the
-       followers, two source followers (64/0.5 um) with 24 sinks each
+     - two res_high_po loads (res_high_po_2p85, 6.2 um, about 850 ohm), two
+       shaping capacitors for a pole near 1.85 x 250 MHz at typical with
+       the quad drains, the wiring and the followers, two source followers
+       (48/0.5 um) with their bodies tied to their sources in p-wells of
+       their own over a deep n-well, and 24 sinks each
    * - donvec_logic
      - 25 reset flip-flops (the steering and the tie line) behind the mode
        and symbol decoder, routed by the stock flow on sky130_fd_sc_hd
@@ -539,15 +543,39 @@ symbols set 6 ns before the edge).
 Layout
 ------
 
-donvec_dac is drawn by ``layout/donvec_dac.py`` (``make layout``) as a
-3 x 9 array of units inside a ring of dummy units, 68.7 x 76.9 um
-(5284 um2). The groups of 5, 4 and 3 units have their centroids at the
-array's centre, and I and Q are point mirrors of each other. It passes DRC
-in the kit's KLayout deck and in Magic's full rules and matches its
-schematic in netgen (``signoff/donvec_dac.toml``). Every bench simulates its
-extracted netlist, capacitance only. The other blocks are not drawn.
+The whole signal path is drawn as donvec_core by ``layout/donvec_core.py``
+(``make layout``), 68.7 x 106.1 um. The arrays (``layout/donvec_dac.py``)
+are a 3 x 9 array of units inside a ring of dummy units, 68.7 x 76.9 um,
+with the groups of 5, 4 and 3 units centred on the array's centre and I
+and Q point mirrors of each other. The two quads stand beside the arrays'
+bottom row as mirror images about the core's axis, and the output stage is
+centred on that axis below them. donvec_core passes DRC in the kit's
+KLayout deck and in Magic's full rules and matches its schematic in netgen
+(``signoff/donvec_core.toml``), and every bench simulates its extracted
+netlist, capacitance only. The arrays alone keep their own check
+(``signoff/donvec_dac.toml``). The bias and the logic are not drawn into
+the core, and the wiring between them and the core is estimated from the
+floorplan in the README.
 
-.. image:: donvec_dac_layout.png
+Extracted wiring on the signal nodes, from ``signoff extract
+signoff/donvec.toml donvec_core`` (the design review gives the totals with
+the devices):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - ``ip``, ``in``
+     - 36.52, 33.33
+   * - ``qp``, ``qn``
+     - 36.59, 32.75
+   * - ``outp``, ``outn``
+     - 42.58 each, the output stage's included
+   * - ``op``, ``on``
+     - 32.85, 33.16
+
+.. image:: donvec_core_layout.png
 
 Curves
 ------

@@ -486,7 +486,7 @@ The sweep was not run at ss, 85 C, 1.62 V with res and cap high.
      - 0.436
      - 0.948
 
-The level of ``op`` rises by 60 to 90 mV with the tie, which lifts the floor
+The level of ``op`` rises by 60 to 90 mV with the body tie, which lifts the floor
 to 0.444 V at ss, -40 C, 1.62 V and the top to 1.076 V at ff, 85 C,
 1.98 V. The plan set the top near 0.9 V as a bound on the followers' load
 current, which it budgeted at 2.0 mA at typical inside the 6 mW row. That
@@ -505,9 +505,10 @@ The follower never slews. The fall is the largest drop of ``op`` or ``on``
 over 50 ps within 5 ns of a symbol edge in the 250 MHz sweep, and the
 current is that of the 24 sinks at the corner (bench ``bias``) plus the
 load's at the lowest level. The p-well to deep n-well junction, about
-50 fF from each output to vdd, is not in the schematic (see the design
-failures, Kit well diode under the followers), and moved the fundamental
-by -0.35 % as a fixed capacitor.
+50 fF from each output to vdd by the first estimate, is not in the
+schematic (see the design failures, Kit well diode under the followers),
+and moved the fundamental by -0.35 % as a fixed capacitor. The drawn core
+carries it as described under Drawn core.
 
 Settling and empty tails
 ------------------------
@@ -597,6 +598,103 @@ extracted arrays is 0.18 to 0.20 deg at the corners of the sign-off run on
 commit 4d57f01, against 0.18 to 0.19 deg on the schematic with 30 fF
 estimated on each tail (sign-off run on commit 6a11de3). ``vbn`` and
 ``vbc`` carry 82.5 and 97.9 fF, and the whole array 698.5 fF of wiring.
+
+Drawn core
+----------
+
+The whole signal path is drawn as donvec_core by ``layout/donvec_core.py``,
+which places the arrays of ``layout/donvec_dac.py`` unchanged, two quads of
+``layout/donvec_quad.py`` and the output stage of ``layout/donvec_output.py``
+(picture in the datasheet). The quads stand beside the arrays' bottom row
+of dummy units, inside the arrays' own outline between the dump riser and
+the bias risers, and quad Q is the mirror image of quad I about the core's
+axis, with its tail routes. Below the arrays' corners, as the plan first
+placed them, each tail needed 21 to 24 um more riser and came out 0.8 to
+1.1 fF over its budget (see the design failures). The LO lines enter at
+each quad's outer edge. ``outp``, ``tie`` and ``outn`` cross the dummy row
+as met2 lines between the quads and drop on met3 to the output stage, which
+is centred on the axis below the arrays.
+
+Each quad holds two rows of four 6 um fingers with the drains outside and
+the three natives as one strip between the rows (``outn``, ``tn``, ``tp``,
+``outp`` under three gates on ``tie``) in one thick-oxide island. Every
+shape that couples an LO line to a tail or a summing node has its image
+under a half turn about the quad's centre, which keeps ``lop`` and ``lon``
+and swaps ``tp`` with ``tn`` and ``outp`` with ``outn``. The LO lines close
+as rings around the native strip, ``lop`` on met3 and ``lon`` on met4. The
+first drawing ran the LO lines along one half of the rows, and the squelch
+read 67.5 dB (see the design failures). The differential coupling from the
+LO into the summing nodes, [C(lop, outp) - C(lop, outn)] - [C(lon, outp) -
+C(lon, outn)], is now -0.4 aF, and into the tails 8.5 aF, against 195 and
+870 aF before (extracted core of commit b96719e).
+
+Capacitance of the tails and the summing nodes, today's (the extracted
+arrays with the quads and output stage as schematics and their estimated
+wiring, commit 652519d and earlier) against the drawn core (commit
+b96719e). Wiring is the sum of each net's capacitors in ``signoff extract
+signoff/donvec.toml donvec_core``. The totals add the devices and were read
+with a 10 MHz AC source on each node of the extracted netlist at typical,
+every unit dumped and the LO static (decks not kept), on the core of commit
+6c6c743 without the output stage. The drawn totals add to that reading the
+change of each tail's wiring up to commit b96719e. The summing nodes'
+wiring holds the output stage's, of which about 14.5 fF is Magic's
+coupling from the capacitors' met4 plate to their met3 plate, which the
+capacitor's own top electrode largely screens.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring today (fF)
+     - Wiring drawn (fF)
+     - Total today (fF)
+     - Total drawn (fF)
+   * - ip
+     - 36.9 (5 estimated in the quad)
+     - 36.52
+     - 67.37
+     - 66.56
+   * - in
+     - 33.5
+     - 33.33
+     - 63.96
+     - 63.37
+   * - qp
+     - 36.9
+     - 36.59
+     - 67.35
+     - 66.63
+   * - qn
+     - 32.8
+     - 32.75
+     - 63.29
+     - 62.79
+   * - outp
+     - 20 (estimated)
+     - 42.58
+     - 
+     - 
+   * - outn
+     - 20 (estimated)
+     - 42.58
+     - 
+     - 
+
+Every tail holds less than today's. Each quad adds 3.98 fF of wiring to
+both of its tails alike, but the two tails of a quad stay 4.9 and 5.9 %
+apart (I and Q), against the 2 % sought, because the arrays' own wiring
+puts 3.2 and 3.8 fF more on the positive tails, as the drawn arrays above
+show. Closing that gap takes about 3 fF more on the negative tails, which
+would put them over their own budget, or a change to the arrays, which
+``signoff/donvec_dac.toml`` signs off as drawn. The model carries the
+difference as the negative tails' own lag (``tail_n_lag``, 0.71 ps at
+typical).
+
+The followers sit in isolated p-wells, and Magic extracts no device for the
+p-well to deep n-well junction (57 um2 and 30.5 um a well). It counts about
+6.6 fF of it as wiring from ``op`` and ``on`` to vdd, so the top level
+carries the remaining 19 fF at typical (25.2 fF in all at 0.8 V of reverse
+bias, from the kit's diode model) as a fixed capacitor on each output.
 
 Review of the logic and model changes
 -------------------------------------

@@ -11,9 +11,12 @@ NMOS switching quads commutate the I and Q tail currents with the quadrature
 LO, res_high_po loads sum both quads, and NMOS source followers drive the
 next stage. The same sixteen steering states also serve 8-PSK, QPSK and
 BPSK, and a squelch dumps every unit while native switches join each quad's
-tails and lift them to the summing nodes. There is no trim. The two unit arrays with their data switches
-(donvec_dac) are drawn, interleaved and common-centroid inside a ring of
-dummy units, and every bench simulates their extracted netlist.
+tails and lift them to the summing nodes. There is no trim. The whole
+signal path is drawn as one cell, donvec_core: the two unit arrays with
+their data switches (donvec_dac), interleaved and common-centroid inside a
+ring of dummy units, both quads against the arrays, and the output stage
+with its loads, shaping capacitors, followers and sinks. Every bench
+simulates its extracted netlist.
 
 ```
  sym[3:0], mode[1:0], squelch, clk ---> donvec_logic ---- 24 steering lines, tie ----+
@@ -24,6 +27,25 @@ dummy units, and every bench simulates their extracted netlist.
                 |                         +---- outp, outn -----+
                 +------------------> donvec_output (loads, shaping, followers) ---> op, on
 ```
+
+## Floorplan
+
+donvec_core (68.7 x 106.1 um) holds the arrays at the top, both quads
+beside the arrays' bottom row and the output stage below them on the
+core's axis. The cells around it are placed as the wiring estimates of
+`circuit/donvec_top.sp` assume. The logic sits above the core, and each
+steering line reaches the arrays' steering risers at the core's left
+(I) and right (Q) edges through about 100 um of met2, which the logic's
+netlist carries (`make logic`) together with the flow's own wiring. The
+bias sits beside the core's top edge: `vbn` and `vbc` run about 60 um of
+met2 to the bias risers (6 fF each), and `vbf` about 150 um down the
+core's side to the output stage (15 fF). The LO lines enter at the quads'
+outer edges, `lo_ip` and `lo_in` on the left and `lo_qp` and `lo_qn` on
+the right, where the quadrature generator's line drivers will stand, and
+`op` and `on` leave at the bottom edge. The dump rail of the arrays
+(`vdump`) and the output stage's supply are separate nets in the core and
+are joined at the top level. The followers' p-well junctions, which Magic
+does not extract, are estimated there too (19 fF from each output to vdd).
 
 ## Results
 
