@@ -121,13 +121,15 @@ Crossed corners
 The locked corners pair slow devices with high resistance and fast devices
 with low resistance. The crossings below pair them the other way, skew the
 NMOS against the PMOS, and take typical devices to both supply ends. Each
-line is from ``make crossings`` (``signoff sim`` on
-``signoff/crossed/donvec_crossed.toml``) on the circuit of commit 4d57f01,
-with donvec_dac extracted from its layout and the other blocks as
-schematics. Phase errors are at 250 MHz and 400 MHz. The output levels are
-the lowest and highest of op and on in the whole-circuit sweep, the lowest
-taken 10 ns or more after a symbol edge, and the static figure is from bench
-``output`` with 18 units held on one side.
+line is from ``make crossings JOBS=4`` (``signoff sim`` on
+``signoff/crossed/donvec_crossed.toml``) on the circuit of commit f1d714f,
+with donvec_core extracted from its layout, the bias as its schematic and
+the logic as its routed netlist. Phase errors are at 250 MHz and 400 MHz.
+The output levels are the lowest and highest of op and on over the whole
+250 MHz sweep, reset and every symbol edge included. The lag spread is the
+model's fitted quad lag from 5 to 13 units (bench ``quad``), and the
+start-up is the unit current's settling after a 1 us ramp of the supply
+and the reference (bench ``bias``).
 
 .. list-table::
    :header-rows: 1
@@ -139,96 +141,105 @@ taken 10 ns or more after a symbol edge, and the static figure is from bench
      - Tail min (V)
      - 45 deg code (mVpp)
      - op in sweep (V)
-     - op static min (V)
+     - Lag spread (deg)
+     - Start-up (us)
    * - ss, -40 C, 1.62 V, res and cap low
-     - 0.197, 0.326
-     - 0.310
-     - 0.035
-     - 0.592
-     - 321
-     - 0.397 to 0.592
-     - 0.398
-   * - ss, 85 C, 1.62 V, res and cap low
-     - 0.182, 0.271
-     - 0.316
-     - 0.021
-     - 0.663
-     - 308
-     - 0.405 to 0.595
-     - 0.399
-   * - ff, 85 C, 1.62 V, res and cap high
-     - 0.197, 0.273
-     - 0.367
-     - 0.032
-     - 0.697
-     - 360
-     - 0.402 to 0.632
-     - 0.374
-   * - ff, -40 C, 1.98 V, res and cap low
-     - 0.206, 0.364
-     - 0.322
-     - 0.024
-     - 1.054
-     - 349
-     - 0.673 to 0.883
-     - 0.680
-   * - sf, -40 C, 1.62 V
-     - 0.198, 0.306
-     - 0.327
-     - 0.039
-     - 0.701
-     - 361
-     - 0.408 to 0.631
-     - 0.403
-   * - sf, 85 C, 1.62 V
-     - 0.185, 0.255
-     - 0.335
-     - 0.025
-     - 0.761
-     - 345
-     - 0.419 to 0.635
-     - 0.405
-   * - fs, -40 C, 1.62 V
-     - 0.204, 0.291
-     - 0.334
-     - 0.027
-     - 0.582
-     - 352
-     - 0.373 to 0.591
-     - 0.365
-   * - fs, 85 C, 1.62 V
-     - 0.195, 0.261
-     - 0.343
-     - 0.029
-     - 0.608
-     - 335
-     - 0.386 to 0.596
-     - 0.368
-   * - tt, 27 C, 1.62 V
-     - 0.194, 0.274
-     - 0.334
-     - 0.024
-     - 0.691
-     - 347
-     - 0.398 to 0.613
-     - 0.386
-   * - tt, 27 C, 1.98 V
-     - 0.194, 0.308
-     - 0.323
+     - 0.234, 0.398
+     - 0.313
      - 0.030
-     - 1.004
-     - 374
-     - 0.639 to 0.870
-     - 0.635
+     - 0.604
+     - 394
+     - 0.480 to 0.723
+     - 0.814
+     - 1.043
+   * - ss, 85 C, 1.62 V, res and cap low
+     - 0.171, 0.302
+     - 0.304
+     - 0.067
+     - 0.666
+     - 393
+     - 0.498 to 0.739
+     - 0.670
+     - 1.054
+   * - ff, 85 C, 1.62 V, res and cap high
+     - 0.176, 0.257
+     - 0.324
+     - 0.072
+     - 0.769
+     - 460
+     - 0.491 to 0.789
+     - 0.758
+     - 1.063
+   * - ff, -40 C, 1.98 V, res and cap low
+     - 0.257, 0.432
+     - 0.325
+     - 0.059
+     - 1.064
+     - 414
+     - 0.816 to 1.071
+     - 0.912
+     - 1.051
+   * - sf, -40 C, 1.62 V
+     - 0.217, 0.380
+     - 0.318
+     - 0.028
+     - 0.709
+     - 441
+     - 0.498 to 0.773
+     - 0.886
+     - 1.044
+   * - sf, 85 C, 1.62 V
+     - 0.165, 0.275
+     - 0.308
+     - 0.031
+     - 0.761
+     - 438
+     - 0.516 to 0.790
+     - 0.720
+     - 1.056
+   * - fs, -40 C, 1.62 V
+     - 0.209, 0.361
+     - 0.316
+     - 0.030
+     - 0.612
+     - 435
+     - 0.449 to 0.721
+     - 0.837
+     - 1.048
+   * - fs, 85 C, 1.62 V
+     - 0.168, 0.268
+     - 0.309
+     - 0.033
+     - 0.666
+     - 432
+     - 0.470 to 0.741
+     - 0.702
+     - 1.059
+   * - tt, 27 C, 1.62 V
+     - 0.177, 0.315
+     - 0.312
+     - 0.032
+     - 0.691
+     - 435
+     - 0.486 to 0.758
+     - 0.781
+     - 1.053
+   * - tt, 27 C, 1.98 V
+     - 0.218, 0.356
+     - 0.321
+     - 0.090
+     - 1.027
+     - 455
+     - 0.781 to 1.067
+     - 0.794
+     - 1.058
 
-On that run, commit 4d57f01 with the logic as Yosys synthesised it, every
-crossing met every row of the specification and every block worked at every
-crossing. The bias started within 1.04 to 1.06 us of the start of a 1 us
-supply ramp everywhere, with the reference current present from the start.
-The crossings have not been rerun since, neither with the routed logic
-(C1 below) nor with the present output stage, except for the sweep at fs,
--40 C, 1.62 V given under Output level after a symbol edge. The crossings
-found three weak points, which were mended, kept as rows or listed:
+On that run every crossing met every row of the specification and every
+block worked at every crossing. The 45 deg fundamental is at least 393 mVpp
+everywhere, the output stays within 0.449 to 1.071 V, and the model's fit
+holds at every crossing. An earlier run of the crossings (commit 4d57f01,
+with the logic as Yosys synthesised it and only the arrays drawn) found
+three weak points, which were mended, kept as rows or listed:
 
 - With the follower sinks copied from the bias mirror, the output level
   followed vdd, and the static level at op reached 0.3495 V at fs, 85 C and
@@ -249,9 +260,9 @@ found three weak points, which were mended, kept as rows or listed:
   flip-flop and now drives up to 47 fF of wiring. The settling row still
   holds, and the gap is listed in ``signoff/pending``.
 - The 45 deg fundamental is least at ss, 85 C, 1.62 V with res and cap low
-  (308 mVpp against 300). That crossing is a corner of
-  ``signoff/donvec.toml`` and holds row ``fundamental_45_res_low``. The
-  attempts to raise it are in the design failures document.
+  (308 mVpp against 300 then). That crossing is a corner of
+  ``signoff/donvec.toml`` and holds row ``fundamental_45_res_low``. With the
+  body-tied followers it reads 393 mVpp on the drawn core (below).
 
 Output level after a symbol edge
 --------------------------------
