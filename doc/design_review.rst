@@ -52,9 +52,10 @@ says so and the part stands in ``signoff/pending``.
        both tails of a quad is the fallback.
      - Bench ``quad`` prints the lag at 5, 9, 12 and 13 units. A drawn
        tail holds 52 to 57 fF in all, wiring, switch drains and quad
-       sources together (see Drawn arrays), so the 45 fF budget is not
-       met. Row ``model_lag_spread`` binds instead. Row
-       ``phase_error_250m`` on the extracted arrays at every corner.
+       sources together (see Drawn arrays), and 63 to 67 fF on the drawn
+       core (see Drawn core), so the 45 fF budget is not met. Row
+       ``model_lag_spread`` binds instead. Row ``phase_error_250m`` on the
+       extracted core at every corner.
    * - R4
      - A reset that clears all 24 steering flops leaves every unit with no
        path. At the first edge the units release about 60 fC onto ``vbn``,
@@ -899,8 +900,9 @@ clean clone of commit d8c7794.
    * - D6
      - The 45 fF tail budget was declared met on the wiring alone.
      - low
-     - The total tail capacitance is given, 52 to 57 fF (see Drawn
-       arrays).
+     - The total tail capacitance is given, 52 to 57 fF with the arrays
+       drawn (see Drawn arrays) and 63 to 67 fF with the whole core drawn,
+       no more than with the quads as schematics (see Drawn core).
      - Row ``model_lag_spread``
    * - D7
      - Three attempts in the design failures had no run, the crossings
@@ -1019,7 +1021,8 @@ CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
      - Every absolute-phase comparison runs at a step of 20 ps or less and
        names its run.
      - Row ``model_agreement``, whose transistor side is the static slices
-       of bench ``quad`` at a 20 ps cap. The comparison with the sweep
+       of bench ``quad`` at a 20 ps cap, and whose model run is at 5 ps,
+       both on the extracted core. The comparison with the sweep
        quoted under D2 was at the sweep's 100 ps cap and is kept only as
        the record of that run.
    * - L2

@@ -568,12 +568,19 @@ quad loads the summing node less than the idle output stage of bench
 ``output`` does.
 
 The fit now takes the capacitance down from that static reading, by
-bisection, until the quad at 5 units lags by 2 ps, and keeps the static
-reading where every lag is already longer. On the extracted core at
-typical this takes 405.7 fF to 391.4 fF (the static figure read at 9 units
-a side), and model agreement reads 0.076 deg with a lag spread of 0.786 deg
-(``signoff sim signoff/donvec.toml model --corner tt_027C_1v80`` on commit
-652519d). Known-answer tests in ``tests/test_model.py`` build a quad from
-the model's own equations with 30 fF less on its node than the static
-reading gives, and check that the fit finds 2 ps at 5 units with the lag
-spread kept.
+bisection, until the shortest lag that the model can form is 4 ps, and
+keeps the static reading where every lag is already longer. The shortest
+lag is the 5-unit lag with every negative term added: the load lag with
+all 26 units carried, the I/Q skew and the negative tails' own lag.
+Known-answer tests in ``tests/test_model.py`` build a quad from the model's
+own equations with 30 fF less on its node than the static reading gives,
+and check that the fit finds that lag with the lag spread kept.
+
+The first cut of this fit held the 5-unit lag alone at 2 ps. In the CI run
+of commit 147d578 the second mismatch sample of bench ``model_yield`` at
+ss, 1.62 V, -40 C then fitted a load lag of -0.125 ps a unit and a skew of
+-0.112 ps, so the Q quad's lag at code 0 came to about 0.3 ps. The model's
+all-pass holds that lag as a conductance of 1 pF over the lag, and ngspice
+stopped on a time step too small. The same fit with the composite rule
+gives 7.36 ps at 5 units for that sample (the CI run's own quad and
+output folders, refitted on commit 147d578 with the rule).

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import phase
-from .blocks import QUAD_COUNTS, corner_frequency, quad, quad_figures
+from .blocks import QUAD_COUNTS, UNITS, corner_frequency, quad, quad_figures
 from .post import logged, read_waves
 from .tester import I_UNITS, Q_UNITS
 
@@ -34,7 +34,7 @@ STEP = 0.01
 SKEW_STEP = 1e-12
 DRAWS = 10000
 YIELD_LIMIT_DEG = 2.5
-LEAST_LAG = 2e-12
+LEAST_LAG = 4e-12
 SHAPING_FLOOR = 0.7
 
 
@@ -433,14 +433,17 @@ def switching_shaping(quad, unit_current, load, static, least=LEAST_LAG):
     Bench output reads the summing node with the quads off. While they switch, the
     slices of the drawn core lead that node's static pole by a few picoseconds at
     5 units, which an all-pass cannot give, so the capacitance is taken down until
-    the quad at its fewest units lags by least, and no further.
+    the shortest lag that the model can form, the fewest units' with every negative
+    load, skew and negative-tail term added, is least, and no further.
     """
     def lags(scale):
         try:
             fitted = fit_quad(quad, unit_current, load, scale * static)
         except SystemExit:
             return None
-        return fitted if min(fitted[f"lag_{count}"] for count in QUAD_COUNTS) >= least else None
+        shortest = (min(fitted[f"lag_{count}"] for count in QUAD_COUNTS) + UNITS * min(0.0, fitted["load_lag"])
+                    + min(0.0, fitted["skew"]) + min(0.0, fitted["tail_n_lag"]))
+        return fitted if shortest >= least else None
 
     fitted = lags(1.0)
     if fitted is not None:

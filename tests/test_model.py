@@ -127,6 +127,15 @@ def test_shaping_taken_down_until_the_fewest_units_lag():
     assert found["lag_13"] - found["lag_5"] == pytest.approx(LAGS[13] - LAGS[5], abs=0.3e-12)
 
 
+def test_shaping_keeps_the_shortest_composite_lag():
+    # a load lag of -0.2 ps a unit shortens every lag by up to 5.2 ps when all 26 units are carried
+    quad = synthetic_quad(load_lag=-0.2e-12)
+    shaping, found = model.switching_shaping(quad, UNIT, LOAD, SHAPING + 30e-15)
+    assert found["load_lag"] == pytest.approx(-0.2e-12, abs=0.02e-12)
+    shortest = found["lag_5"] + 26 * found["load_lag"]
+    assert shortest == pytest.approx(model.LEAST_LAG, abs=0.1e-12)
+
+
 def test_shaping_beyond_the_floor_fails():
     with pytest.raises(SystemExit):
         model.switching_shaping(synthetic_quad(), UNIT, LOAD, 2 * SHAPING)
