@@ -973,8 +973,11 @@ The squelch finding of the second review (S1) and the third review's
 findings on the landed design of commit fe2cf4e are kept here. The third
 review ran ``bash .ci/run`` on a clean clone of that commit, ran the
 README's main job as a new user would, and read the waveforms of the sweep
-at ss, 1.62 V, -40 C. Its findings on the quadrature generator (G1 to G5)
-concern a block that is not built and are not kept here. Figures marked
+at ss, 1.62 V, -40 C. The second review's findings on the drawn core (S2,
+S4) are kept here too, now that the core is drawn. The third review's
+findings on the quadrature generator concern a block that is not built and
+are not kept here, except G4, whose placement of the line drivers the drawn
+core prepares. Figures marked
 CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
 
 .. list-table::
@@ -1012,6 +1015,41 @@ CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
        ``tests/test_squelch.py``. Rows ``squelch_on_time`` and
        ``squelch_off_time`` from bench ``modes``. The planted fault of the
        squelch switches entered as nfet_01v8.
+   * - S2
+     - With the charge estimate C_T dV / (m Iu), a 60 fF tail gives several
+       degrees of lag spread, so C_T would need to be under 16 fF.
+     - none
+     - Not taken, because the measured lag spread is under 1.0 deg with
+       tails of 55 to 67 fF and of the opposite sign to the estimate. The
+       drawn core must not add to the tails, and it does not: each holds
+       less than with the quads as schematics (see Drawn core).
+     - Row ``model_lag_spread`` on the extracted core: {LS} deg at
+       typical (CI of 854afda), and 0.670 to 0.912 deg at the crossings (see Crossed
+       corners).
+   * - S4
+     - Judged on absolute phase, a model fitted from schematic blocks
+       cannot hold 0.3 deg against an extracted core, since 20 fF on
+       ``outp`` and ``outn`` moves every code by several tenths of a
+       degree.
+     - medium
+     - The model's block benches (``quad``, ``output``, ``units``) run on
+       the same extracted core as the transistor codes they are compared
+       with, the core's steering held by the bench. The static reading of
+       bench ``output`` carries more capacitance than the switching quads
+       show, so the fit takes the shaping capacitance down until the quad
+       at 5 units lags by 2 ps (design failures, Model's shaping capacitor
+       against the quad lag).
+     - Row ``model_agreement``: {MA} deg at typical (CI of 854afda).
+   * - G4
+     - An LO line carries about 80 fF, so a line driver needs about
+       0.6 mA for a 150 ps edge, and the generator comes to about 3.2 mW.
+     - medium
+     - The line drivers will stand at the quads. The drawn core brings
+       each quad's LO lines out at its outer edge, lo_ip and lo_in on the
+       left and lo_qp and lo_qn on the right, 4.3 fF of wiring each
+       (extracted). The generator's power is for its own rows.
+     - The core's layout (``layout/donvec_core.py``). The generator is not
+       built yet.
    * - L1
      - Absolute phase depends on the time step. The sweep's 100 ps cap
        moves every code's absolute phase by about 0.1 deg, so the model
@@ -1106,7 +1144,9 @@ currents and the plan's LO (deck Q below), and by hand.
        three gates on the tie line), placed beside the quad and counted in
        the total tail capacitance.
      - Row ``model_lag_spread``: 0.778 deg (CI), 0.784 deg before the
-       squelch (CI of d8c7794). The drawn strip is not built yet.
+       squelch (CI of d8c7794), and {LS} deg on the drawn core (CI of
+       854afda), where the strip sits between each quad's two rows and its
+       junctions are in the tails' totals (see Drawn core).
    * - T3
      - The native needs HVI, LVTN and LVID with it, or it extracts as
        another device. It must keep 0.36 um from LV diffusion, 0.36 to
@@ -1116,7 +1156,9 @@ currents and the plan's LO (deck Q below), and by hand.
      - One HVI island a quad holding the strip of T2, drawn with its
        layers by the layout script, and LVS shows the device as
        nfet_03v3_nvt.
-     - Not built yet: the quads are not drawn.
+     - ``layout/donvec_quad.py`` draws the strip in one island with HVI,
+       LVTN, LVID and HVNTM, and LVS of donvec_core extracts
+       the six natives as nfet_03v3_nvt (``signoff/donvec_core.toml``).
    * - T4
      - The change gave the tails as 0.55 to 0.9 V and the summing nodes
        as 1.2 to 1.7 V outside squelch. At 1.98 V the tails sit at 0.96 to
