@@ -250,16 +250,18 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run of commit 50fff80
-(``bash .ci/run`` on a clean clone, ``signoff run signoff/donvec.toml`` and
+Every figure below is from the sign-off run of commit 7ee712e
+(``bash .ci/run`` on a clean clone, ``signoff run`` on
+``signoff/donvec.toml``, ``signoff/donvec_core.toml`` and
 ``signoff/donvec_dac.toml``), at the corners of ``signoff/donvec.toml``:
 tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62 and ff_085C_1v98 (res and cap high
 at ss, low at ff), and ss_085C_1v62_rlow (ss, 1.62 V, 85 C with res and cap
-low). The worst corner is given. "Extracted" means donvec_dac simulated from
-its extracted layout, capacitance only, with the bias, quads and output
-stage as schematics with estimated wire loads and the logic as its routed
-netlist of kit transistors with junction areas and the flow's extracted
-wiring. Mismatch rows use fixed seeds.
+low). The worst corner is given. "Extracted" means donvec_core, the drawn
+signal path, simulated from its extracted layout, capacitance only, with
+the bias as its schematic, the wiring between the cells estimated from the
+floorplan, and the logic as its routed netlist of kit transistors with
+junction areas and the flow's extracted wiring. Mismatch rows use fixed
+seeds.
 
 .. list-table::
    :header-rows: 1
@@ -278,52 +280,52 @@ wiring. Mismatch rows use fixed seeds.
    * - Phase error, mean rotation removed
      - 250 MHz, every corner
      - 3.0 deg max
-     - 0.213 deg (tt)
+     - 0.204 deg (tt)
      - extracted
    * - Phase error, test mode at DC
      - tt
      - 1.2 deg max
-     - 0.224 deg
+     - 0.183 deg
      - extracted
    * - Phase error at DC, mean + 3 sigma
      - ss, 1.62 V, -40 C, 30 seeds
      - 2.0 deg max
-     - 0.667 deg
+     - 0.662 deg
      - extracted
    * - Amplitude spread over the codes
      - 250 MHz, every corner
      - 0.6 dB max
-     - 0.320 dB (ss -40 C)
+     - 0.319 dB (ss -40 C)
      - extracted
    * - Fundamental at the 45 deg code
      - ss, 1.62 V, -40 C, 2 kohm and 1 pF
      - 300 mVpp min
-     - 402 mVpp
+     - 461 mVpp
      - extracted
    * - Fundamental at the 45 deg code
      - ss, 1.62 V, 85 C, res and cap low
      - 300 mVpp min
-     - 349 mVpp
+     - 393 mVpp
      - extracted
    * - Settling, phase 10 ns after the clock edge
      - every corner, worst symbol
      - 2 deg max
-     - 0.098 deg (tt)
+     - 0.097 deg (tt)
      - extracted
    * - Supply power, logic included
      - tt, 250 MHz sweep
      - 6 mW max
-     - 4.19 mW
+     - 4.35 mW
      - extracted
    * - Lowest quad tail voltage
      - every corner, LO crossings included
      - 0.55 V min
-     - 0.601 V (ss -40 C)
+     - 0.602 V (ss -40 C)
      - extracted
    * - Lowest level of ``op`` and ``on``
      - every corner, symbol edges and reset included
      - 0.35 V min
-     - 0.393 V (ss -40 C)
+     - 0.440 V (ss -40 C)
      - extracted
    * - Bias start-up, unit current within 1 %
      - 1 us ramp of supply and reference, every corner
@@ -333,22 +335,27 @@ wiring. Mismatch rows use fixed seeds.
    * - Phase error at 400 MHz (stretch)
      - every corner
      - 2.0 deg max
-     - 0.354 deg (tt)
+     - 0.342 deg (ff 85 C)
      - extracted
    * - DC phase error of the drawn arrays alone
      - ``signoff/donvec_dac.toml``, four locked corners
      - 0.4 deg max
-     - 0.255 deg (ss 85 C)
+     - 0.207 deg (ss 85 C)
+     - extracted
+   * - Phase error at 250 MHz of the drawn core alone
+     - ``signoff/donvec_core.toml``, steering from the bench, every corner
+     - 3.0 deg max
+     - 0.234 deg (tt)
      - extracted
    * - Model against transistors, absolute phase of each code
      - tt, 250 MHz
      - 0.3 deg max
-     - 0.081 deg
+     - 0.077 deg
      - model and extracted
    * - Fitted quad lag, 5 to 13 units
      - tt, 250 MHz
      - 1.0 deg max
-     - 0.778 deg
+     - 0.786 deg
      - model fit
    * - Model yield, draws under 2.5 deg (stretch)
      - ss, 1.62 V, -40 C, 3 samples of 10,000 draws
@@ -373,33 +380,34 @@ wiring. Mismatch rows use fixed seeds.
    * - Squelch attenuation, 100 ns after the edge, against the 45 deg code
      - every corner
      - 80 dB min
-     - 135.3 dB (ss 85 C)
+     - 113.4 dB (ff 85 C)
      - extracted
    * - Squelch attenuation, each of 30 seeds
      - ss, 1.62 V, -40 C
      - 80 dB min
-     - 108.3 dB (seed 16)
+     - 105.2 dB (sample 15)
      - extracted
    * - Squelch on, output 40 dB down
      - tt and ss, 1.62 V, -40 C, from the clock edge
      - 20 ns max
-     - 2.11 ns (ss -40 C)
+     - 2.05 ns (ss -40 C)
      - extracted
    * - Squelch off, output within 0.1 dB and 2 deg of final
      - tt and ss, 1.62 V, -40 C, from the clock edge
      - 20 ns max
-     - 1.76 ns (ss -40 C)
+     - 1.40 ns (ss -40 C)
      - extracted
 
-In this run ``op`` and ``on`` stay within 0.393 to 0.966 V over the 250 MHz
+In this run ``op`` and ``on`` stay within 0.440 to 1.077 V over the 250 MHz
 sweep at every corner, symbol edges included, read from the sweep's
-waveforms, and the top is at ff, 85 C, 1.98 V. The squelch attenuation
-is 135.3 to 145.9 dB at the five corners and 108.3 to 136.3 dB over the 30
-seeds (mean 119.2 dB). The two times are read from a fundamental over one
-LO cycle that starts at each instant, so a time stands for the LO cycle
-that follows it. The ten crossings of the
-design review (``make crossings``, outside CI) were last run on commit
-4d57f01 with the synthesised logic and the earlier output stage.
+waveforms, and the top is at ff, 85 C, 1.98 V (0.912 V at typical). The
+squelch attenuation is 113.4 to 120.6 dB at the five corners and 105.2 to
+135.1 dB over the 30 seeds (mean 116.4 dB). The two times are read from a
+fundamental over one LO cycle that starts at each instant, so a time
+stands for the LO cycle that follows it. The ten crossings of the design
+review (``make crossings``, outside CI) were run on commit f1d714f with the
+drawn core, and every row holds at each of them, with the 45 deg
+fundamental at 393 mVpp or more.
 
 Model
 -----
@@ -452,41 +460,45 @@ Fitted at tt_027C_1v80 in that run:
      - 20.74 uA
      - the drop of the slices' output level with their unit count
    * - ``load``, ``shaping``
-     - 849.4 ohm, 374.2 fF
-     - bench ``output``, DC slope and the 3 dB point
+     - 849.4 ohm, 388.6 fF
+     - bench ``output``, DC slope and the 3 dB point with no quad current
+       (404.5 fF), the capacitance then taken down until the shortest lag
+       that the model can form is 4 ps
    * - ``follow_r``, follower slope, ``follow_r_level``
-     - 127.3 ohm, 0.778, -12.7 ohm/V
+     - 172.4 ohm, 0.957, -19.8 ohm/V
      - the followers' phase into 2 kohm and 1 pF in the 13-unit slice and
        the slice of both quads
    * - ``lag_5``, ``lag_9``, ``lag_12``, ``lag_13``
-     - 20.16, 23.29, 26.54, 27.52 ps
+     - 4.01, 7.42, 10.72, 11.69 ps
      - one quad on 5 to 13 units
    * - ``load_lag``, ``load_gain``
-     - 0.160 ps and -0.050 % a unit
+     - 0.130 ps and -0.046 % a unit
      - the slice of both quads on 9 units
    * - ``tail_n_lag``
-     - 0.78 ps
+     - 0.73 ps
      - the negative tail on 13 units
    * - ``gain_5`` to ``gain_13``
-     - 0.9892, 0.9871, 0.9862, 0.9860
+     - 1.0118, 1.0098, 1.0090, 1.0088
      - one quad on 5 to 13 units
    * - ``skew``
-     - 0.038 ps
+     - 0.033 ps
      - the Q quad on 9 units
    * - ``feed_g``, ``feed_c``
-     - under 0.1 nS and 0.001 aF, as the schematic quads are symmetric
+     - under 0.1 nS and 0.1 aF, as the drawn quads are symmetric in their LO coupling
      - every unit dumped
 
-The model's phase error is 0.193 deg at worst against the transistors'
-0.217 deg. Their absolute phases differ by 0.081 deg at most (code 7), their
-phase errors by 0.058 deg and their amplitudes by 0.24 %. In the three yield
-samples the unit sigma read 1.46, 0.86 and 0.86 %, the I/Q skew 0.001,
--0.002 and -0.011 ps, and the worst code's mean + 3 sigma over the draws
-0.70, 0.45 and 0.45 deg. Each sample's unit sigma rests on eight group
+The model's phase error is 0.191 deg at worst against the transistors'
+0.215 deg. Their absolute phases differ by 0.077 deg at most (code 7), their
+phase errors by 0.057 deg and their amplitudes by 0.21 %. In the three yield
+samples the unit sigma read 1.12, 1.44 and 1.49 %, the I/Q skew 0.005,
+-0.112 and -0.039 ps, and the worst code's mean + 3 sigma over the draws
+0.53, 0.77 and 0.65 deg. Each sample's unit sigma rests on eight group
 currents, 7 degrees of freedom, so by the design review's arithmetic it
-reads within 0.56 to 1.42 times the true sigma nine times in ten. The model
-has not been compared with the transistors at other corners since its
-output path was refitted.
+reads within 0.56 to 1.42 times the true sigma nine times in ten. The
+model's fit was run at every crossing (``make crossings`` on commit
+f1d714f, with the 5-unit lag then held at 2 ps), where the fitted lag
+spread is 0.67 to 0.91 deg, but the model has not been compared with the
+transistors there.
 
 Logic
 -----
@@ -513,7 +525,7 @@ The outputs are constrained to change within 1.5 ns of the clock edge into
    * - Figure
      - Value
    * - Cells, die area
-     - 162 (25 ``dfrtp_1``, 25 ``buf_12`` port buffers), 2885 um2 (CI run of commit 50fff80)
+     - 162 (25 ``dfrtp_1``, 25 ``buf_12`` port buffers), 2885 um2 (CI run of commit 7ee712e)
    * - Setup slack, ss_n40C_1v60
      - 0.186 ns against 1.5 ns clock-to-steering
    * - Hold slack, ff_n40C_1v95
@@ -615,12 +627,11 @@ Figures not met
 Every row of the specification is met. These budgets of the design are
 not, and stand in ``signoff/pending`` with their figures:
 
-- The 45 deg fundamental at ss, 1.62 V, 85 C with res and cap low is
-  349 mVpp, short of the 375 mVpp sought for 25 % margin over the limit.
-- The top of the output window, 0.9 V. ``op`` and ``on`` reach 0.966 V at
-  ff, 85 C, 1.98 V. The floor sought, 0.38 V, is met with 0.393 V at ss,
-  1.62 V, -40 C.
 - A group moving to the dump or between tails has no line above 1.25 V
   for up to 0.19 ns at ss and sf, 1.62 V, -40 C.
-- CI takes 911 s and 85.0 CPU minutes on 8 cores (commit 50fff80) against
-  the 15 minutes and 80 CPU minutes sought.
+- The two tails of a quad differ in total capacitance by 4.9 % (I) and
+  5.9 % (Q) of their mean, against 2 %, because the arrays' own wiring
+  puts more on the positive tails.
+- CI takes 914 s and 77.2 CPU minutes on 8 cores (commit 7ee712e), 14 s
+  over the 15 minutes sought before the modes, the squelch and the drawn
+  core, and within the 80 CPU minutes sought then.

@@ -238,7 +238,8 @@ and the reference (bench ``bias``).
 On that run every crossing met every row of the specification and every
 block worked at every crossing. The 45 deg fundamental is at least 393 mVpp
 everywhere, the output stays within 0.449 to 1.071 V, and the model's fit
-holds at every crossing. An earlier run of the crossings (commit 4d57f01,
+holds at every crossing (with the 5-unit lag then held at 2 ps, where the
+fit now holds the shortest lag that the model can form at 4 ps). An earlier run of the crossings (commit 4d57f01,
 with the logic as Yosys synthesised it and only the arrays drawn) found
 three weak points, which were mended, kept as rows or listed:
 
@@ -1007,7 +1008,10 @@ CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
      - Rows ``squelch_attenuation`` (every corner) and
        ``squelch_attenuation_mc`` (each of 30 seeds at ss, 1.62 V, -40 C), at
        least 80 dB: 135.3 dB at worst over the corners (ss, 1.62 V, 85 C) and
-       108.3 dB in the worst seed (seed 16) (CI). Bench ``squelch`` runs at
+       108.3 dB in the worst seed (seed 16) (CI), and on the drawn core
+       113.4 dB (ff, 1.98 V, 85 C) and 105.2 dB (sample 15) (CI of
+       7ee712e), once the quads' LO coupling was made symmetric (see Drawn
+       core). Bench ``squelch`` runs at
        reltol 1e-4. At reltol 1e-5 the 30 seeds and the corner run moved by
        0.06 dB at most, and the worst seed read 108.29 against 108.33 dB
        (``signoff sim`` squelch with the deck's reltol edited in a copy of
@@ -1023,8 +1027,8 @@ CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
        tails of 55 to 67 fF and of the opposite sign to the estimate. The
        drawn core must not add to the tails, and it does not: each holds
        less than with the quads as schematics (see Drawn core).
-     - Row ``model_lag_spread`` on the extracted core: {LS} deg at
-       typical (CI of 854afda), and 0.670 to 0.912 deg at the crossings (see Crossed
+     - Row ``model_lag_spread`` on the extracted core: 0.786 deg at
+       typical (CI of 7ee712e), and 0.670 to 0.912 deg at the crossings (see Crossed
        corners).
    * - S4
      - Judged on absolute phase, a model fitted from schematic blocks
@@ -1039,7 +1043,7 @@ CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
        show, so the fit takes the shaping capacitance down until the quad
        at 5 units lags by 2 ps (design failures, Model's shaping capacitor
        against the quad lag).
-     - Row ``model_agreement``: {MA} deg at typical (CI of 854afda).
+     - Row ``model_agreement``: 0.077 deg at typical (CI of 7ee712e).
    * - G4
      - An LO line carries about 80 fF, so a line driver needs about
        0.6 mA for a 150 ps edge, and the generator comes to about 3.2 mW.
@@ -1144,8 +1148,8 @@ currents and the plan's LO (deck Q below), and by hand.
        three gates on the tie line), placed beside the quad and counted in
        the total tail capacitance.
      - Row ``model_lag_spread``: 0.778 deg (CI), 0.784 deg before the
-       squelch (CI of d8c7794), and {LS} deg on the drawn core (CI of
-       854afda), where the strip sits between each quad's two rows and its
+       squelch (CI of d8c7794), and 0.786 deg on the drawn core (CI of
+       7ee712e), where the strip sits between each quad's two rows and its
        junctions are in the tails' totals (see Drawn core).
    * - T3
      - The native needs HVI, LVTN and LVID with it, or it extracts as

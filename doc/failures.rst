@@ -583,4 +583,5 @@ ss, 1.62 V, -40 C then fitted a load lag of -0.125 ps a unit and a skew of
 all-pass holds that lag as a conductance of 1 pF over the lag, and ngspice
 stopped on a time step too small. The same fit with the composite rule
 gives 7.36 ps at 5 units for that sample (the CI run's own quad and
-output folders, refitted on commit 147d578 with the rule).
+output folders, refitted with the rule of commit 854afda), and the three
+samples' model runs complete (CI of commit 7ee712e).

@@ -50,46 +50,47 @@ does not extract, are estimated there too (19 fF from each output to vdd).
 ## Results
 
 Worst figure of each row over the corners of the sign-off run, from
-`bash .ci/run` on a clean clone of commit 50fff80 with an empty HOME. It
-ended SIGNOFF PASS for both configurations, caught every planted fault, and
-took 911 s and 85.0 CPU minutes on 8 cores. The datasheet,
+`bash .ci/run` on a clean clone of commit 7ee712e with an empty HOME. It
+ended SIGNOFF PASS for all three configurations, caught every planted
+fault, and took 914 s and 77.2 CPU minutes on 8 cores. The datasheet,
 `doc/datasheet.rst`, gives each figure with its conditions and the model's
-parameters. donvec_dac, the drawn core, is simulated from the netlist that
-Magic extracts from its layout (capacitance only). The bias, quads and
-output stage are schematics with estimated wire loads, and the logic is its
-routed netlist as the kit's sky130_fd_sc_hd transistors, with junction
-areas and the flow's extracted wiring. "Extracted" below means exactly that
-mix. The corners are the four locked ones and ss_085C_1v62_rlow (ss, 1.62 V,
-85 C with res and cap low), which ``signoff/donvec.toml`` adds because the
-fundamental is least there.
+parameters. donvec_core, the drawn signal path, is simulated from the
+netlist that Magic extracts from its layout (capacitance only). The bias is
+its schematic, and the logic is its routed netlist as the kit's
+sky130_fd_sc_hd transistors, with junction areas and the flow's extracted
+wiring. The wiring between the cells is estimated from the floorplan
+above. "Extracted" below means exactly that mix. The corners are the four
+locked ones and ss_085C_1v62_rlow (ss, 1.62 V, 85 C with res and cap low),
+which ``signoff/donvec.toml`` adds because the fundamental is least there.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | function_tt, function: codes within 11.25 deg at 250 MHz | at least 16 | 16 codes | every corner | extracted |
-| dc_phase_error_tt: maximum phase error, test mode at DC | at most 1.2 deg | 0.224 deg | tt_027C_1v80 | extracted |
-| phase_error_250m: maximum phase error at 250 MHz | at most 3.0 deg | 0.213 deg | tt_027C_1v80 | extracted |
-| dc_phase_error_mc: mean + 3 sigma of the DC maximum phase error, 30 seeds | at most 2.0 deg | 0.667 deg | ss_n40C_1v62 | extracted |
-| amplitude_spread_250m: amplitude spread over the codes | at most 0.6 dB | 0.320 dB | ss_n40C_1v62 | extracted |
-| fundamental_45: differential fundamental at the 45 deg code | at least 300 mVpp | 402 mVpp | ss_n40C_1v62 | extracted |
-| settling: phase 10 ns after the clock edge against its final value | at most 2 deg | 0.098 deg | tt_027C_1v80 | extracted |
-| power_tt: supply power over the sweep | at most 6 mW | 4.19 mW | tt_027C_1v80 | extracted |
-| model_agreement: model against transistors, absolute phase of each code | at most 0.3 deg | 0.081 deg | tt_027C_1v80 | model and extracted |
+| dc_phase_error_tt: maximum phase error, test mode at DC | at most 1.2 deg | 0.183 deg | tt_027C_1v80 | extracted |
+| phase_error_250m: maximum phase error at 250 MHz | at most 3.0 deg | 0.204 deg | tt_027C_1v80 | extracted |
+| dc_phase_error_mc: mean + 3 sigma of the DC maximum phase error, 30 seeds | at most 2.0 deg | 0.662 deg | ss_n40C_1v62 | extracted |
+| amplitude_spread_250m: amplitude spread over the codes | at most 0.6 dB | 0.319 dB | ss_n40C_1v62 | extracted |
+| fundamental_45: differential fundamental at the 45 deg code | at least 300 mVpp | 461 mVpp | ss_n40C_1v62 | extracted |
+| settling: phase 10 ns after the clock edge against its final value | at most 2 deg | 0.097 deg | tt_027C_1v80 | extracted |
+| power_tt: supply power over the sweep | at most 6 mW | 4.35 mW | tt_027C_1v80 | extracted |
+| model_agreement: model against transistors, absolute phase of each code | at most 0.3 deg | 0.077 deg | tt_027C_1v80 | model and extracted |
 | logic_bench, logic_reset: testbench failures, unknown bits after reset | 0, 0 | 0, 0 | RTL and routed netlist | Icarus |
 | logic_route: routing violations | 0 | 0 | slow and fast | routed logic |
 | logic_setup_slack, logic_hold_slack: at 50 MHz, 5 % derate | at least 0 ns | 0.186 ns, 0.333 ns | slow, fast | routed logic |
-| phase_error_400m (stretch): maximum phase error at 400 MHz | at most 2.0 deg | 0.354 deg | tt_027C_1v80 | extracted |
+| phase_error_400m (stretch): maximum phase error at 400 MHz | at most 2.0 deg | 0.342 deg | ff_085C_1v98 | extracted |
 | model_yield (stretch): draws under 2.5 deg, 3 samples | at least 99 % | 100 % | ss_n40C_1v62 | model |
-| fundamental_45_res_low: fundamental at the 45 deg code, low resistor corner | at least 300 mVpp | 349 mVpp | ss_085C_1v62_rlow | extracted |
-| tail_headroom: lowest quad tail voltage over the sweep | at least 0.55 V | 0.601 V | ss_n40C_1v62 | extracted |
-| output_level: lowest level of op and on over the sweep | at least 0.35 V | 0.393 V | ss_n40C_1v62 | extracted |
+| fundamental_45_res_low: fundamental at the 45 deg code, low resistor corner | at least 300 mVpp | 393 mVpp | ss_085C_1v62_rlow | extracted |
+| tail_headroom: lowest quad tail voltage over the sweep | at least 0.55 V | 0.602 V | ss_n40C_1v62 | extracted |
+| output_level: lowest level of op and on over the sweep | at least 0.35 V | 0.440 V | ss_n40C_1v62 | extracted |
 | bias_startup: unit current within 1 % after a 1 us ramp of supply and reference | at most 2 us | 1.063 us | ff_085C_1v98 | extracted |
-| model_lag_spread: fitted quad lag from 5 to 13 units (bench quad) | at most 1.0 deg | 0.778 deg | tt_027C_1v80 | model fit |
+| model_lag_spread: fitted quad lag from 5 to 13 units (bench quad) | at most 1.0 deg | 0.786 deg | tt_027C_1v80 | model fit |
 | modes_8psk, modes_qpsk, modes_bpsk: symbols within 11.25 deg (bench modes) | at least 8, 4, 2 | 8, 4, 2 | tt and ss_n40C_1v62 | extracted |
-| squelch_on_time: output 40 dB down after the clock edge | at most 20 ns | 2.11 ns | ss_n40C_1v62 | extracted |
-| squelch_off_time: output within 0.1 dB and 2 deg of final after the clock edge | at most 20 ns | 1.76 ns | ss_n40C_1v62 | extracted |
-| squelch_attenuation: 100 ns after the edge, against the 45 deg code | at least 80 dB | 135.3 dB | ss_085C_1v62 | extracted |
-| squelch_attenuation_mc: the same in each of 30 seeds | at least 80 dB | 108.3 dB | ss_n40C_1v62, seed 16 | extracted |
-| dac_dc_phase_error: DC phase error of the drawn arrays alone (``signoff/donvec_dac.toml``) | at most 0.4 deg | 0.255 deg | ss_085C_1v62 | extracted |
+| squelch_on_time: output 40 dB down after the clock edge | at most 20 ns | 2.05 ns | ss_n40C_1v62 | extracted |
+| squelch_off_time: output within 0.1 dB and 2 deg of final after the clock edge | at most 20 ns | 1.40 ns | ss_n40C_1v62 | extracted |
+| squelch_attenuation: 100 ns after the edge, against the 45 deg code | at least 80 dB | 113.4 dB | ff_085C_1v98 | extracted |
+| squelch_attenuation_mc: the same in each of 30 seeds | at least 80 dB | 105.2 dB | ss_n40C_1v62, seed 15 | extracted |
+| dac_dc_phase_error: DC phase error of the drawn arrays alone (``signoff/donvec_dac.toml``) | at most 0.4 deg | 0.207 deg | ss_085C_1v62 | extracted |
+| core_phase_error: phase error at 250 MHz of the drawn core alone, steering from the bench (``signoff/donvec_core.toml``) | at most 3.0 deg | 0.234 deg | tt_027C_1v80 | extracted |
 
 The rows from fundamental_45_res_low on are the project's own, from the
 architecture's headroom, start-up, output-level, switching-skew, modes and
@@ -99,51 +100,59 @@ logic is slowest, because the sixteen steering states that every mode uses
 are judged at every corner by the sweep. The model is judged on each
 code's absolute phase with no mean rotation taken off, against the sixteen
 codes held static on the same netlist. Every planted fault was caught in
-that run: shaping capacitors of four times the area take the 45 deg
-fundamental to 192 mVpp, quad switches 4 um wide in place of 12 take the
-fitted lag spread to 1.17 deg, squelch switches entered as nfet_01v8 in
-place of the native device leave the output only 58.9 to 62.2 dB down, a
-reset that clears the dump lines gives 64 testbench failures and BPSK taken
-from sym[3] gives 145 (both on the RTL, whose faults rerun no flow), and a
-unit wired to the wrong steering group fails LVS.
+that run. Shaping capacitors of four times the area, drawn and entered,
+take the 45 deg fundamental to 213 mVpp. Quad switches drawn and entered
+4 um wide in place of 12 take the fitted lag spread to 1.20 deg. Squelch
+switches drawn without their native layers and entered as nfet_01v8 leave
+the output only 58.8 to 61.9 dB down. A reset that clears the dump lines
+gives 64 testbench failures and BPSK taken from sym[3] gives 145 (both on
+the RTL, whose faults rerun no flow). A unit of the arrays wired to the
+wrong steering group and quad Q's LO lines pinned the wrong way round at
+the core's edge both fail LVS. The three faults of the drawn blocks change
+the layout script and the schematic alike, so LVS passes and the row
+catches them.
 
-The budgets that are not met stand in `signoff/pending`: the margin of the
-fundamental at the low resistor corner (349 mVpp against 375 sought), the
-top of the output window (0.966 V at ff, 85 C, against 0.9 V), the brief
-gap in a group's path during a transition, and the CI cost against the
-15 minutes and 80 CPU minutes sought.
+The budgets that are not met stand in `signoff/pending`: the brief gap in
+a group's path during a transition, the match of the two tails of a quad
+(4.9 and 5.9 % apart against 2 %, from the arrays' own wiring), and the CI
+cost against the 15 minutes and 80 CPU minutes sought before the modes,
+the squelch and the drawn core.
 
 ### Cost of CI
 
 `.ci/run` prints the CPU time of everything it ran beside its wall time.
-A whole-circuit bench costs about 40 ms of one core for each accepted time
-point in the sweep and 57 ms in the DC test, where more Newton iterations
-follow each edge. The table gives each bench's accepted time points and the
-CPU time of its transient analyses in the CI run of commit 50fff80, from the
-table that `python3 tools/bench_cost.py --runs build/signoff` prints from
-the run folders, with each folder named here by what made it. The command
-benches log the CPU time of each simulation they run. Netlist set-up before
-each analysis, the routed flow (run once, by `make logic`), pytest and the
-layout checks make up the rest of the 85.0 CPU minutes.
+A whole-circuit bench costs about 24 ms of one core for each accepted time
+point in the 250 MHz sweep and 42 ms in the DC test, where more Newton
+iterations follow each edge. The table gives each bench's accepted time
+points and the CPU time of its transient analyses in the CI run of commit
+7ee712e, from the table that `python3 tools/bench_cost.py --runs
+build/signoff` prints from the run folders, with each folder named here by
+what made it. The command benches log the CPU time of each simulation they
+run. Netlist set-up before each analysis, the routed flow (run once, by
+`make logic`), pytest and the layout checks make up the rest of the 77.2
+CPU minutes. The same benches took 85.0 CPU minutes on commit 50fff80 with
+the same time points, so the figures move with the machine's load by 10 to
+40 % a bench.
 
 | Configuration | Bench | Runs | Time points a run | CPU s |
 |---|---|---|---|---|
-| donvec | sweep, 250 MHz | 5 | 5,945 to 6,035 | 1207 |
-| donvec | sweep, 400 MHz | 5 | 7,113 to 7,205 | 1136 |
-| donvec | dc_test | 31 | 668 to 774 | 1284 |
-| donvec | modes | 2 | 6,087 to 6,149 | 383 |
-| donvec | squelch | 35 | 1,737 to 1,768 | 187 |
-| donvec | phase | 2 | 1,156 to 1,172 | 70 |
-| donvec | model | 1 | not printed | 88 |
-| donvec | model_yield | 3 | not printed | 108 |
-| donvec | quad | 1 | not printed | 31 |
+| donvec | sweep, 250 MHz | 5 | 5,937 to 6,044 | 729 |
+| donvec | sweep, 400 MHz | 5 | 7,108 to 7,193 | 1035 |
+| donvec | dc_test | 31 | 668 to 771 | 942 |
+| donvec | modes | 2 | 6,085 to 6,145 | 288 |
+| donvec | squelch | 35 | 1,436 to 1,579 | 172 |
+| donvec | phase | 2 | 1,156 to 1,171 | 61 |
+| donvec | model | 1 | not printed | 111 |
+| donvec | model_yield | 3 | not printed | 145 |
+| donvec | quad | 1 | not printed | 36 |
 | donvec | bias | 5 | not printed | not printed |
-| `make phase` | phase | 2 | 1,163 | 72 |
-| fault output_shaping_cap | phase | 1 | 1,156 | 29 |
-| fault quad_narrow_switches | quad | 1 | not printed | 29 |
-| fault squelch_switches_not_native | squelch | 5 | 1,748 to 1,792 | 26 |
+| `make phase` | phase | 2 | 1,162 to 1,163 | 49 |
+| fault output_shaping_cap | phase | 1 | 1,156 | 25 |
+| fault quad_narrow_switches | quad | 1 | not printed | 35 |
+| fault squelch_switches_not_native | squelch | 5 | 1,446 to 1,450 | 23 |
+| donvec_core | core | 5 | 2,689 to 2,701 | 61 |
 | donvec_dac | dac_dc | 4 | not printed | not printed |
-| all | | 103 | | 4651 |
+| all | | 108 | | 3714 |
 
 The whole-circuit decks are cheap in three ways. The netlist writer folds
 the identical parallel fingers of every kit cell into one device, so the
@@ -224,10 +233,10 @@ The plots and the layout picture are generated files, made by `make plots`.
 | `rtl/` | the steering logic |
 | `flow/` | the stock flow's configuration, constraints and run script for the logic |
 | `model/` | the Verilog-A model |
-| `layout/` | the gdstk scripts that draw donvec_dac, one switching quad and donvec_core |
-| `benches/` | ngspice decks run by `signoff`: the whole-circuit sweep, phase, DC test and modes, the squelch bench, the block benches (bias, quad, output, units), the DC bench of the drawn arrays and the gap bench of the logic; the logic's testbenches in `benches/logic/` |
+| `layout/` | the gdstk scripts that draw the arrays (donvec_dac), one switching quad, the output stage and donvec_core, which places them |
+| `benches/` | ngspice decks run by `signoff`: the whole-circuit sweep, phase, DC test and modes, the squelch bench, the block benches on the drawn core (bias, quad, output, units), the bench of the core alone (core), the DC bench of the drawn arrays and the gap bench of the logic; the logic's testbenches in `benches/logic/` |
 | `donvec/` | phase measurement, the tester routine, the benches' post scripts, the line of `make phase`, and the model's fit, runs and yield |
 | `tools/` | the gm/ID table sweep, the kit-cell netlist writer, the plot script and the bench cost table |
-| `signoff/` | the sign-off configurations (the whole modulator, and the drawn arrays alone), the locked limits, the pending list, and the crossed corners for design work |
+| `signoff/` | the sign-off configurations (the whole modulator, the drawn core alone and the drawn arrays alone), the 30-seed run of the core in `signoff/mismatch/`, the locked limits, the pending list, and the crossed corners for design work |
 | `tests/` | pytest known-answer tests of the measurements, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, design review, design failures, the plots and the layout picture |
