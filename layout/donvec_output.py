@@ -1,9 +1,4 @@
-"""donvec_output, the loads, shaping capacitors, followers and sinks, drawn with gdstk.
-
-    python3 layout/donvec_output.py build/layout/donvec_output.gds
-"""
-
-import sys
+"""donvec_output, the loads, shaping capacitors, followers and sinks, drawn with gdstk for donvec_core."""
 
 import gdstk
 
@@ -261,12 +256,3 @@ def draw():
         top.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
     return top
 
-
-def main():
-    lib = gdstk.Library()
-    lib.add(draw())
-    lib.write_gds(sys.argv[1])
-
-
-if __name__ == "__main__":
-    main()

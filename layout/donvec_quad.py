@@ -1,10 +1,6 @@
-"""donvec_quad, one switching quad with its squelch switches, drawn with gdstk.
-
-    python3 layout/donvec_quad.py build/layout/donvec_quad.gds
-"""
+"""donvec_quad, one switching quad with its squelch switches, drawn with gdstk for donvec_core."""
 
 import math
-import sys
 
 import gdstk
 
@@ -240,12 +236,3 @@ def draw(labels=True):
             cell.add(gdstk.Label(net, (x, y), layer=layer[0], texttype=layer[1]))
     return cell
 
-
-def main():
-    lib = gdstk.Library()
-    lib.add(draw())
-    lib.write_gds(sys.argv[1])
-
-
-if __name__ == "__main__":
-    main()
