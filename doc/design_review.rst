@@ -703,6 +703,14 @@ would put them over their own budget, or a change to the arrays, which
 difference as the negative tails' own lag (``tail_n_lag``, 0.71 ps at
 typical).
 
+The core alone, its steering and tie driven from the bench with no logic
+(bench ``core``, row ``core_phase_error`` of ``signoff/donvec_core.toml``),
+reads 0.185 to 0.234 deg of phase error at 250 MHz over the five corners
+(CI of commit 7ee712e), against the 0.4 deg sought. Over 30 mismatch seeds
+at ss, 1.62 V, -40 C the worst code reads 0.202 to 0.572 deg, and mean +
+3 sigma is 0.670 deg against the 0.8 deg sought (``make core_mc`` on commit
+f1d714f, 31 runs, outside CI).
+
 The followers sit in isolated p-wells, and Magic extracts no device for the
 p-well to deep n-well junction (57 um2 and 30.5 um a well). It counts about
 6.6 fF of it as wiring from ``op`` and ``on`` to vdd, so the top level
