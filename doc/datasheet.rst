@@ -632,6 +632,7 @@ not, and stand in ``signoff/pending`` with their figures:
 - The two tails of a quad differ in total capacitance by 4.9 % (I) and
   5.9 % (Q) of their mean, against 2 %, because the arrays' own wiring
   puts more on the positive tails.
-- CI takes 914 s and 77.2 CPU minutes on 8 cores (commit 7ee712e), 14 s
-  over the 15 minutes sought before the modes, the squelch and the drawn
-  core, and within the 80 CPU minutes sought then.
+- CI takes 914 s and 77.2 CPU minutes on 8 cores (commit 7ee712e), and
+  1071 s and 92.2 CPU minutes for the same benches on commit 360e5c3,
+  against the 15 minutes and 80 CPU minutes sought before the modes, the
+  squelch and the drawn core.

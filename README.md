@@ -52,7 +52,10 @@ does not extract, are estimated there too (19 fF from each output to vdd).
 Worst figure of each row over the corners of the sign-off run, from
 `bash .ci/run` on a clean clone of commit 7ee712e with an empty HOME. It
 ended SIGNOFF PASS for all three configurations, caught every planted
-fault, and took 914 s and 77.2 CPU minutes on 8 cores. The datasheet,
+fault, and took 914 s and 77.2 CPU minutes on 8 cores. A second run on
+commit 360e5c3, which adds documents and takes the GDS writers out of the
+quad and output-stage scripts (the core's geometry and labels unchanged),
+gave the same figures in 1071 s and 92.2 CPU minutes. The datasheet,
 `doc/datasheet.rst`, gives each figure with its conditions and the model's
 parameters. donvec_core, the drawn signal path, is simulated from the
 netlist that Magic extracts from its layout (capacitance only). The bias is
@@ -130,9 +133,10 @@ build/signoff` prints from the run folders, with each folder named here by
 what made it. The command benches log the CPU time of each simulation they
 run. Netlist set-up before each analysis, the routed flow (run once, by
 `make logic`), pytest and the layout checks make up the rest of the 77.2
-CPU minutes. The same benches took 85.0 CPU minutes on commit 50fff80 with
-the same time points, so the figures move with the machine's load by 10 to
-40 % a bench.
+CPU minutes. The second run on commit 360e5c3 took 4507 transient CPU
+seconds for the same benches and time points (92.2 CPU minutes in all), and
+the run on commit 50fff80 before the core was drawn 85.0, so the figures
+move with the machine's load by up to 50 % a bench.
 
 | Configuration | Bench | Runs | Time points a run | CPU s |
 |---|---|---|---|---|
