@@ -449,15 +449,17 @@ def switching_shaping(quad, unit_current, load, static, least=LEAST_LAG):
     if fitted is not None:
         return static, fitted
     low, high = SHAPING_FLOOR, 1.0
-    if lags(low) is None:
+    fitted = lags(low)
+    if fitted is None:
         raise SystemExit(f"the quad fit fails even with {SHAPING_FLOOR:g} of the static shaping capacitance")
     for _ in range(14):
         middle = (low + high) / 2
-        if lags(middle) is None:
+        trial = lags(middle)
+        if trial is None:
             high = middle
         else:
-            low = middle
-    return low * static, lags(low)
+            low, fitted = middle, trial
+    return low * static, fitted
 
 
 def lag_spread_deg(params, f_lo):

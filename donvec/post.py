@@ -107,19 +107,26 @@ def sweep_result(folder):
     return result
 
 
-def sweep(folder):
-    result = sweep_result(folder)
+def code_figures(folder, result, settling=None):
+    """Each code's phase, error and amplitude (and settling) into codes.txt and the log, then the
+    figures that every sixteen-code bench prints."""
     phasors = result["phasors"]
-    table = ["code  phase_deg  error_deg  amplitude_mvpp  settling_deg"]
+    table = ["code  phase_deg  error_deg  amplitude_mvpp" + ("  settling_deg" if settling is not None else "")]
     for code in range(16):
         table.append(f"{code:4d}  {math.degrees(np.angle(phasors[code])):9.3f}  {result['errors'][code]:9.3f}"
-                     f"  {2e3 * abs(phasors[code]):14.1f}  {result['settling'][code]:12.3f}")
+                     f"  {2e3 * abs(phasors[code]):14.1f}"
+                     + (f"  {settling[code]:12.3f}" if settling is not None else ""))
     (Path(folder) / "codes.txt").write_text("\n".join(table) + "\n")
     print("\n".join(table))
 
     print(f"codes_correct = {result['codes_correct']}")
     print(f"max_phase_error_deg = {result['max_error']:.4f}")
     print(f"amplitude_spread_db = {result['spread_db']:.4f}")
+
+
+def sweep(folder):
+    result = sweep_result(folder)
+    code_figures(folder, result, result["settling"])
     print(f"settling_error_deg = {result['max_settling']:.4f}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"tail_min_v = {result['tail_min_v']:.4f}")
@@ -151,18 +158,8 @@ def core_result(folder):
 
 def core(folder):
     result = core_result(folder)
-    phasors = result["phasors"]
-    table = ["code  phase_deg  error_deg  amplitude_mvpp"]
-    for code in range(16):
-        table.append(f"{code:4d}  {math.degrees(np.angle(phasors[code])):9.3f}  {result['errors'][code]:9.3f}"
-                     f"  {2e3 * abs(phasors[code]):14.1f}")
-    (Path(folder) / "codes.txt").write_text("\n".join(table) + "\n")
-    print("\n".join(table))
-
-    print(f"codes_correct = {result['codes_correct']}")
-    print(f"max_phase_error_deg = {result['max_error']:.4f}")
-    print(f"amplitude_spread_db = {result['spread_db']:.4f}")
-    print(f"fundamental_45_mvpp = {2e3 * abs(phasors[2]):.3f}")
+    code_figures(folder, result)
+    print(f"fundamental_45_mvpp = {2e3 * abs(result['phasors'][2]):.3f}")
 
 
 def modes_result(folder):

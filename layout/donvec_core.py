@@ -4,7 +4,6 @@
 """
 
 import math
-import sys
 
 import gdstk
 
@@ -15,17 +14,18 @@ from donvec_dac import DIFF, TAP, POLY, M1, M2, M1_LABEL, rect
 from donvec_output import POLY_RES, VIA2, M3, M4, CAPM
 from donvec_quad import M2_LABEL
 
-AXIS = 24.2
+AXIS = donvec_dac.COLUMNS * donvec_dac.W / 2
+RISERS = donvec_dac.risers()
 
-# the tail risers of the arrays, i on the left and q on the right
-TAIL_X = {"ip": -2.81, "in": -3.61, "qp": 2 * AXIS + 2.81, "qn": 2 * AXIS + 3.61}
+# the i tail risers of the arrays; the q side is their mirror
+TAIL_X = {net: RISERS[net][0] for net in ("ip", "in")}
 
 # each riser starts at its own met2 track in the arrays' lowest row of units
 TAIL_TRACK = {net: donvec_dac.H + y for net, y in donvec_dac.TRACKS}
 
 # quad i stands beside the dummy row, under the bias risers and one spacing left of the dump riser.
 # below the arrays each tail would need 21 to 24 um more riser, 1.5 fF, which is over the budget.
-DUMP_RISER_EDGE = -2.14
+DUMP_RISER_EDGE = RISERS["vdd"][0] - donvec_dac.WIDE["vdd"] / 2
 QUAD_X = DUMP_RISER_EDGE - 0.14 - (donvec_quad.GATE_CONTACT + 0.145)
 QUAD_TOP = 17.25
 QUAD_Y = QUAD_TOP - donvec_quad.TOP
@@ -34,7 +34,8 @@ LEAD = {"ip": QUAD_X + donvec_quad.LEAD_X, "in": QUAD_X - donvec_quad.LEAD_X}
 # each tail steps left onto its lead under the lowest bias riser (vbn, from 18.14 um), in above ip
 STEP_Y = {"ip": 17.4, "in": 17.85}
 
-EDGE = 10.14
+# the core's left edge, the outer side of the outermost steering riser
+EDGE = 0.13 - min(x for xs in RISERS.values() for x in xs)
 
 # top edge of the output stage, whose select implant keeps 0.38 um from the arrays' bottom tap implant
 OUTPUT_TOP = -0.4
@@ -126,18 +127,10 @@ def draw():
 
 
 def picture(core, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    fig, ax = plt.subplots(figsize=(5.6, 8.0), dpi=110)
-    polygons = core.get_polygons()
-    for layer, colour, alpha in ((TAP, "tab:brown", 0.6), (DIFF, "tab:green", 0.6), (POLY, "tab:red", 0.5),
-                                 (POLY_RES, "tab:pink", 0.8), (M1, "tab:blue", 0.35), (M2, "tab:orange", 0.4),
-                                 (M3, "tab:cyan", 0.6), (M4, "tab:purple", 0.5), (CAPM, "tab:gray", 0.5)):
-        shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
-        ax.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+    fig, ax = donvec_dac.figure(core, ((TAP, "tab:brown", 0.6), (DIFF, "tab:green", 0.6), (POLY, "tab:red", 0.5),
+                                       (POLY_RES, "tab:pink", 0.8), (M1, "tab:blue", 0.35), (M2, "tab:orange", 0.4),
+                                       (M3, "tab:cyan", 0.6), (M4, "tab:purple", 0.5), (CAPM, "tab:gray", 0.5)),
+                                (5.6, 8.0), 110)
 
     (_, bottom), _ = core.bounding_box()
     names = [("donvec_dac\nI and Q arrays", AXIS, 44, 0), ("quad I", QUAD_X, 9, 90), ("quad Q", mirror(QUAD_X), 9, 90),
@@ -147,21 +140,11 @@ def picture(core, path):
     for text, x, y, angle in names:
         ax.text(x, y, text, ha="center", va="center", fontsize=7, rotation=angle,
                 bbox={"facecolor": "white", "edgecolor": "none", "pad": 0.6, "alpha": 0.85})
-    ax.autoscale_view()
-    ax.set_aspect("equal")
-    ax.set_xlabel("um")
-    ax.set_title("donvec_core: met1 blue, met2 orange, met3 cyan, met4 purple, MIM grey", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(path)
+    donvec_dac.save(fig, ax, "donvec_core: met1 blue, met2 orange, met3 cyan, met4 purple, MIM grey", path)
 
 
 def main():
-    core = draw()
-    lib = gdstk.Library()
-    lib.add(core, *core.dependencies(True))
-    lib.write_gds(sys.argv[1])
-    if "--png" in sys.argv:
-        picture(core, sys.argv[sys.argv.index("--png") + 1])
+    donvec_dac.write(draw(), picture)
 
 
 if __name__ == "__main__":

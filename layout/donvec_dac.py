@@ -11,6 +11,7 @@ DIFF, TAP, NSDM, PSDM, POLY, LICON, NPC = (65, 20), (65, 44), (93, 44), (94, 20)
 LI, MCON, M1, VIA, M2, M1_LABEL = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (68, 5)
 
 W, H = 4.4, 17.4
+COLUMNS = 11
 
 # top row first; i0..i3 steer0..11, q0..q3 steer12..23, -- dummy
 PLACEMENT = """
@@ -92,6 +93,18 @@ def draw_unit():
     return u
 
 
+def risers():
+    """x of every met1 riser centre by net, the i side first."""
+    riser_x, edge = {}, 0.0
+    for a, b in zip(LEFT, RIGHT):
+        half = WIDE.get(a, 0.26) / 2
+        edge += half + (0.14 if edge else 0)
+        riser_x.setdefault(a, []).append(-edge)
+        riser_x.setdefault(b, []).append(COLUMNS * W + edge)
+        edge += half
+    return riser_x
+
+
 def units():
     rows = [line.split() for line in PLACEMENT.strip().splitlines()]
     return [(c, r, name) for r, row in enumerate(reversed(rows)) for c, name in enumerate(row)]
@@ -108,8 +121,8 @@ def nets_of(name):
 def draw():
     unit, top = draw_unit(), gdstk.Cell("donvec_dac")
     placement = units()
-    cols, rows = 11, 5
-    span = cols * W
+    rows = 5
+    span = COLUMNS * W
 
     tracks = []  # (row, net, y)
     for r in range(rows):
@@ -131,13 +144,7 @@ def draw():
             rect(top, M1, x - 0.13, min(y, ty - 0.16), x + 0.13, max(y, ty + 0.16))
             via(top, x, ty)
 
-    riser_x, edge = {}, 0.0
-    for a, b in zip(LEFT, RIGHT):
-        half = WIDE.get(a, 0.26) / 2
-        edge += half + (0.14 if edge else 0)
-        riser_x.setdefault(a, []).append(-edge)
-        riser_x.setdefault(b, []).append(span + edge)
-        edge += half
+    riser_x = risers()
 
     for r, net, ty in tracks:
         xs = riser_x[net]
@@ -168,36 +175,50 @@ def draw():
     return top
 
 
-def picture(top, path):
+def figure(cell, layers, size, dpi):
+    """A figure of the cell's polygons on each of layers, given as (layer, colour, alpha)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    fig, ax = plt.subplots(figsize=(6.4, 7.0), dpi=100)
-    polygons = top.get_polygons()
-    for layer, colour, alpha in ((TAP, "tab:brown", 0.6), (DIFF, "tab:green", 0.6), (POLY, "tab:red", 0.6),
-                                 (LI, "tab:purple", 0.3), (M1, "tab:blue", 0.4), (M2, "tab:orange", 0.4)):
+    fig, ax = plt.subplots(figsize=size, dpi=dpi)
+    polygons = cell.get_polygons()
+    for layer, colour, alpha in layers:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
         ax.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-    for c, r, name in units():
-        ax.text((c + 0.5) * W, r * H + 3.8, name.replace("--", "d"), ha="center", va="center", fontsize=7,
-                bbox={"facecolor": "white", "edgecolor": "none", "pad": 0.5})
+    return fig, ax
+
+
+def save(fig, ax, title, path):
     ax.autoscale_view()
     ax.set_aspect("equal")
     ax.set_xlabel("um")
-    ax.set_title("donvec_dac: each unit's group (d: dummy); met1 blue, met2 orange", fontsize=9)
+    ax.set_title(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
 
 
-def main():
-    top = draw()
+def picture(top, path):
+    fig, ax = figure(top, ((TAP, "tab:brown", 0.6), (DIFF, "tab:green", 0.6), (POLY, "tab:red", 0.6),
+                           (LI, "tab:purple", 0.3), (M1, "tab:blue", 0.4), (M2, "tab:orange", 0.4)), (6.4, 7.0), 100)
+    for c, r, name in units():
+        ax.text((c + 0.5) * W, r * H + 3.8, name.replace("--", "d"), ha="center", va="center", fontsize=7,
+                bbox={"facecolor": "white", "edgecolor": "none", "pad": 0.5})
+    save(fig, ax, "donvec_dac: each unit's group (d: dummy); met1 blue, met2 orange", path)
+
+
+def write(cell, picture):
+    """The cell's GDS to the first argument, and its picture after --png."""
     lib = gdstk.Library()
-    lib.add(top, *top.dependencies(True))
+    lib.add(cell, *cell.dependencies(True))
     lib.write_gds(sys.argv[1])
     if "--png" in sys.argv:
-        picture(top, sys.argv[sys.argv.index("--png") + 1])
+        picture(cell, sys.argv[sys.argv.index("--png") + 1])
+
+
+def main():
+    write(draw(), picture)
 
 
 if __name__ == "__main__":
