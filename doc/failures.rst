@@ -585,3 +585,17 @@ stopped on a time step too small. The same fit with the composite rule
 gives 7.36 ps at 5 units for that sample (the CI run's own quad and
 output folders, refitted with the rule of commit 854afda), and the three
 samples' model runs complete (CI of commit 7ee712e).
+
+Core configuration with the bias as a cell
+------------------------------------------
+
+The first ``signoff/donvec_core.toml`` listed donvec_bias beside the core,
+and its row failed in the CI run of commit 854afda with "donvec_bias has
+no layout yet", since an analog configuration judges a row on drawn cells
+only. The bias is the bench's reference there, not the cell under test, so
+bench ``core`` now includes its schematic and the configuration lists the
+core alone. The same row read 0.234 deg at typical before and after.
+In the CI run of commit 147d578 the shaping-capacitor fault also failed
+to apply, because its context still held the output schematic's comment
+from before the body-tied followers. It was rebuilt on the present file
+and is checked with ``git apply --check`` before CI.
