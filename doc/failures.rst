@@ -597,5 +597,5 @@ bench ``core`` now includes its schematic and the configuration lists the
 core alone. The same row read 0.234 deg at typical before and after.
 In the CI run of commit 147d578 the shaping-capacitor fault also failed
 to apply, because its context still held the output schematic's comment
-from before the body-tied followers. It was rebuilt on the present file
-and is checked with ``git apply --check`` before CI.
+from before the body-tied followers. It was rebuilt on the present file,
+and the faults check of the later CI runs applied and caught it.
