@@ -599,3 +599,46 @@ In the CI run of commit 147d578 the shaping-capacitor fault also failed
 to apply, because its context still held the output schematic's comment
 from before the body-tied followers. It was rebuilt on the present file,
 and the faults check of the later CI runs applied and caught it.
+
+Quadrature generator: slow LO edges from the latches
+----------------------------------------------------
+
+The first forward path (commit 9ed6448) had latches of 80 uA with a 0.34 V
+swing and line drivers with an 8 um input pair at 0.6 mA. With the lines
+loaded by both quads and 14 fF of wiring, the 10-90 % edges at the quads'
+gates were 185 ps at tt_027C_1v80, against 150 ps. Driven from ideal
+20 ps steps, the same driver gives 71 to 78 ps over the three corners, so
+the line's own RC was not the cause. The driver's input pair needs most of
+the latch's swing to steer its current, and it crossed that window on the
+latch's slow RC rise. A 16 um input pair loaded the latch more and gave
+183 ps at ff_085C_1v98, and a 5 um pair no longer steered fully (0.37 V
+line swing at ff_085C_1v98). The latches now run 140 uA with a swing near
+0.5 V at typical, which gives 126 to 129 ps at the three corners (commit
+below, schematic). These figures come from a design bench of the forward
+path with both quads as its load and the quads' tails fed from the bench.
+
+Quadrature generator: headroom at ss, 1.62 V, -40 C
+---------------------------------------------------
+
+In the same first cut, every pair was nfet_01v8 but the trim pair, which
+was nfet_01v8_lvt with its gates at vtn = vdd / 2. At ss_n40C_1v62 the trim
+tail sat at 0.10 V, the latches' tails fell to 0.11 V, and the restoring
+stage drove its low level to 0.72 V, below its own source, so its switching
+device went into triode and the clock edges had a knee halfway. The trim
+pair is now native (nfet_03v3_nvt, its tail at 0.72 V at the same corner),
+the restoring stage and every latch pair are nfet_01v8_lvt, and the level
+shift above the clock loads is 0.21 V. The latch tail then stays at 0.25 V
+or above, and the divider divides at 800 MHz input at ss_n40C_1v62.
+
+Quadrature generator: line swing follows the load resistors
+-----------------------------------------------------------
+
+Every tail runs from iref_gen, so the line swing is the driver's current
+times res_high_po. With 0.53 V at tt_027C_1v80 the swing was 0.61 V at
+ss_n40C_1v62 and 0.43 V at ff_085C_1v98. At ss the larger swing lowers the
+quads' LO crossing by about 55 mV, and the quads keep only 52 mV of tail
+headroom there with an ideal 0.5 V LO. The loads are now set for 0.48 V at
+typical, which gives 0.55 V at ss_n40C_1v62 and 0.40 V at ff_085C_1v98.
+The spread itself is open. A swing held against the resistor corner
+needs a replica loop that sets the drivers' tails, and so a bias apart from
+iref_gen.
