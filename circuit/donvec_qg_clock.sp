@@ -17,7 +17,7 @@ xtrimn s1n vtn tailt vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 nf=1 ad=0.58 as=0
 xtailt tailt iref_gen vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 24 ua, 0.6 of the input stage
 
 * restoring stage, loads hung from a shift resistor so that the latches' clock pairs stay saturated
-xshift vdd top2 vss sky130_fd_pr__res_high_po w=0.69 l=4.5 $ 0.21 v
+xshift vdd top2 vss sky130_fd_pr__res_high_po w=0.69 l=4.5 $ 0.22 v
 xload2p top2 ckp vss sky130_fd_pr__res_high_po w=0.69 l=11 $ 5.6 kohm, 0.45 v swing
 xload2n top2 ckn vss sky130_fd_pr__res_high_po w=0.69 l=11
 xin2p ckn s1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at ss, -40 c

@@ -39,6 +39,7 @@ xloadp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=5.9 $ 800 ohm
 xloadn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=5.9
 
 * input pair and tail
+* 8 um: a 16 um pair slowed the latch more than it sped the steering, and 5 um no longer steered fully
 xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xtail tail iref_gen vss vss sky130_fd_pr__nfet_01v8 w=104 l=1 nf=8 ad=15.08 as=18.85 pd=106.32 ps=132.9 $ 520 ua

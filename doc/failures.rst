@@ -610,24 +610,26 @@ gates were 185 ps at tt_027C_1v80, against 150 ps. Driven from ideal
 20 ps steps, the same driver gives 71 to 78 ps over the three corners, so
 the line's own RC was not the cause. The driver's input pair needs most of
 the latch's swing to steer its current, and it crossed that window on the
-latch's slow RC rise. A 16 um input pair loaded the latch more and gave
-183 ps at ff_085C_1v98, and a 5 um pair no longer steered fully (0.37 V
-line swing at ff_085C_1v98). The latches now run 140 uA with a swing near
-0.5 V at typical, which gives 126 to 129 ps at the three corners (commit
-below, schematic). These figures come from a design bench of the forward
-path with both quads as its load and the quads' tails fed from the bench.
+latch's slow RC rise. With 120 uA latches, a 16 um input pair loaded the
+latch more and gave 183 ps at ff_085C_1v98, and a 5 um pair no longer
+steered fully (0.37 V line swing at ff_085C_1v98). The latches now run 140 uA with a swing near
+0.5 V at typical, which gives 126 to 129 ps at the three corners
+(commit 47c10cd, schematic). These figures come from a design bench of the
+forward path with both quads as its load and the quads' tails fed from the bench.
 
 Quadrature generator: headroom at ss, 1.62 V, -40 C
 ---------------------------------------------------
 
-In the same first cut, every pair was nfet_01v8 but the trim pair, which
-was nfet_01v8_lvt with its gates at vtn = vdd / 2. At ss_n40C_1v62 the trim
-tail sat at 0.10 V, the latches' tails fell to 0.11 V, and the restoring
-stage drove its low level to 0.72 V, below its own source, so its switching
-device went into triode and the clock edges had a knee halfway. The trim
+The first cut had every pair nfet_01v8 but the trim pair, which was
+nfet_01v8_lvt with its gates at vtn = vdd / 2. With those device types and
+the faster latches above, at ss_n40C_1v62 the trim tail sat at 0.10 V, the
+latches' tails fell to 0.11 V, and the restoring stage drove its low level
+to 0.72 V, only about 0.25 V above its source with its gate at 1.55 V, so
+its switching device went into triode and the clock edges had a knee
+halfway. The trim
 pair is now native (nfet_03v3_nvt, its tail at 0.72 V at the same corner),
 the restoring stage and every latch pair are nfet_01v8_lvt, and the level
-shift above the clock loads is 0.21 V. The latch tail then stays at 0.25 V
+shift above the clock loads is 0.22 V. The latch tail then stays at 0.25 V
 or above, and the divider divides at 800 MHz input at ss_n40C_1v62.
 
 Quadrature generator: line swing follows the load resistors
