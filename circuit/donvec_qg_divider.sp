@@ -34,9 +34,9 @@ xtail tail iref_gen vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.1
 
 .subckt donvec_qg_driver inp inn outp outn iref_gen vdd vss
 
-* loads, 0.48 v swing at typical
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=5.9 $ 800 ohm
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=5.9
+* loads, 0.47 v settled swing at typical, 0.53 v at ss, -40 c, where the quads have the least tail headroom
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.25 $ 840 ohm
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.25
 
 * input pair and tail
 * 8 um: a 16 um pair slowed the latch more than it sped the steering, and 5 um no longer steered fully

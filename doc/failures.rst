@@ -636,11 +636,11 @@ Quadrature generator: line swing follows the load resistors
 -----------------------------------------------------------
 
 Every tail runs from iref_gen, so the line swing is the driver's current
-times res_high_po. With 0.53 V at tt_027C_1v80 the swing was 0.61 V at
-ss_n40C_1v62 and 0.43 V at ff_085C_1v98. At ss the larger swing lowers the
-quads' LO crossing by about 55 mV, and the quads keep only 52 mV of tail
-headroom there with an ideal 0.5 V LO. The loads are now set for 0.48 V at
-typical, which gives 0.55 V at ss_n40C_1v62 and 0.40 V at ff_085C_1v98.
-The spread itself is open. A swing held against the resistor corner
-needs a replica loop that sets the drivers' tails, and so a bias apart from
-iref_gen.
+times res_high_po. With 0.53 V peak to peak at tt_027C_1v80 (commit
+9ed6448) the swing was 0.61 V at ss_n40C_1v62 and 0.43 V at ff_085C_1v98.
+At ss the larger swing lowers the quads' LO crossing by about 55 mV, and
+the quads keep only 52 mV of tail headroom there with an ideal 0.5 V LO.
+The loads are now set for a settled swing of 0.475 V at typical, which
+gives 0.53 V at ss_n40C_1v62 and 0.415 V at ff_085C_1v98. The spread
+itself is open. A swing held against the resistor corner needs a replica
+loop that sets the drivers' tails, and so a bias apart from iref_gen.
