@@ -599,3 +599,40 @@ In the CI run of commit 147d578 the shaping-capacitor fault also failed
 to apply, because its context still held the output schematic's comment
 from before the body-tied followers. It was rebuilt on the present file,
 and the faults check of the later CI runs applied and caught it.
+
+Large integrator inputs behind high detector loads
+--------------------------------------------------
+
+The loop's first integrator had input devices of 150 um2 (w = 30 um, l = 5
+um) on detector loads of 50 kohm. Their gate capacitance of about 0.8 pF
+sits behind the loads, so the second pole fell to about 3.6 MHz, below the
+loop's crossover. The detector's offset in degrees grows with the square
+root of the input area when the pole is held, so the inputs are now 20 um2
+(w = 10 um, l = 2 um) on 25 kohm loads with 32 uA in the detector, and a
+second RC section ahead of them (20 kohm) keeps the 500 MHz ripple at the
+inputs to about 40 mV (drift bench of the loop alone, tt, schematic, on
+commit 6ddd981).
+
+Integrator mirror without headroom
+----------------------------------
+
+PMOS mirrors of pfet_01v8_lvt w = 4 um, l = 4 um need 0.92 V of source to
+gate at 5 uA, which put the mirror node below the input pair's source. The
+slope K came out about 30 times low. The mirrors are w = 16 um, l = 2 um
+(0.62 V at typical, 0.81 V at ss, -40 C) with 0.15 V of source
+degeneration.
+
+Reset that pulled the trim reference
+------------------------------------
+
+In the first reset the detector outputs were shorted by a PMOS switch. The
+switch left tens of millivolts across the integrator's inputs, so the OTA
+drove its full current through the closed reset switch into the vtn divider
+(75 kohm), and vtn sat 0.14 V low at release (commit 6ddd981, tt). Pulling
+the mirror diodes to vdd instead stopped the current but took about 60 ns
+to restart the OTA. The inputs are now shorted after the ripple filter, the
+OTA keeps running, and the reset switches are lvt. With standard-threshold
+switches of w = 2 um the hold error at ss, 1.62 V, -40 C was -22 mV, since
+both switches see less than 0.85 V of gate drive there. With lvt switches
+of w = 4 um it is -1.5 mV (commit e52918f, balance bench of the loop
+alone).
