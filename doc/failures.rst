@@ -636,3 +636,73 @@ switches of w = 2 um the hold error at ss, 1.62 V, -40 C was -22 mV, since
 both switches see less than 0.85 V of gate drive there. With lvt switches
 of w = 4 um it is -1.5 mV (commit e52918f, balance bench of the loop
 alone).
+
+Common-mode loop on the fold sources
+------------------------------------
+
+The fully differential integrator first took its common-mode correction on
+the gates of the fold sources themselves (pfet_01v8, 16 um by 4 um, with a
+diode of a quarter of their width). Their gate capacitance against the
+diode's conductance put a pole near 2 MHz inside the common-mode loop, and
+the outputs swung between 0.55 and 1.5 V with a period of 55 ns (lock
+bench of the loop alone at typical, 20 deg/V, before commit 7125295). The
+fold sources now have a fixed bias, and the common-mode loop steers two
+small devices (pfet_01v8_lvt 1 um by 8 um, about 0.8 uA each) into the
+fold nodes, with its pole above 30 MHz.
+
+Common level that followed the larger output
+--------------------------------------------
+
+With common-mode pairs in weak inversion (nfet_01v8_lvt 4 um by 0.5 um)
+the pairs were fully steered at 0.45 V differential, and the common level
+rose until the lower output alone balanced the loop. At 20 deg/V the
+common level reached 1.04 V at typical, vtp sat 10 mV below its fold node,
+and the quadrature error crept from 0.3 to 0.06 deg over 250 ns (lock
+bench of the loop alone, before commit 7125295). Each pair now has a tail
+on each side and 100 kohm between their sources, which keeps it linear
+over +/-0.27 V, and the common level stays within 10 mV of vmid at 0.4 V
+differential at the three corners.
+
+Narrow bias references
+----------------------
+
+The first bias sinks of the integrator were nfet_01v8 of w = 0.42 um on
+iref_gen. At ss, 1.62 V, -40 C such a device carries 1.65 uA against 9 uA
+for w = 2 um, so the fold sources came out 20 % weaker than the input pair
+and the sinks, and both outputs fell to about 0.1 V (operating point of the
+loop alone, before commit 7125295). The input tail and the bias reference
+are now both w = 1 um, so that their ratio holds at every corner.
+
+Integrator input without a ripple filter
+----------------------------------------
+
+With the detector loads driving the input pair directly, the 500 MHz ripple
+at the inputs was larger than the pair's linear range. The ripple on vtp -
+vtn reached 5 mV peak to peak, 0.54 deg of quadrature error at 100 deg/V,
+and the integrator's offset grew with the lower mean transconductance: the
+D0 spread over 30 seeds at ss, 1.62 V, -40 C was 0.268 deg (balance bench
+of the loop alone, before commit 7125295). A 9 kohm and 50 fF differential
+section ahead of the pair brings the ripple at 100 deg/V to 0.10 to 0.21
+deg peak to peak (lock bench, commit a5ed179).
+
+Input pair against the second pole
+----------------------------------
+
+An input pair of 40 um2 each behind a 20 kohm filter gave 69 deg of excess
+phase at 20 MHz from the detector node to the outputs (AC of the loop
+alone at typical, before commit 7125295), and 31 % overshoot at 100 deg/V.
+At 20 um2 with a 9 kohm filter the overshoot at 100 deg/V is 14 to 18 %.
+Larger input pairs did not lower the offset either: at 80 um2 the D0
+spread over 30 seeds at ss, 1.62 V, -40 C was 0.250 deg against 0.234 deg
+at 20 um2, within the spread of a 30-seed estimate.
+
+Detector offset
+---------------
+
+With the integrator replaced by an ideal transconductor, the detector alone
+gives a D0 spread of 0.18 deg over 30 seeds at ss, 1.62 V, -40 C. Upper
+pairs of four times the area left it at 0.18 deg, loads of four times the
+area gave 0.17 deg, and lower pairs of w = 2 um, l = 0.3 um raised it to
+0.30 deg (balance bench of the loop alone, before commit 7125295). The
+lower pairs therefore stay at the least size, and the detector is the
+larger part of the loop's offset.
