@@ -660,8 +660,9 @@ common level reached 1.04 V at typical, vtp sat 10 mV below its fold node,
 and the quadrature error crept from 0.3 to 0.06 deg over 250 ns (lock
 bench of the loop alone, before commit 7125295). Each pair now has a tail
 on each side and 100 kohm between their sources, which keeps it linear
-over +/-0.27 V, and the common level stays within 10 mV of vmid at 0.4 V
-differential at the three corners.
+over +/-0.27 V. With 0.4 V forced between the outputs the common level is
+now 6 to 30 mV from vmid at the three corners (operating point of the loop
+alone, before commit 7125295).
 
 Narrow bias references
 ----------------------
