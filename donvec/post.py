@@ -79,23 +79,24 @@ def symbol_phasors(t, out, f_lo, first_edge, symbol):
     return [final[code] for code in range(16)]
 
 
-def sweep_result(folder):
+def sweep_result(folder, table="sweep.dat", first_edge=SWEEP_FIRST_EDGE):
     """Final and early phasors of the 16 codes, their figures, supply power and the lowest tail."""
-    waves = read_waves(Path(folder) / "sweep.dat")
+    waves = read_waves(Path(folder) / table)
     f_lo = logged(folder, "lo_hz")
     vdd = logged(folder, "supply_v")
     period = 1 / f_lo
     t, out = waves["time"], waves["v(op)"] - waves["v(on)"]
 
-    phasors = symbol_phasors(t, out, f_lo, SWEEP_FIRST_EDGE, SYMBOL)
+    phasors = symbol_phasors(t, out, f_lo, first_edge, SYMBOL)
     early = {}
     for n, code in enumerate(SWEEP_CODES):
-        edge = SWEEP_FIRST_EDGE + n * SYMBOL
+        edge = first_edge + n * SYMBOL
         early[code] = phase.fundamental(t, out, f_lo, edge + SETTLE, edge + SETTLE + period)
     result = phase.sweep_figures(phasors, [early[code] for code in range(16)])
     result["phasors"] = phasors
+    result["waves"] = waves
 
-    start, stop = SWEEP_FIRST_EDGE, SWEEP_FIRST_EDGE + 16 * SYMBOL
+    start, stop = first_edge, first_edge + 16 * SYMBOL
     result["power_mw"] = -window_mean(t, waves["i(vvdd)"], start, stop) * vdd * 1e3
     inside = (t >= start) & (t <= stop)
     result["tail_min_v"] = float(np.min([waves[f"v(xdut.{node})"][inside] for node in ("ip", "in", "qp", "qn")]))
@@ -124,14 +125,46 @@ def code_figures(folder, result, settling=None):
     print(f"amplitude_spread_db = {result['spread_db']:.4f}")
 
 
-def sweep(folder):
-    result = sweep_result(folder)
+def sweep_figures(folder, result):
     code_figures(folder, result, result["settling"])
     print(f"settling_error_deg = {result['max_settling']:.4f}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"tail_min_v = {result['tail_min_v']:.4f}")
     print(f"output_min_v = {result['output_min_v']:.4f}")
     print(f"output_max_v = {result['output_max_v']:.4f}")
+
+
+def sweep(folder):
+    sweep_figures(folder, sweep_result(folder))
+
+
+def sweep_gen(folder):
+    """Bench sweep's figures on donvec_top_gen, whose schedule starts after the lock, and the quadrature
+    error of the generator's lines over the sweep and its spread over the codes."""
+    # imported here because donvec.model imports this module
+    from .model import check_run
+    from .quadgen import quadrature_error
+
+    check_run(folder)
+    first_edge = logged(folder, "first_edge_s")
+    result = sweep_result(folder, "sweep_gen.dat", first_edge)
+    sweep_figures(folder, result)
+
+    waves = result["waves"]
+    t = waves["time"]
+    i = waves["v(xdut.lo_ip)"] - waves["v(xdut.lo_in)"]
+    q = waves["v(xdut.lo_qp)"] - waves["v(xdut.lo_qn)"]
+    f_lo = logged(folder, "lo_hz")
+    stop = first_edge + 16 * SYMBOL
+
+    # the last symbol's end can land an attosecond past the deck's last point
+    if t[-1] < stop <= t[-1] * (1 + 1e-12):
+        stop = t[-1]
+    whole, _ = quadrature_error(t, i, q, f_lo, first_edge, first_edge + np.floor((stop - first_edge) * f_lo + 1e-6) / f_lo)
+    ends = [min(first_edge + (n + 1) * SYMBOL, stop) for n in range(16)]
+    each = [quadrature_error(t, i, q, f_lo, end - 1 / f_lo, end)[0] for end in ends]
+    print(f"quadrature_error_deg = {whole:.4f}")
+    print(f"quadrature_spread_deg = {max(each) - min(each):.4f}")
 
 
 def core_result(folder):
@@ -313,7 +346,7 @@ def squelch(folder):
     print(f"squelch_attenuation_db = {attenuation:.3f}")
 
 
-BENCHES = {"sweep": sweep, "core": core, "modes": modes, "phase": phase_bench, "dc_test": dc_test, "dac_dc": dac_dc,
+BENCHES = {"sweep": sweep, "sweep_gen": sweep_gen, "core": core, "modes": modes, "phase": phase_bench, "dc_test": dc_test, "dac_dc": dac_dc,
            "squelch": squelch}
 
 if __name__ == "__main__":
