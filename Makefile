@@ -5,6 +5,7 @@ CONFIG := signoff/donvec.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CODE ?= 0010
+F_LO ?= 250e6
 CORNER ?= tt
 VDD ?=
 TEMP ?=
@@ -22,7 +23,7 @@ code_value = $(or $(shell $(PYTHON) -c 'import sys; print(int(sys.argv[1], 2) if
   $(error CODE must be four binary digits, not '$(CODE)'))
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all logic layout model tables phase sweep mc core_mc tester logic_bench flow plots test pytest signoff crossings gap clean
+.PHONY: all logic layout model tables phase sweep sweep_gen mc core_mc tester logic_bench flow plots test pytest signoff crossings gap clean
 
 all: logic layout model
 
@@ -78,6 +79,12 @@ phase: logic layout
 
 sweep: logic layout
 	$(SIGNOFF) sim $(CONFIG) sweep --corner $(corner_name) $(conditions)
+
+# the sweep on donvec_top_gen with its quadrature generator, at F_LO (250e6 or 400e6); only typical at 250 MHz runs in CI
+sweep_gen: logic layout
+	mkdir -p build/sweep_gen
+	$(SIGNOFF) sim $(CONFIG) sweep_gen --corner $(corner_name) --at f_lo=$(F_LO) $(conditions) -j 2 --out build/sweep_gen/$(F_LO) \
+	  > build/sweep_gen/$(F_LO).txt; status=$$?; cat build/sweep_gen/$(F_LO).txt; exit $$status
 
 mc: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc_test --corner ss_n40C_1v62 --samples 30
