@@ -14,6 +14,10 @@ donvec quadgen: the quadrature generator with both quads as its load, locking fr
 .param step_time=275n
 .param step_at={ramp + (floor(step_time*f_in) + 0.1)/f_in}
 
+* time step capped at 20 ps. Against 10 ps this moved D by under 0.001 deg and the worst edge by
+* 1.6 ps, where 30 ps moved the edge by 3.5 ps and 100 ps read 200 ps edges and moved D by 0.03 deg
+* (forward path of commit 47c10cd with an ideal integrating loop, typical, schematic)
+
 .csparam lo2_hz={f_in}
 .csparam supply_v={vdd}
 .csparam reset_s={reset_time}

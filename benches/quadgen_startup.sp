@@ -12,7 +12,10 @@ donvec quadgen_startup: the quadrature generator with both quads as its load, fr
 .csparam ramp_s={ramp_time}
 
 * the run ends four output cycles at 400 MHz in after 2 us, so the cycles that set the final
-* value lie after the 2 us budget and a loop still moving there reads over it
+* value lie after the 2 us budget and a loop still moving there reads over it.
+* time step capped at 40 ps, since only D is read: against 20 ps the start-up time read the same
+* 1.084 us and D moved by 0.002 deg (forward path of commit 47c10cd with an ideal integrating
+* loop, typical, schematic)
 
 * supplies and reference ramped from zero, the generator alone on vgen, which also feeds its
 * reference and its reset
@@ -56,7 +59,7 @@ xcsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=12.5
 
 .control
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
-tran 10p 2.02u 0 20p
+tran 10p 2.02u 0 40p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
