@@ -11,7 +11,10 @@ donvec sweep_gen: the sixteen codes as in bench sweep, on donvec_top_gen with it
 .csparam first_edge_s={30n + lock}
 
 * the schedule of bench sweep, every symbol and clock edge delayed by the lock time, reset as there.
-* the 100 ps cap of bench sweep is kept, though the generator's edges hold the step far under it.
+* time step capped at 50 ps, not at the 100 ps of bench sweep, because the generator's lines then
+* decide the phase. Against 20 ps the largest phase error at typical read 0.261 deg against 0.275
+* and the amplitude spread 0.319 dB against 0.311, where 100 ps read 0.183 deg. 20 ps costs twice
+* the time points (forward path of commit 47c10cd with an ideal integrating loop, schematic).
 
 * supply and reference
 vvdd vdd 0 {vdd}
@@ -80,7 +83,7 @@ con on 0 1p
 
 .control
 save v(op) v(on) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn) i(vvdd)
-tran 10p 600n 0 100p
+tran 10p 600n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata sweep_gen.dat v(op) v(on) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn) i(vvdd)

@@ -599,3 +599,14 @@ In the CI run of commit 147d578 the shaping-capacitor fault also failed
 to apply, because its context still held the output schematic's comment
 from before the body-tied followers. It was rebuilt on the present file,
 and the faults check of the later CI runs applied and caught it.
+
+Generator bench at a coarse time step
+-------------------------------------
+
+Bench ``quadgen`` first ran with the 100 ps cap of bench ``sweep``. Between
+the generator's edges the step then grew to the cap, the 10-90 % edges at
+the quads' gates read 200 ps where 10 ps reads 124 ps, and D moved by
+0.03 deg. The bench is capped at 20 ps, which reads the edges 1.6 ps long
+and D within 0.001 deg of the 10 ps run (forward path of commit 47c10cd with
+an ideal integrating loop, typical, schematic). A tran line with no cap of
+its own is no cheaper: ngspice then caps the step at the print step.
