@@ -610,3 +610,6 @@ the quads' gates read 200 ps where 10 ps reads 124 ps, and D moved by
 and D within 0.001 deg of the 10 ps run (forward path of commit 47c10cd with
 an ideal integrating loop, typical, schematic). A tran line with no cap of
 its own is no cheaper: ngspice then caps the step at the print step.
+On donvec_top_gen the same 100 ps cap read the largest phase error of the
+sweep at typical as 0.183 deg, where 20 ps reads 0.275 deg and 50 ps 0.261
+deg, so bench ``sweep_gen`` is capped at 50 ps (same forward path and loop).
