@@ -125,7 +125,7 @@ def code_figures(folder, result, settling=None):
     print(f"amplitude_spread_db = {result['spread_db']:.4f}")
 
 
-def sweep_figures(folder, result):
+def print_sweep(folder, result):
     code_figures(folder, result, result["settling"])
     print(f"settling_error_deg = {result['max_settling']:.4f}")
     print(f"power_mw = {result['power_mw']:.4f}")
@@ -135,7 +135,7 @@ def sweep_figures(folder, result):
 
 
 def sweep(folder):
-    sweep_figures(folder, sweep_result(folder))
+    print_sweep(folder, sweep_result(folder))
 
 
 def sweep_gen(folder):
@@ -148,7 +148,7 @@ def sweep_gen(folder):
     check_run(folder)
     first_edge = logged(folder, "first_edge_s")
     result = sweep_result(folder, "sweep_gen.dat", first_edge)
-    sweep_figures(folder, result)
+    print_sweep(folder, result)
 
     waves = result["waves"]
     t = waves["time"]
