@@ -752,3 +752,17 @@ area gave 0.17 deg, and lower pairs of w = 2 um, l = 0.3 um raised it to
 0.30 deg (balance bench of the loop alone, before commit 7125295). The
 lower pairs therefore stay at the least size, and the detector is the
 larger part of the loop's offset.
+
+Generator bench at a coarse time step
+-------------------------------------
+
+Bench ``quadgen`` first ran with the 100 ps cap of bench ``sweep``. Between
+the generator's edges the step then grew to the cap, the 10-90 % edges at
+the quads' gates read 200 ps where 10 ps reads 124 ps, and D moved by
+0.03 deg. The bench is capped at 20 ps, which reads the edges 1.6 ps long
+and D within 0.001 deg of the 10 ps run (forward path of commit 47c10cd with
+an ideal integrating loop, typical, schematic). A tran line with no cap of
+its own is no cheaper: ngspice then caps the step at the print step.
+On donvec_top_gen the same 100 ps cap read the largest phase error of the
+sweep at typical as 0.183 deg, where 20 ps reads 0.275 deg and 50 ps 0.261
+deg, so bench ``sweep_gen`` is capped at 50 ps (same forward path and loop).
