@@ -78,10 +78,12 @@ xcm_diode common common vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=8 nf=1 ad=1.
 xcm_p fold_p common vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcm_n fold_n common vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrating capacitor, across the outputs and from each to vss, the latter for the common-mode loop
-xcint vtp vtn sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcint_p vtp vss sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
-xcint_n vtn vss sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+* integrating capacitor, across the outputs and from each to vss, the latter for the common-mode loop.
+* set by the forward path's steepest trim, about 240 deg/v at ss, -40 c, 800 mhz in, where the
+* overshoot reads 16 %. the flattest, about 52 deg/v at ff, 85 c, 400 mhz in, locks in 170 ns
+xcint vtp vtn sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xcint_p vtp vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+xcint_n vtn vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 
 * common level, vdd / 2
 xref_top vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=150
