@@ -984,9 +984,8 @@ review ran ``bash .ci/run`` on a clean clone of that commit, ran the
 README's main job as a new user would, and read the waveforms of the sweep
 at ss, 1.62 V, -40 C. The second review's findings on the drawn core (S2,
 S4) are kept here too, now that the core is drawn. The third review's
-findings on the quadrature generator concern a block that is not built and
-are not kept here, except G4, whose placement of the line drivers the drawn
-core prepares. Figures marked
+findings on the quadrature generator (G1 to G5) are in Quadrature
+generator below. Figures marked
 CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
 
 .. list-table::
@@ -1052,16 +1051,6 @@ CI are from ``bash .ci/run`` on a clean clone of commit 50fff80.
        at 5 units lags by 2 ps (design failures, Model's shaping capacitor
        against the quad lag).
      - Row ``model_agreement``: 0.077 deg at typical (CI of 7ee712e).
-   * - G4
-     - An LO line carries about 80 fF, so a line driver needs about
-       0.6 mA for a 150 ps edge, and the generator comes to about 3.2 mW.
-     - medium
-     - The line drivers will stand at the quads. The drawn core brings
-       each quad's LO lines out at its outer edge, lo_ip and lo_in on the
-       left and lo_qp and lo_qn on the right, 4.3 fF of wiring each
-       (extracted). The generator's power is for its own rows.
-     - The core's layout (``layout/donvec_core.py``). The generator is not
-       built yet.
    * - L1
      - Absolute phase depends on the time step. The sweep's 100 ps cap
        moves every code's absolute phase by about 0.1 deg, so the model
@@ -1195,3 +1184,91 @@ is a run of this project's netlists. The lifts moved the sweep's phase error by
 under 0.001 deg and its power at typical by under 0.001 mW at tt and at
 ss, 1.62 V, -40 C (``signoff sim`` sweep on commit 0fed4aa without them and
 on commit 6ea6f6e with them).
+
+Quadrature generator
+--------------------
+
+The third review's findings on the quadrature generator were taken into
+the plan before the generator was built, and donvec_quadgen follows that
+plan, so it had no review of its own. Figures marked (run) are schematic
+figures from ``signoff sim`` on commit 6a1789d, at 500 MHz input unless
+given. Figures marked CI are from the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A whole-circuit sweep with the generator, from rst_n with 500 ns of
+       lock at a 20 ps step, is about 41,000 points and 27 CPU minutes, so
+       six such sweeps would take 164 CPU minutes.
+     - high
+     - Lock within 250 ns. The generator is judged on short benches of
+       itself with both quads as its load (``quadgen``,
+       ``quadgen_startup``), and one whole-circuit sweep on donvec_top_gen
+       runs in CI, at typical, from rst_n with 250 ns of lock before the
+       first symbol. ``make sweep_gen CORNER=all`` runs the other corners
+       and 400 MHz. No bench starts from another's result.
+     - The CPU time that ``.ci/run`` prints and the README's table of
+       bench costs. ``sweep_gen`` holds its step at 50 ps (design
+       failures, Generator bench at a coarse time step).
+   * - G2
+     - At 4.4 mV a degree, 1 mV sigma of integrator offset alone is
+       0.68 deg at 3 sigma, and CML XOR loads 1 um wide are 1.45 % apart,
+       so D reaches about 2.5 deg at 3 sigma.
+     - high
+     - The detector is two Gilbert XORs on one load pair, I under Q in one
+       and Q under I in the other, with res_high_po_2p85 loads of 620 um2
+       and 0.8 V of differential swing (8.6 mV a degree). The integrator is
+       a fully differential folded cascode with 20/1 um inputs and long
+       fold sources and sinks.
+     - Rows ``quadgen_error_mc`` and ``quadgen_error_mc_after``, mean
+       +/- 3 sigma of the signed D over 30 seeds at ss, 1.62 V, -40 C:
+       mean 0.080 and 0.087 deg, sigma 0.218 and 0.223 deg, so at most
+       0.755 deg (run). The 0.5 deg budget is not met and stands in
+       ``signoff/pending``.
+   * - G3
+     - With 100 ps edges the trim reaches about 50 ps, so at 400 MHz and
+       45 % duty 75 ps stay uncorrected and D is 3.7 to 5.4 deg.
+     - high
+     - The clock buffer's first stage has an output pole near 150 ps and
+       a native trim pair injects up to 24 uA of offset current there. The
+       trim reaches +271/-281 ps at ss, 1.62 V, -40 C and +177/-178 ps at
+       ff, 1.98 V, 85 C for vtp - vtn of +/-0.3 V, at 400 to 800 MHz
+       (forward path alone with an ideal control, commit b044815).
+     - Row ``quadgen_error_range`` at 400 and 800 MHz at ss, 1.62 V,
+       -40 C and ff, 1.98 V, 85 C, from 45 % duty stepped to 55 %: D at
+       most 0.068 deg, lock at most 170 ns (ff, 400 MHz) (run).
+   * - G4
+     - An LO line carries about 80 fF, so a line driver needs about
+       0.6 mA for a 150 ps edge, and the generator comes to about 3.2 mW.
+     - medium
+     - Line drivers of 520 uA into 840 ohm, placed at the quads. The drawn
+       core brings each quad's LO lines out at its outer edge with 4.3 fF
+       of wiring (extracted), and donvec_top_gen adds 10 fF a line for
+       the run to the drivers and the detector's tap. The specification's
+       6 mW applies to donvec_top, and donvec_top_gen's total is reported
+       beside it.
+     - Rows ``quadgen_edge`` (at most 150 ps at every corner: 143 ps at
+       ff, 1.98 V, 85 C, 400 MHz) and ``quadgen_power`` (3.10 mW at
+       typical) (run). The 2.5 mW budget is not met and stands in
+       ``signoff/pending``.
+   * - G5
+     - The phase budget's shares added to 3.62 deg when the lag spread
+       was read as a share, and the generator's loading had no share.
+     - medium
+     - The lag spread bounds the 0.6 deg skew share. The generator gets
+       0.5 deg for D and 0.3 deg for loading, so the phase error on
+       donvec_top_gen may exceed donvec_top's by at most 0.8 deg.
+     - Rows ``function_gen`` and ``phase_error_gen`` (at most 1.0 deg at
+       typical, 0.8 over donvec_top's 0.2 deg) on bench ``sweep_gen``.
+       ``make sweep_gen CORNER=all`` at 250 and 400 MHz, below.
+
+The loop's sign comes from the integrator's input wiring. The planted fault
+that exchanges the two inputs runs the trim to its end, and row
+``quadgen_error`` reads 31.1 deg at typical (run).

@@ -766,3 +766,25 @@ its own is no cheaper: ngspice then caps the step at the print step.
 On donvec_top_gen the same 100 ps cap read the largest phase error of the
 sweep at typical as 0.183 deg, where 20 ps reads 0.275 deg and 50 ps 0.261
 deg, so bench ``sweep_gen`` is capped at 50 ps (same forward path and loop).
+
+Integrating capacitance for an assumed trim gain
+------------------------------------------------
+
+The loop's integrating capacitance was first set against an ideal trim of
+20 to 100 deg/V, before the forward path was measured. The forward path's
+trim reads 52 to 241 deg/V over the corners and the 400 to 800 MHz input
+range (at vtp - vtn where D is zero), so the first closed loop at typical
+already overshot by 15.9 % after the duty step (bench ``quadgen``, commit
+8850ae3), and the steepest trim at ss, 1.62 V, -40 C and 800 MHz would
+have passed the 20 % limit. The three capacitors were scaled by 2.4 in
+area (commit 6a1789d), which gives 1.0 % at typical and 16.2 % at ss,
+1.62 V, -40 C and 800 MHz, with lock in 92 to 170 ns.
+
+Detector tails against the loop's offset
+----------------------------------------
+
+Detector tails of w = 16 um, l = 5 um in place of w = 3.2 um, l = 1 um left
+the spread of the locked D over 30 seeds at ss, 1.62 V, -40 C at 0.236 deg
+against 0.218 deg with the same seeds (bench ``quadgen`` on a copy of
+commit d85641d), so the tails' current match is not what limits the
+offset, and the small tails were kept.

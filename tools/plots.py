@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from donvec import phase  # noqa: E402
+from donvec import phase, quadgen  # noqa: E402
 from donvec.post import (MODES_STOP, RELEASE_EDGE, SQUELCH_DB, SQUELCH_EDGE, SWEEP_CODES, SWEEP_FIRST_EDGE,  # noqa: E402
                          SYMBOL, logged, read_waves)
 
@@ -161,6 +161,24 @@ def mismatch(spec, out):
     save(fig, out / "mismatch.png")
 
 
+def quadgen_lock(spec, out):
+    fig, axes = figure()
+    for duty in ("0.45", "0.55"):
+        folder = spec / "quadgen" / f"{TYPICAL}_duty_{duty}"
+        waves = read_waves(folder / "quadgen.dat")
+        t, i, q = quadgen.line_pairs(waves)
+        f = logged(folder, "lo2_hz") / 2
+        reset = logged(folder, "reset_s")
+        ends, errors, _ = quadgen.cycle_errors(t, i, q, f, reset, t[-1])
+        axes.plot((ends - reset) * 1e9, errors, linewidth=1, marker=".", markersize=2,
+                  label=f"{float(duty) * 100:.0f} % input duty, stepped at {(logged(folder, 'step_s') - reset) * 1e9:.0f} ns")
+    axes.axhspan(-quadgen.LOCK_DEG, quadgen.LOCK_DEG, color="grey", alpha=0.3)
+    axes.set_xlabel("time from rst_n rising (ns)")
+    axes.set_ylabel("quadrature error D (deg)")
+    axes.legend(fontsize=7)
+    save(fig, out / "quadgen_lock.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/donvec/spec", help="spec folder of a sign-off run")
@@ -173,6 +191,7 @@ def main():
     settling(spec, out)
     squelch(spec, out)
     mismatch(spec, out)
+    quadgen_lock(spec, out)
 
 
 if __name__ == "__main__":

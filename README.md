@@ -16,7 +16,10 @@ signal path is drawn as one cell, donvec_core: the two unit arrays with
 their data switches (donvec_dac), interleaved and common-centroid inside a
 ring of dummy units, both quads against the arrays, and the output stage
 with its loads, shaping capacitors, followers and sinks. Every bench
-simulates its extracted netlist.
+simulates its extracted netlist. A second top level, donvec_top_gen, runs
+the same blocks from one 2 x LO input through an on-chip quadrature
+generator, donvec_quadgen: a CML divide-by-two whose clock duty a loop
+trims until the lines at the quads' gates are 90 deg apart.
 
 ```
  sym[3:0], mode[1:0], squelch, clk ---> donvec_logic ---- 24 steering lines, tie ----+
@@ -26,6 +29,13 @@ simulates its extracted netlist.
                 | vbf         lo_i ---> donvec_quad          donvec_quad <--- lo_q
                 |                         +---- outp, outn -----+
                 +------------------> donvec_output (loads, shaping, followers) ---> op, on
+
+ donvec_top_gen only, in place of the lo pins:
+
+ lo2p, lo2n ---> clock buffer (duty trim) ---> master latch ---> line driver ---> lo_qp, lo_qn
+ iref_gen                  ^               \--> slave latch  ---> line driver ---> lo_ip, lo_in
+                           |                                                      |
+                           +--- integrator <--- quadrature detector <-------------+
 ```
 
 ## Floorplan
@@ -218,6 +228,7 @@ This builds everything from source and passes the tests (pytest, then
 | `make tables` | gm/ID, fT and Cgg/gm tables of nfet_01v8 and pfet_01v8 in `build/tables/` |
 | `make phase CODE=0101 CORNER=ss VDD=1.62 TEMP=-40` | one symbol's phase from code 0000 and from the LO, and its amplitude |
 | `make sweep CORNER=all` | all sixteen codes at 250 MHz (and at 400 MHz) at every corner |
+| `make sweep_gen CORNER=all F_LO=400e6` | bench sweep on donvec_top_gen with its quadrature generator, from rst_n with 250 ns of lock, at every corner, at F_LO of 250e6 (default) or 400e6, into `build/sweep_gen/` (about 9 CPU minutes a run, only typical at 250 MHz runs in CI) |
 | `make mc` | the DC test-mode run over 30 fixed mismatch seeds at ss, 1.62 V, -40 C |
 | `make core_mc` | bench core, the core alone with its steering driven from the bench, over the same 30 seeds, against 0.8 deg for mean + 3 sigma (about 5 CPU minutes, never run by CI) |
 | `make tester` | the tester's phase table at one corner |
@@ -233,13 +244,13 @@ The plots and the layout picture are generated files, made by `make plots`.
 
 | Path | Contents |
 |---|---|
-| `circuit/` | one hand-written SPICE subcircuit per block, and `donvec_top.sp`, which wires them for the benches |
+| `circuit/` | one hand-written SPICE subcircuit per block (the quadrature generator's three blocks in `donvec_qg_*.sp`), and `donvec_top.sp` and `donvec_top_gen.sp`, which wire them for the benches |
 | `rtl/` | the steering logic |
 | `flow/` | the stock flow's configuration, constraints and run script for the logic |
 | `model/` | the Verilog-A model |
 | `layout/` | the gdstk scripts that draw the arrays (donvec_dac), one switching quad, the output stage and donvec_core, which places them |
-| `benches/` | ngspice decks run by `signoff`: the whole-circuit sweep, phase, DC test and modes, the squelch bench, the block benches on the drawn core (bias, quad, output, units), the bench of the core alone (core), the DC bench of the drawn arrays and the gap bench of the logic; the logic's testbenches in `benches/logic/` |
-| `donvec/` | phase measurement, the tester routine, the benches' post scripts, the line of `make phase`, and the model's fit, runs and yield |
+| `benches/` | ngspice decks run by `signoff`: the whole-circuit sweep, phase, DC test and modes, the squelch bench, the block benches on the drawn core (bias, quad, output, units), the bench of the core alone (core), the DC bench of the drawn arrays, the gap bench of the logic, the quadrature generator's benches (quadgen, quadgen_startup) and the sweep on donvec_top_gen (sweep_gen); the logic's testbenches in `benches/logic/` |
+| `donvec/` | phase measurement, the tester routine, the benches' post scripts (the generator's in `quadgen.py`), the line of `make phase`, and the model's fit, runs and yield |
 | `tools/` | the gm/ID table sweep, the kit-cell netlist writer, the plot script and the bench cost table |
 | `signoff/` | the sign-off configurations (the whole modulator, the drawn core alone and the drawn arrays alone), the 30-seed run of the core in `signoff/mismatch/`, the locked limits, the pending list, and the crossed corners for design work |
 | `tests/` | pytest known-answer tests of the measurements, and the planted faults in `tests/faults/` |
