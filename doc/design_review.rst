@@ -1267,8 +1267,138 @@ given. Figures marked CI are from the sign-off run named in the README.
        donvec_top_gen may exceed donvec_top's by at most 0.8 deg.
      - Rows ``function_gen`` and ``phase_error_gen`` (at most 1.0 deg at
        typical, 0.8 over donvec_top's 0.2 deg) on bench ``sweep_gen``.
-       ``make sweep_gen CORNER=all`` at 250 and 400 MHz, below.
+       ``make sweep_gen CORNER=all`` at 250 and 400 MHz, in the table
+       below: at most 0.261 deg at 250 MHz and 0.352 deg at 400 MHz.
 
 The loop's sign comes from the integrator's input wiring. The planted fault
 that exchanges the two inputs runs the trim to its end, and row
 ``quadgen_error`` reads 31.1 deg at typical (run).
+
+The whole circuit on donvec_top_gen at every corner and at both LO
+frequencies (``make sweep_gen CORNER=all`` and ``make sweep_gen CORNER=all
+F_LO=400e6`` on commit d85641d, extracted core, generator as its
+schematic) gives 16 correct codes everywhere. The 45 deg amplitude is that
+of code 2 in the sweep, and D is taken over the whole sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO
+     - Phase error (deg)
+     - Spread (dB)
+     - Settling (deg)
+     - 45 deg (mVpp)
+     - Tail min (V)
+     - Output (V)
+     - Power (mW)
+     - D (deg)
+   * - tt_027C_1v80
+     - 250 MHz
+     - 0.227
+     - 0.315
+     - 0.070
+     - 449.5
+     - 0.888
+     - 0.632 to 0.912
+     - 7.443
+     - 0.046
+   * - ss_n40C_1v62
+     - 250 MHz
+     - 0.205
+     - 0.324
+     - 0.037
+     - 463.7
+     - 0.638
+     - 0.438 to 0.736
+     - 5.924
+     - 0.007
+   * - ss_085C_1v62
+     - 250 MHz
+     - 0.224
+     - 0.323
+     - 0.082
+     - 457.3
+     - 0.668
+     - 0.460 to 0.756
+     - 5.917
+     - 0.028
+   * - ff_085C_1v98
+     - 250 MHz
+     - 0.253
+     - 0.331
+     - 0.054
+     - 420.1
+     - 1.142
+     - 0.821 to 1.077
+     - 9.233
+     - 0.071
+   * - ss_085C_1v62_rlow
+     - 250 MHz
+     - 0.261
+     - 0.336
+     - 0.029
+     - 395.9
+     - 0.692
+     - 0.499 to 0.739
+     - 6.260
+     - 0.124
+   * - tt_027C_1v80
+     - 400 MHz
+     - 0.316
+     - 0.338
+     - 0.117
+     - 364.0
+     - 0.886
+     - 0.660 to 0.912
+     - 7.442
+     - 0.032
+   * - ss_n40C_1v62
+     - 400 MHz
+     - 0.288
+     - 0.331
+     - 0.082
+     - 357.6
+     - 0.593
+     - 0.472 to 0.736
+     - 5.923
+     - 0.040
+   * - ss_085C_1v62
+     - 400 MHz
+     - 0.325
+     - 0.336
+     - 0.110
+     - 335.6
+     - 0.660
+     - 0.498 to 0.756
+     - 5.914
+     - 0.064
+   * - ff_085C_1v98
+     - 400 MHz
+     - 0.352
+     - 0.350
+     - 0.093
+     - 357.6
+     - 1.146
+     - 0.844 to 1.077
+     - 9.233
+     - 0.043
+   * - ss_085C_1v62_rlow
+     - 400 MHz
+     - 0.295
+     - 0.351
+     - 0.056
+     - 328.4
+     - 0.665
+     - 0.526 to 0.739
+     - 6.260
+     - 0.117
+
+The largest phase error at 250 MHz, 0.261 deg, is 0.057 deg over
+donvec_top's largest in its CI run (0.204 deg), against the 0.8 deg
+allowed. The 45 deg amplitude stays over 300 mVpp and the spread under
+0.6 dB at every corner. The tail keeps at least 0.593 V and the output at
+least 0.438 V. D taken over single LO cycles, one at the end of each
+symbol, spreads by 0.32 to 0.70 deg over the sixteen codes, which holds
+the loop's ripple and any code-dependent loading of the lines together.
+The phase errors above already contain both.
