@@ -57,6 +57,15 @@ Block diagram
      - 25 reset flip-flops (the steering and the tie line) behind the mode
        and symbol decoder, routed by the stock flow on sky130_fd_sc_hd
        (162 cells, 2885 um2 die)
+   * - donvec_quadgen
+     - quadrature generator of donvec_top_gen: a CML clock buffer with a
+       duty trim, two CML latches as a divide-by-two, two line drivers, a
+       quadrature detector and an integrator, on its own mirror from
+       iref_gen (schematic, not drawn)
+
+Two top levels use these blocks. donvec_top takes the quadrature LO on
+its four LO pins. donvec_top_gen has donvec_quadgen in place of those pins
+and takes one differential 2 x LO input (see Quadrature generator).
 
 Pins
 ----
@@ -103,6 +112,19 @@ Pins
      - output
      - differential output. v(op) - v(on) rises while a unit is on ``ip``
        and ``lo_ip`` is high
+   * - lo2p, lo2n
+     - input
+     - donvec_top_gen only, in place of the four LO pins: 2 x LO, 400 to
+       800 MHz, CML levels high at vdd with a 0.4 V swing a side, duty
+       cycle 45 to 55 %
+   * - iref_gen
+     - input
+     - donvec_top_gen only: the generator's own 20 uA reference current
+       into the pin
+
+In donvec_top_gen, rst_n also holds the generator's integrator at its
+midpoint, and the first symbol must follow rst_n rising by at least the
+lock time.
 
 Steering
 --------
@@ -551,6 +573,81 @@ has no line above 1.25 V, where a switch carries its unit, for up to
 0.183 ns at ss, 1.62 V, -40 C and 0.189 ns at sf, 1.62 V, -40 C (bench
 ``gap``, ``make gap``, on the circuit of commit 50fff80 with the bench's
 symbols set 6 ns before the edge).
+
+Quadrature generator
+--------------------
+
+donvec_quadgen makes the four LO lines from one differential 2 x LO input.
+A CML master-slave divide-by-two gives lo_q from the master latch and lo_i
+from the slave, so lo_q moves on the rising clock edge and lo_i on the
+falling one, and lo_q leads by 90 deg whichever state the divider starts
+in. A clock duty error e would give a quadrature error of e x 180 deg, so a
+loop holds the lines 90 deg apart. Two Gilbert XORs, I under Q in one and
+Q under I in the other, sense the phase between the lines at the quads'
+gates on one pair of large res_high_po loads, so that neither line has the
+faster path. A fully differential folded-cascode integrator turns the
+detector's mean output into the trim voltage vtp - vtn, and a native trim
+pair injects up to 24 uA of offset current at the clock buffer's first
+stage, whose 150 ps output pole turns the current into time. While rst_n
+is low the integrator's outputs are shorted, so the loop always starts
+from the same state. The line drivers (520 uA into 840 ohm each) stand at
+the quads. The generator is a schematic.
+
+The quadrature error D is the lead of the fundamental of v(lo_qp) -
+v(lo_qn) over that of v(lo_ip) - v(lo_in), less 90 deg, at the quads'
+gates. Bench ``quadgen`` drives the generator with both quads as its load,
+their tails fed from the bench, from rst_n at one input duty and then
+steps the duty to the other. Bench ``quadgen_startup`` ramps the supply,
+both references and the input over 1 us with rst_n following the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Worst
+   * - Quadrature error D
+     - 500 MHz input, 45 and 55 % duty
+     - 1.0 deg (budget 0.5)
+     - QG_D_500
+   * - Quadrature error D
+     - 400 and 800 MHz input
+     - 1.0 deg
+     - QG_D_RANGE
+   * - Quadrature error D, mean +/- 3 sigma, 30 seeds
+     - ss, 1.62 V, -40 C
+     - 1.0 deg (budget 0.5)
+     - QG_D_MC
+   * - Lock time from rst_n to 0.1 deg
+     - 500 MHz input, 45 and 55 % duty
+     - 250 ns (budget 150)
+     - QG_LOCK
+   * - Overshoot after a 45 to 55 % duty step
+     - 500 MHz input
+     - 20 %
+     - QG_OVERSHOOT
+   * - 10-90 % edge at the quads' gates
+     - 500 MHz input
+     - 150 ps
+     - QG_EDGE
+   * - Generator power
+     - typical, 500 MHz input
+     - 3.3 mW (budget 2.5)
+     - QG_POWER
+   * - Start-up, D within 0.1 deg of final
+     - 1 us supply ramp
+     - 2 us
+     - QG_STARTUP
+   * - Maximum phase error at 250 MHz, donvec_top_gen
+     - typical, from rst_n with 250 ns of lock
+     - 1.0 deg
+     - QG_SWEEP
+
+D against time from rst_n at typical, from 45 and from 55 % input duty,
+with the duty stepped to the other value after lock:
+
+.. image:: plots/quadgen_lock.png
 
 Layout
 ------

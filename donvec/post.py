@@ -252,11 +252,17 @@ def modes(folder):
         print(f"symbols_correct_{scheme} = {result[f'correct_{scheme}']}")
     print(f"max_phase_error_deg = {result['max_error']:.4f}")
 
+    print_times(result, [(name, f"{name}: the output is not {wanted} at the end of the {span * 1e9:g} ns after its edge")
+                         for name, wanted, span in (("squelch_on", f"{SQUELCH_DB:g} dB down", RELEASE_EDGE - SQUELCH_EDGE),
+                                                    ("squelch_off", "at its final value", MODES_STOP - RELEASE_EDGE))])
+
+
+def print_times(result, events):
+    """Each event's time in ns, or a stop with the reasons of those that never came."""
     missed = []
-    for name, wanted, span in (("squelch_on", f"{SQUELCH_DB:g} dB down", RELEASE_EDGE - SQUELCH_EDGE),
-                               ("squelch_off", "at its final value", MODES_STOP - RELEASE_EDGE)):
+    for name, reason in events:
         if result[name] is None:
-            missed.append(f"{name}: the output is not {wanted} at the end of the {span * 1e9:g} ns after its edge")
+            missed.append(reason)
         else:
             print(f"{name}_ns = {result[name] * 1e9:.3f}")
     if missed:

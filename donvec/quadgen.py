@@ -8,7 +8,7 @@ import numpy as np
 
 from . import phase
 from .model import check_run
-from .post import logged, read_waves, window_mean
+from .post import logged, print_times, read_waves, window_mean
 
 LINES = ("v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)")
 LOCK_DEG = 0.1
@@ -170,14 +170,8 @@ def quadgen(folder):
     print(f"overshoot_pct = {result['overshoot']:.3f}")
     for name in ("edge_ps", "power_mw", "line_high_min_v", "line_high_max_v", "line_low_min_v", "line_low_max_v"):
         print(f"{name} = {result[name]:.4f}")
-    missed = []
-    for name, event in (("lock", "before the step"), ("step_settle", "by the end of the run")):
-        if result[name] is None:
-            missed.append(f"D does not hold within {LOCK_DEG} deg {event}")
-        else:
-            print(f"{name}_ns = {result[name] * 1e9:.3f}")
-    if missed:
-        raise SystemExit("; ".join(missed))
+    print_times(result, [(name, f"D does not hold within {LOCK_DEG} deg {event}")
+                         for name, event in (("lock", "before the step"), ("step_settle", "by the end of the run"))])
 
 
 def startup_result(folder):
