@@ -32,18 +32,18 @@ xupper_qn_in det_p lo_in src_qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 a
 xload_p vdd det_p vss sky130_fd_pr__res_high_po_5p73 l=217
 xload_n vdd det_n vss sky130_fd_pr__res_high_po_5p73 l=217
 
-* ripple filter ahead of the integrator, so that the input pair stays inside its linear range.
-* the cap follows the loads, because more ripple compresses the pair and raises the fold's offset
+* ripple filter ahead of the integrator, so that the input pair stays inside its linear range
 xfilter_p det_p in_p vss sky130_fd_pr__res_high_po_0p35 l=10
 xfilter_n det_n in_n vss sky130_fd_pr__res_high_po_0p35 l=10
-xfilter_c in_p in_n sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+xfilter_c in_p in_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * integrator: fully differential folded cascode, the integrating capacitor across its outputs
 * and a common-mode loop that holds their mean at vmid. vtp and vtn are the two outputs
 xtail_gm tail_gm iref_gen vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua
-* input pair 80 um2, its offset of 0.37 mv being about 0.04 deg
-xin_p fold_n in_p tail_gm vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xin_n fold_p in_n tail_gm vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* input pair: its offset is the largest single term, about 0.08 deg a sigma, but its gates are part
+* of the second pole, and 80 um2 more than doubles the overshoot at ss, 800 mhz in
+xin_p fold_n in_p tail_gm vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xin_n fold_p in_n tail_gm vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fold sources and sinks, long and in strong inversion so that their current mismatch stays small.
 * the sinks are at the kit's longest l
