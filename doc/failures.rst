@@ -766,3 +766,24 @@ its own is no cheaper: ngspice then caps the step at the print step.
 On donvec_top_gen the same 100 ps cap read the largest phase error of the
 sweep at typical as 0.183 deg, where 20 ps reads 0.275 deg and 50 ps 0.261
 deg, so bench ``sweep_gen`` is capped at 50 ps (same forward path and loop).
+
+Loop offset by sensitivity
+--------------------------
+
+A one-sigma threshold step in series with each gate of the loop (a
+one-sigma value step for each resistor), at nominal models on the loop's
+balance bench with ideal lines at ss, 1.62 V, -40 C, root-sum-squares to
+0.218 deg, the spread that 30 seeds gave. The integrator's input pair is 30 %
+of the variance, the upper pairs 23 %, the lower pairs 18 % and the fold
+sources 13 % (commit d85641d, schematic). A 30-seed spread is only known to
+about 13 %, which is why earlier single-size trials looked like no change.
+
+Two sizes then missed. Lower pairs of nfet_01v8_lvt at w = 1 um lowered
+their own term but raised the upper pairs' from 0.040 to 0.067 deg a sigma,
+so the lower pairs stay at the least nfet_01v8 size. An input pair of
+w = 40 um, l = 2 um halved its term, but its gates lower the second pole
+behind the ripple filter, so the overshoot at ss, -40 C and 800 MHz input
+reached 48 % with D at 1.13 deg on bench ``quadgen`` (commit 251eb47,
+schematic). The pair stays at w = 20 um, l = 1 um. The sizes of commit
+46ba6a8 sum to 0.150 deg on the same balance bench, and the input pair is
+then 55 % of it.
