@@ -28,7 +28,7 @@ xupper_qn_ip det_n lo_ip src_qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 a
 xupper_qn_in det_p lo_in src_qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loads, 12.5 kohm and 1240 um2 each for 0.06 % mismatch. 64 ua gives 0.8 v differential,
-* about 8.6 mv a degree. the loads, the ripple filter and the input pair's gates make the second pole
+* about 10 mv a degree. the loads, the ripple filter and the input pair's gates make the second pole
 xload_p vdd det_p vss sky130_fd_pr__res_high_po_5p73 l=217
 xload_n vdd det_n vss sky130_fd_pr__res_high_po_5p73 l=217
 
