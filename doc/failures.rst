@@ -787,4 +787,25 @@ Detector tails of w = 16 um, l = 5 um in place of w = 3.2 um, l = 1 um left
 the spread of the locked D over 30 seeds at ss, 1.62 V, -40 C at 0.236 deg
 against 0.218 deg with the same seeds (bench ``quadgen`` on a copy of
 commit d85641d), so the tails' current match is not what limits the
-offset, and the small tails were kept.
+offset, and the tails were not enlarged for matching.
+
+Loop offset by sensitivity
+--------------------------
+
+A one-sigma threshold step in series with each gate of the loop (a
+one-sigma value step for each resistor), at nominal models on the loop's
+balance bench with ideal lines at ss, 1.62 V, -40 C, root-sum-squares to
+0.218 deg, the spread that 30 seeds gave. The integrator's input pair is 30 %
+of the variance, the upper pairs 23 %, the lower pairs 18 % and the fold
+sources 13 % (commit d85641d, schematic). A 30-seed spread is only known to
+about 13 %, which is why earlier single-size trials looked like no change.
+
+Two sizes then missed. Lower pairs of nfet_01v8_lvt at w = 1 um lowered
+their own term but raised the upper pairs' from 0.040 to 0.067 deg a sigma,
+so the lower pairs stay at the least nfet_01v8 size. An input pair of
+w = 40 um, l = 2 um halved its term, but its gates lower the second pole
+behind the ripple filter, so the overshoot at ss, -40 C and 800 MHz input
+reached 48 % with D at 1.13 deg on bench ``quadgen`` (commit 251eb47,
+schematic). The pair stays at w = 20 um, l = 1 um. The sizes of commit
+46ba6a8 sum to 0.150 deg on the same balance bench, and the input pair is
+then 55 % of it.
