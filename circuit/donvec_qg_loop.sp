@@ -85,7 +85,7 @@ xcm_n fold_n common vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as
 
 * integrating capacitor, across the outputs and from each to vss, the latter for the common-mode loop.
 * set by the forward path's steepest trim, about 240 deg/v at ss, -40 c, 800 mhz in, where the
-* overshoot reads 16 %. the flattest, about 52 deg/v at ff, 85 c, 400 mhz in, locks in 170 ns
+* overshoot reads 11 %. the flattest, about 52 deg/v at ff, 85 c, 400 mhz in, locks in 175 ns
 xcint vtp vtn sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 xcint_p vtp vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 xcint_n vtn vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
