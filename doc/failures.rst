@@ -809,3 +809,45 @@ reached 48 % with D at 1.13 deg on bench ``quadgen`` (commit 251eb47,
 schematic). The pair stays at w = 20 um, l = 1 um. The sizes of commit
 46ba6a8 sum to 0.150 deg on the same balance bench, and the input pair is
 then 55 % of it.
+
+Line edges at ss, 1.62 V, 85 C
+------------------------------
+
+Row ``quadgen_edge`` holds every corner, not only ss, 1.62 V, -40 C where
+the plan sets the edge budget. At ss, 1.62 V, 85 C the slowest 10-90 % edge
+at the quads' gates reads 158.4 ps, and 151.0 ps there with res and cap low
+(CI of commit 89c81ad), against 137.5 to 142.8 ps at the other corners.
+The design benches of the forward path had run only at tt, ss -40 C and ff
+85 C. Five changes were run at that corner (bench ``quadgen`` at 500 MHz,
+schematic, on copies of commit 89c81ad):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Edge at ss, 85 C (ps)
+     - Generator at typical (mW)
+   * - none
+     - 158.4
+     - 3.162
+   * - driver loads 770 ohm, same current
+     - 154.0
+     - 3.162
+   * - latch loads 3.0 kohm with 168 uA tails
+     - 156.7
+     - 3.274
+   * - both of the above
+     - 151.9
+     - 3.274
+   * - driver input pairs 12 um wide
+     - 173.9
+     - 3.170
+   * - driver input pairs nfet_01v8_lvt
+     - 155.1
+     - 3.178
+
+Lower driver loads gain only 4 ps, so the line's own RC is not most of the
+edge. A wider driver pair loads the latch and slows the edge. The latch
+with lower loads no longer steered the driver pair fully at the low
+resistor corner, where its edge read 1.1 ns. None of the changes was
+kept, and the row stands in ``signoff/pending``.
