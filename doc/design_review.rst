@@ -1226,11 +1226,16 @@ given. Figures marked CI are from the sign-off run named in the README.
        and Q under I in the other, with res_high_po_2p85 loads of 620 um2
        and 0.8 V of differential swing (8.6 mV a degree). The integrator is
        a fully differential folded cascode with 20/1 um inputs and long
-       fold sources and sinks.
+       fold sources and sinks. A one-sigma step of each device's threshold,
+       or of each resistor, sums in quadrature to the spread that 30 seeds
+       give (design failures, Loop offset by sensitivity). Enlarging the
+       largest terms took mean + 3 sigma to 0.639 deg but left the
+       integrator's bias unstarted 2 us into a supply ramp at ss, 1.62 V,
+       -40 C, so it was not kept (design failures, Integrator bias that
+       started too slowly).
      - Rows ``quadgen_error_mc`` and ``quadgen_error_mc_after``, mean
-       +/- 3 sigma of the signed D over 30 seeds at ss, 1.62 V, -40 C:
-       mean 0.080 and 0.087 deg, sigma 0.218 and 0.223 deg, so at most
-       0.755 deg (run). The 0.5 deg budget is not met and stands in
+       -/+ 3 sigma of the signed D over 30 seeds at ss, 1.62 V, -40 C:
+       QG_MC_TEXT The 0.5 deg budget is not met and stands in
        ``signoff/pending``.
    * - G3
      - With 100 ps edges the trim reaches about 50 ps, so at 400 MHz and

@@ -850,4 +850,24 @@ Lower driver loads gain only 4 ps, so the line's own RC is not most of the
 edge. A wider driver pair loads the latch and slows the edge. The latch
 with lower loads no longer steered the driver pair fully at the low
 resistor corner, where its edge read 1.1 ns. None of the changes was
-kept, and the row stands in ``signoff/pending``.
+kept. With the loop of commit d85641d, to which the design went back (see
+Integrator bias that started too slowly), the same corner reads 151.6 ps,
+and the row stands in ``signoff/pending``.
+
+Integrator bias that started too slowly
+---------------------------------------
+
+The sizes of commit 46ba6a8 (upper pairs w = 2 um, 32 uA detector tails on
+12.5 kohm loads, fold sources 48/16 um, sinks 5/20 um, common-mode sources
+2/16 um) took the mean + 3 sigma of D over 30 seeds at ss, 1.62 V, -40 C
+from 0.755 to 0.639 deg, and every row of bench ``quadgen`` held in the CI
+run of commit 331538e. Bench ``quadgen_startup`` at ss, 1.62 V, -40 C read
+a start-up of 0.908 us there, but D had stopped at -9.24 deg, the input's
+own duty error, because the loop had not started. The 5 uA references
+charge the enlarged fold-source and sink gates, about 6 pF on the fold
+sources' line alone, so 2 us after the start of the ramp the sink bias had
+risen only to 0.17 V and both outputs sat at 15 mV (the same deck saving
+the integrator's nodes). At typical the same start-up took 1.86 us against
+1.15 us before. The loop went back to the sizes of commit d85641d, and row
+``quadgen_startup_locked`` now holds the value that D settles to within
+1 deg, so a loop that has not started fails it.
