@@ -599,6 +599,11 @@ gates. Bench ``quadgen`` drives the generator with both quads as its load,
 their tails fed from the bench, from rst_n at one input duty and then
 steps the duty to the other. Bench ``quadgen_startup`` ramps the supply,
 both references and the input over 1 us with rst_n following the supply.
+The worst figures below are from the CI run of commit e7b7fe9, with the
+generator and the quads of bench ``quadgen`` as schematics and the core of
+``sweep_gen`` extracted. At typical D locks to +0.051 deg from 45 % duty
+and -0.043 deg from 55 %, and reads -0.042 and +0.050 deg after the step to
+the other duty.
 
 .. list-table::
    :header-rows: 1
@@ -610,39 +615,39 @@ both references and the input over 1 us with rst_n following the supply.
    * - Quadrature error D
      - 500 MHz input, 45 and 55 % duty
      - 1.0 deg (budget 0.5)
-     - QG_D_500
+     - 0.108 deg (ss, 1.62 V, 85 C, res and cap low)
    * - Quadrature error D
      - 400 and 800 MHz input
      - 1.0 deg
-     - QG_D_RANGE
+     - 0.068 deg (ff, 1.98 V, 85 C, 400 MHz)
    * - Quadrature error D, mean +/- 3 sigma, 30 seeds
      - ss, 1.62 V, -40 C
      - 1.0 deg (budget 0.5)
-     - QG_D_MC
+     - -0.582 to 0.755 deg
    * - Lock time from rst_n to 0.1 deg
      - 500 MHz input, 45 and 55 % duty
      - 250 ns (budget 150)
-     - QG_LOCK
+     - 180 ns (ss, 1.62 V, 85 C, res and cap low)
    * - Overshoot after a 45 to 55 % duty step
      - 500 MHz input
      - 20 %
-     - QG_OVERSHOOT
+     - 5.9 % (ss, 1.62 V, -40 C), 16.2 % at 800 MHz
    * - 10-90 % edge at the quads' gates
      - 500 MHz input
      - 150 ps
-     - QG_EDGE
+     - 151.6 ps (ss, 1.62 V, 85 C), not met
    * - Generator power
      - typical, 500 MHz input
      - 3.3 mW (budget 2.5)
-     - QG_POWER
+     - 3.10 mW
    * - Start-up, D within 0.1 deg of final
      - 1 us supply ramp
      - 2 us
-     - QG_STARTUP
+     - 1.22 us (ss, 1.62 V, -40 C), locked to 0.062 deg
    * - Maximum phase error at 250 MHz, donvec_top_gen
      - typical, from rst_n with 250 ns of lock
      - 1.0 deg
-     - QG_SWEEP
+     - 0.227 deg, 16 codes, 7.44 mW in all
 
 D against time from rst_n at typical, from 45 and from 55 % input duty,
 with the duty stepped to the other value after lock:
@@ -690,7 +695,8 @@ Curves
 ------
 
 The plots are made by ``make plots`` from the run folders of the sign-off
-run named above.
+run named above. The generator's plot is from the CI run of commit
+e7b7fe9.
 
 Phase error of the 16 codes at 250 MHz at every corner, with the model's at
 typical:
@@ -729,7 +735,20 @@ not, and stand in ``signoff/pending`` with their figures:
 - The two tails of a quad differ in total capacitance by 4.9 % (I) and
   5.9 % (Q) of their mean, against 2 %, because the arrays' own wiring
   puts more on the positive tails.
-- CI takes 914 s and 77.2 CPU minutes on 8 cores (commit 7ee712e), and
-  1071 s and 92.2 CPU minutes for the same benches on commit 360e5c3,
-  against the 15 minutes and 80 CPU minutes sought before the modes, the
-  squelch and the drawn core.
+- CI takes 2191 s and 152.5 CPU minutes on 8 cores with the quadrature
+  generator (commit e7b7fe9), over the 30 minutes and 150 CPU minutes
+  allowed. The same benches took 1751 s and 130.2 CPU minutes on commit
+  331538e, whose loop differs only in device sizes.
+
+These figures of the quadrature generator are not met:
+
+- The slowest 10-90 % edge at the quads' gates is 151.6 ps at ss, 1.62 V,
+  85 C, against 150 ps. It is the one row of the project's own that is
+  not met, so the sign-off of ``signoff/donvec.toml`` ends SIGNOFF OPEN.
+- D over 30 seeds at ss, 1.62 V, -40 C reaches 0.755 deg at mean + 3
+  sigma, against the generator's own 0.5 deg (the 1.0 deg row is met).
+- The generator takes 3.10 mW at typical, against its own 2.5 mW (the
+  3.3 mW row is met).
+- The loop locks in 180 ns at ss, 1.62 V, 85 C with res and cap low,
+  against the 150 ns sought (the 250 ns row is met).
+- The generator is a schematic and is not drawn.

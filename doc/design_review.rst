@@ -1190,9 +1190,9 @@ Quadrature generator
 
 The third review's findings on the quadrature generator were taken into
 the plan before the generator was built, and donvec_quadgen follows that
-plan, so it had no review of its own. Figures marked (run) are schematic
-figures from ``signoff sim`` on commit 6a1789d, at 500 MHz input unless
-given. Figures marked CI are from the sign-off run named in the README.
+plan, so it had no review of its own. Figures marked CI are from
+``bash .ci/run`` on a clean clone of commit e7b7fe9, the generator as its
+schematic, at 500 MHz input unless given.
 
 .. list-table::
    :header-rows: 1
@@ -1235,7 +1235,8 @@ given. Figures marked CI are from the sign-off run named in the README.
        started too slowly).
      - Rows ``quadgen_error_mc`` and ``quadgen_error_mc_after``, mean
        -/+ 3 sigma of the signed D over 30 seeds at ss, 1.62 V, -40 C:
-       QG_MC_TEXT The 0.5 deg budget is not met and stands in
+       mean 0.080 and 0.087 deg, sigma 0.218 and 0.223 deg, so -0.574 to
+       0.733 deg and -0.582 to 0.755 deg (CI). The 0.5 deg budget is not met and stands in
        ``signoff/pending``.
    * - G3
      - With 100 ps edges the trim reaches about 50 ps, so at 400 MHz and
@@ -1248,7 +1249,10 @@ given. Figures marked CI are from the sign-off run named in the README.
        (forward path alone with an ideal control, commit b044815).
      - Row ``quadgen_error_range`` at 400 and 800 MHz at ss, 1.62 V,
        -40 C and ff, 1.98 V, 85 C, from 45 % duty stepped to 55 %: D at
-       most 0.068 deg, lock at most 170 ns (ff, 400 MHz) (run).
+       most 0.068 deg, lock at most 170 ns (ff, 400 MHz) (CI). At ss,
+       1.62 V, 85 C with res and cap low, outside CI, D reads 0.570 deg at
+       400 MHz, where the trim is shortest (``signoff sim`` on commit
+       e7b7fe9).
    * - G4
      - An LO line carries about 80 fF, so a line driver needs about
        0.6 mA for a 150 ps edge, and the generator comes to about 3.2 mW.
@@ -1259,9 +1263,10 @@ given. Figures marked CI are from the sign-off run named in the README.
        the run to the drivers and the detector's tap. The specification's
        6 mW applies to donvec_top, and donvec_top_gen's total is reported
        beside it.
-     - Rows ``quadgen_edge`` (at most 150 ps at every corner: 143 ps at
-       ff, 1.98 V, 85 C, 400 MHz) and ``quadgen_power`` (3.10 mW at
-       typical) (run). The 2.5 mW budget is not met and stands in
+     - Rows ``quadgen_edge`` (at most 150 ps at every corner: 130.8 to
+       146.1 ps, but 151.6 ps at ss, 1.62 V, 85 C, which stands in
+       ``signoff/pending``) and ``quadgen_power`` (3.10 mW at typical)
+       (CI). The 2.5 mW budget is not met and stands in
        ``signoff/pending``.
    * - G5
      - The phase budget's shares added to 3.62 deg when the lag spread
@@ -1277,7 +1282,7 @@ given. Figures marked CI are from the sign-off run named in the README.
 
 The loop's sign comes from the integrator's input wiring. The planted fault
 that exchanges the two inputs runs the trim to its end, and row
-``quadgen_error`` reads 31.1 deg at typical (run).
+``quadgen_error`` reads 27.3 to 39.1 deg over the five corners (CI).
 
 The whole circuit on donvec_top_gen at every corner and at both LO
 frequencies (``make sweep_gen CORNER=all`` and ``make sweep_gen CORNER=all

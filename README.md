@@ -60,19 +60,22 @@ does not extract, are estimated there too (19 fF from each output to vdd).
 ## Results
 
 Worst figure of each row over the corners of the sign-off run, from
-`bash .ci/run` on a clean clone of commit 7ee712e with an empty HOME. It
-ended SIGNOFF PASS for all three configurations, caught every planted
-fault, and took 914 s and 77.2 CPU minutes on 8 cores. A second run on
-commit 360e5c3, which adds documents and takes the GDS writers out of the
-quad and output-stage scripts (the core's geometry and labels unchanged),
-gave the same figures in 1071 s and 92.2 CPU minutes. The datasheet,
+`bash .ci/run` on a clean clone of commit e7b7fe9 with an empty HOME. It
+ended SIGNOFF OPEN for `signoff/donvec.toml`, because the generator's
+edge row is missed at one corner and stands in `signoff/pending`, and
+SIGNOFF PASS for donvec_core and donvec_dac. It caught every planted fault
+and took 2191 s and 152.5 CPU minutes on 8 cores. The rows that were there
+before the generator read exactly as in the runs on commits 7ee712e and
+360e5c3. The datasheet,
 `doc/datasheet.rst`, gives each figure with its conditions and the model's
 parameters. donvec_core, the drawn signal path, is simulated from the
 netlist that Magic extracts from its layout (capacitance only). The bias is
 its schematic, and the logic is its routed netlist as the kit's
 sky130_fd_sc_hd transistors, with junction areas and the flow's extracted
 wiring. The wiring between the cells is estimated from the floorplan
-above. "Extracted" below means exactly that mix. The corners are the four
+above. "Extracted" below means exactly that mix. The quadrature generator
+is its schematic, and bench `quadgen` loads it with the quads as
+schematics. The corners are the four
 locked ones and ss_085C_1v62_rlow (ss, 1.62 V, 85 C with res and cap low),
 which ``signoff/donvec.toml`` adds because the fundamental is least there.
 
@@ -104,6 +107,15 @@ which ``signoff/donvec.toml`` adds because the fundamental is least there.
 | squelch_attenuation_mc: the same in each of 30 seeds | at least 80 dB | 105.2 dB | ss_n40C_1v62, seed 15 | extracted |
 | dac_dc_phase_error: DC phase error of the drawn arrays alone (``signoff/donvec_dac.toml``) | at most 0.4 deg | 0.207 deg | ss_085C_1v62 | extracted |
 | core_phase_error: phase error at 250 MHz of the drawn core alone, steering from the bench (``signoff/donvec_core.toml``) | at most 3.0 deg | 0.234 deg | tt_027C_1v80 | extracted |
+| quadgen_error: quadrature error D at the quads' gates, 500 MHz input, 45 and 55 % duty (bench quadgen) | at most 1.0 deg | 0.108 deg | ss_085C_1v62_rlow | generator schematic |
+| quadgen_error_range: D at 400 and 800 MHz input | at most 1.0 deg | 0.068 deg | ff_085C_1v98, 400 MHz | generator schematic |
+| quadgen_error_mc, quadgen_error_mc_after: signed D, mean -/+ 3 sigma, 30 seeds | -1.0 to 1.0 deg | -0.582 to 0.755 deg | ss_n40C_1v62 | generator schematic |
+| quadgen_lock: D within 0.1 deg of its locked value after rst_n | at most 250 ns | 180 ns | ss_085C_1v62_rlow | generator schematic |
+| quadgen_overshoot: D past its final value after a 45 to 55 % duty step | at most 20 % | 5.9 % | ss_n40C_1v62 | generator schematic |
+| quadgen_edge: slowest 10-90 % edge at the quads' gates | at most 150 ps | 151.6 ps, missed | ss_085C_1v62 | generator schematic |
+| quadgen_power: generator supply power | at most 3.3 mW | 3.10 mW | tt_027C_1v80 | generator schematic |
+| quadgen_startup, quadgen_startup_locked: D settled after a 1 us supply ramp, and the value it settles to | at most 2 us, within 1 deg | 1.22 us, 0.062 deg | ss_n40C_1v62, ff_085C_1v98 | generator schematic |
+| function_gen, phase_error_gen: the sweep on donvec_top_gen, from rst_n with 250 ns of lock | 16 codes, at most 1.0 deg | 16, 0.227 deg | tt_027C_1v80 | extracted, generator schematic |
 
 The rows from fundamental_45_res_low on are the project's own, from the
 architecture's headroom, start-up, output-level, switching-skew, modes and
@@ -125,48 +137,64 @@ the core's edge both fail LVS. The three faults of the drawn blocks change
 the layout script and the schematic alike, so LVS passes and the row
 catches them.
 
-The budgets that are not met stand in `signoff/pending`: the brief gap in
-a group's path during a transition, the match of the two tails of a quad
-(4.9 and 5.9 % apart against 2 %, from the arrays' own wiring), and the CI
-cost against the 15 minutes and 80 CPU minutes sought before the modes,
-the squelch and the drawn core.
+The rows from quadgen_error on are the project's own, from the
+architecture's budgets for the quadrature generator. The stretch rows
+quadgen_error_goal, quadgen_lock_goal and quadgen_power_goal hold the
+generator to its own tighter budgets and gate nothing. The planted fault
+that exchanges the integrator's inputs runs the trim to its end, and D
+reads 27.3 to 39.1 deg over the five corners.
+
+What is not met stands in `signoff/pending`: the generator's slowest line
+edge (151.6 ps at ss, 1.62 V, 85 C against 150 ps), its budgets for D over
+the seeds (0.755 deg against 0.5), power (3.10 mW against 2.5) and lock
+(180 ns against 150), its layout, the brief gap in a group's path during a
+transition, the match of the two tails of a quad (4.9 and 5.9 % apart
+against 2 %, from the arrays' own wiring), and the CI cost of this run
+(2191 s and 152.5 CPU minutes against 30 minutes and 150 CPU minutes; the
+same runs took 1751 s and 130.2 CPU minutes on commit 331538e).
 
 ### Cost of CI
 
 `.ci/run` prints the CPU time of everything it ran beside its wall time.
-A whole-circuit bench costs about 24 ms of one core for each accepted time
-point in the 250 MHz sweep and 42 ms in the DC test, where more Newton
-iterations follow each edge. The table gives each bench's accepted time
-points and the CPU time of its transient analyses in the CI run of commit
-7ee712e, from the table that `python3 tools/bench_cost.py --runs
-build/signoff` prints from the run folders, with each folder named here by
-what made it. The command benches log the CPU time of each simulation they
-run. Netlist set-up before each analysis, the routed flow (run once, by
-`make logic`), pytest and the layout checks make up the rest of the 77.2
-CPU minutes. The second run on commit 360e5c3 took 4507 transient CPU
-seconds for the same benches and time points (92.2 CPU minutes in all), and
-the run on commit 50fff80 before the core was drawn 85.0, so the figures
-move with the machine's load by up to 50 % a bench.
+The table gives each bench's accepted time points and the CPU time of its
+transient analyses in the CI run of commit e7b7fe9, from the table that
+`python3 tools/bench_cost.py --runs build/signoff` prints from the run
+folders, with each folder named here by what made it. The command benches
+log the CPU time of each simulation they run. Netlist set-up before each
+analysis, the routed flow (run once, by `make logic`), pytest and the
+layout checks make up the rest of the 152.5 CPU minutes. The same benches
+and time points took 130.2 CPU minutes in the run of commit 331538e, and
+the runs before the generator 77.2 to 92.2, so the figures move with the
+machine's load by up to 50 % a bench. The generator's benches (quadgen,
+quadgen_startup, sweep_gen and the loop-sign fault) took 2204 of the 7935
+transient CPU seconds, 36.7 CPU minutes against the 50 allowed. A
+whole-circuit bench costs about 40 ms of one core for each accepted time
+point in the sweep on donvec_top_gen, and bench quadgen about 1 ms with
+the generator and two quads alone.
 
 | Configuration | Bench | Runs | Time points a run | CPU s |
 |---|---|---|---|---|
-| donvec | sweep, 250 MHz | 5 | 5,937 to 6,044 | 729 |
-| donvec | sweep, 400 MHz | 5 | 7,108 to 7,193 | 1035 |
-| donvec | dc_test | 31 | 668 to 771 | 942 |
-| donvec | modes | 2 | 6,085 to 6,145 | 288 |
-| donvec | squelch | 35 | 1,436 to 1,579 | 172 |
-| donvec | phase | 2 | 1,156 to 1,171 | 61 |
-| donvec | model | 1 | not printed | 111 |
-| donvec | model_yield | 3 | not printed | 145 |
-| donvec | quad | 1 | not printed | 36 |
 | donvec | bias | 5 | not printed | not printed |
-| `make phase` | phase | 2 | 1,162 to 1,163 | 49 |
-| fault output_shaping_cap | phase | 1 | 1,156 | 25 |
-| fault quad_narrow_switches | quad | 1 | not printed | 35 |
-| fault squelch_switches_not_native | squelch | 5 | 1,446 to 1,450 | 23 |
-| donvec_core | core | 5 | 2,689 to 2,701 | 61 |
+| donvec | dc_test | 31 | 668 to 771 | 1599 |
+| donvec | model | 1 | not printed | 146 |
+| donvec | model_yield | 3 | not printed | 182 |
+| donvec | modes | 2 | 6,085 to 6,145 | 478 |
+| donvec | phase | 2 | 1,156 to 1,171 | 82 |
+| donvec | quad | 1 | not printed | 57 |
+| donvec | quadgen | 44 | 26,991 to 30,412 | 1163 |
+| donvec | quadgen_startup | 3 | 61,618 | 162 |
+| donvec | squelch | 35 | 1,436 to 1,579 | 259 |
+| donvec | sweep | 5 | 5,937 to 6,044 | 1204 |
+| donvec | sweep at 400 MHz | 5 | 7,108 to 7,193 | 1426 |
+| donvec | sweep_gen | 1 | 16,048 | 653 |
+| donvec.sim.phase | phase | 2 | 1,162 to 1,163 | 74 |
+| donvec/faults/output_shaping_cap/run | phase | 1 | 1,156 | 42 |
+| donvec/faults/quad_narrow_switches/run | quad | 1 | not printed | 53 |
+| donvec/faults/quadgen_loop_sign/run | quadgen | 10 | 28,035 to 28,036 | 226 |
+| donvec/faults/squelch_switches_not_native/run | squelch | 5 | 1,446 to 1,450 | 33 |
+| donvec_core | core | 5 | 2,689 to 2,701 | 96 |
 | donvec_dac | dac_dc | 4 | not printed | not printed |
-| all | | 108 | | 3714 |
+| all | | 166 | | 7935 |
 
 The whole-circuit decks are cheap in three ways. The netlist writer folds
 the identical parallel fingers of every kit cell into one device, so the
