@@ -860,8 +860,8 @@ Integrator bias that started too slowly
 The sizes of commit 46ba6a8 (upper pairs w = 2 um, 32 uA detector tails on
 12.5 kohm loads, fold sources 48/16 um, sinks 5/20 um, common-mode sources
 2/16 um) took the mean + 3 sigma of D over 30 seeds at ss, 1.62 V, -40 C
-from 0.755 to 0.639 deg, and every row of bench ``quadgen`` held in the CI
-run of commit 331538e. Bench ``quadgen_startup`` at ss, 1.62 V, -40 C read
+from 0.755 to 0.639 deg, and every row of bench ``quadgen`` but the edge
+row held in the CI run of commit 331538e. Bench ``quadgen_startup`` at ss, 1.62 V, -40 C read
 a start-up of 0.908 us there, but D had stopped at -9.24 deg, the input's
 own duty error, because the loop had not started. The 5 uA references
 charge the enlarged fold-source and sink gates, about 6 pF on the fold
