@@ -599,7 +599,7 @@ gates. Bench ``quadgen`` drives the generator with both quads as its load,
 their tails fed from the bench, from rst_n at one input duty and then
 steps the duty to the other. Bench ``quadgen_startup`` ramps the supply,
 both references and the input over 1 us with rst_n following the supply.
-The worst figures below are from the CI run of commit e7b7fe9, with the
+The worst figures below are from the CI run of commit 5d83712, with the
 generator and the quads of bench ``quadgen`` as schematics and the core of
 ``sweep_gen`` extracted. At typical D locks to +0.051 deg from 45 % duty
 and -0.043 deg from 55 %, and reads -0.042 and +0.050 deg after the step to
@@ -696,7 +696,7 @@ Curves
 
 The plots are made by ``make plots`` from the run folders of the sign-off
 run named above. The generator's plot is from the CI run of commit
-e7b7fe9.
+e7b7fe9, whose generator and bench are those of 5d83712.
 
 Phase error of the 16 codes at 250 MHz at every corner, with the model's at
 typical:
@@ -735,10 +735,11 @@ not, and stand in ``signoff/pending`` with their figures:
 - The two tails of a quad differ in total capacitance by 4.9 % (I) and
   5.9 % (Q) of their mean, against 2 %, because the arrays' own wiring
   puts more on the positive tails.
-- CI takes 2191 s and 152.5 CPU minutes on 8 cores with the quadrature
-  generator (commit e7b7fe9), over the 30 minutes and 150 CPU minutes
-  allowed. The same benches took 1751 s and 130.2 CPU minutes on commit
-  331538e, whose loop differs only in device sizes.
+- CI takes 1660 s and 138.3 CPU minutes on 8 cores with the quadrature
+  generator (commit 5d83712), within the 30 minutes and 150 CPU minutes
+  allowed, but over the 15 minutes and 80 CPU minutes sought before the
+  modes, the squelch and the drawn core. The same runs took 2191 s and
+  152.5 CPU minutes on commit e7b7fe9.
 
 These figures of the quadrature generator are not met:
 

@@ -60,13 +60,14 @@ does not extract, are estimated there too (19 fF from each output to vdd).
 ## Results
 
 Worst figure of each row over the corners of the sign-off run, from
-`bash .ci/run` on a clean clone of commit e7b7fe9 with an empty HOME. It
+`bash .ci/run` on a clean clone of commit 5d83712 with an empty HOME. It
 ended SIGNOFF OPEN for `signoff/donvec.toml`, because the generator's
 edge row is missed at one corner and stands in `signoff/pending`, and
 SIGNOFF PASS for donvec_core and donvec_dac. It caught every planted fault
-and took 2191 s and 152.5 CPU minutes on 8 cores. The rows that were there
-before the generator read exactly as in the runs on commits 7ee712e and
-360e5c3. The datasheet,
+and took 1660 s and 138.3 CPU minutes on 8 cores. The run of commit
+e7b7fe9, whose rows stood in another order, gave the same figures in 2191 s
+and 152.5 CPU minutes. The rows that were there before the generator read
+exactly as in the runs on commits 7ee712e and 360e5c3. The datasheet,
 `doc/datasheet.rst`, gives each figure with its conditions and the model's
 parameters. donvec_core, the drawn signal path, is simulated from the
 netlist that Magic extracts from its layout (capacitance only). The bias is
@@ -149,52 +150,56 @@ edge (151.6 ps at ss, 1.62 V, 85 C against 150 ps), its budgets for D over
 the seeds (0.755 deg against 0.5), power (3.10 mW against 2.5) and lock
 (180 ns against 150), its layout, the brief gap in a group's path during a
 transition, the match of the two tails of a quad (4.9 and 5.9 % apart
-against 2 %, from the arrays' own wiring), and the CI cost of this run
-(2191 s and 152.5 CPU minutes against 30 minutes and 150 CPU minutes; the
-same runs took 1751 s and 130.2 CPU minutes on commit 331538e).
+against 2 %, from the arrays' own wiring), and the CI cost against the
+15 minutes and 80 CPU minutes sought before the modes (1660 s and 138.3
+CPU minutes in this run, within the 30 minutes and 150 CPU minutes
+allowed with the generator).
 
 ### Cost of CI
 
 `.ci/run` prints the CPU time of everything it ran beside its wall time.
 The table gives each bench's accepted time points and the CPU time of its
-transient analyses in the CI run of commit e7b7fe9, from the table that
+transient analyses in the CI run of commit 5d83712, from the table that
 `python3 tools/bench_cost.py --runs build/signoff` prints from the run
 folders, with each folder named here by what made it. The command benches
 log the CPU time of each simulation they run. Netlist set-up before each
 analysis, the routed flow (run once, by `make logic`), pytest and the
-layout checks make up the rest of the 152.5 CPU minutes. The same benches
-and time points took 130.2 CPU minutes in the run of commit 331538e, and
-the runs before the generator 77.2 to 92.2, so the figures move with the
-machine's load by up to 50 % a bench. The generator's benches (quadgen,
-quadgen_startup, sweep_gen and the loop-sign fault) took 2204 of the 7935
-transient CPU seconds, 36.7 CPU minutes against the 50 allowed. A
-whole-circuit bench costs about 40 ms of one core for each accepted time
-point in the sweep on donvec_top_gen, and bench quadgen about 1 ms with
-the generator and two quads alone.
+layout checks make up the rest of the 138.3 CPU minutes. The same benches
+and time points took 152.5 CPU minutes in the run of commit e7b7fe9 and
+130.2 in that of commit 331538e, so the figures move with the machine's
+load by up to 50 % a bench. The generator's benches (quadgen,
+quadgen_startup, sweep_gen and the loop-sign fault) took 1960 of the 7114
+transient CPU seconds, 32.7 CPU minutes against the 50 allowed. The rows
+of the sweep on donvec_top_gen stand first among the project's own, so
+that its single run of about 10 CPU minutes starts with the others and
+does not hold up the end of the run. A whole-circuit bench costs about
+36 ms of one core for each accepted time point in the sweep on
+donvec_top_gen, and bench quadgen about 1 ms with the generator and two
+quads alone.
 
 | Configuration | Bench | Runs | Time points a run | CPU s |
 |---|---|---|---|---|
 | donvec | bias | 5 | not printed | not printed |
-| donvec | dc_test | 31 | 668 to 771 | 1599 |
-| donvec | model | 1 | not printed | 146 |
-| donvec | model_yield | 3 | not printed | 182 |
-| donvec | modes | 2 | 6,085 to 6,145 | 478 |
-| donvec | phase | 2 | 1,156 to 1,171 | 82 |
-| donvec | quad | 1 | not printed | 57 |
-| donvec | quadgen | 44 | 26,991 to 30,412 | 1163 |
-| donvec | quadgen_startup | 3 | 61,618 | 162 |
-| donvec | squelch | 35 | 1,436 to 1,579 | 259 |
-| donvec | sweep | 5 | 5,937 to 6,044 | 1204 |
-| donvec | sweep at 400 MHz | 5 | 7,108 to 7,193 | 1426 |
-| donvec | sweep_gen | 1 | 16,048 | 653 |
-| donvec.sim.phase | phase | 2 | 1,162 to 1,163 | 74 |
-| donvec/faults/output_shaping_cap/run | phase | 1 | 1,156 | 42 |
-| donvec/faults/quad_narrow_switches/run | quad | 1 | not printed | 53 |
-| donvec/faults/quadgen_loop_sign/run | quadgen | 10 | 28,035 to 28,036 | 226 |
-| donvec/faults/squelch_switches_not_native/run | squelch | 5 | 1,446 to 1,450 | 33 |
-| donvec_core | core | 5 | 2,689 to 2,701 | 96 |
+| donvec | dc_test | 31 | 668 to 771 | 1368 |
+| donvec | model | 1 | not printed | 139 |
+| donvec | model_yield | 3 | not printed | 169 |
+| donvec | modes | 2 | 6,085 to 6,145 | 410 |
+| donvec | phase | 2 | 1,156 to 1,171 | 81 |
+| donvec | quad | 1 | not printed | 46 |
+| donvec | quadgen | 44 | 26,991 to 30,412 | 1017 |
+| donvec | quadgen_startup | 3 | 61,618 | 148 |
+| donvec | squelch | 35 | 1,436 to 1,579 | 187 |
+| donvec | sweep | 5 | 5,937 to 6,044 | 1068 |
+| donvec | sweep at 400 MHz | 5 | 7,108 to 7,193 | 1409 |
+| donvec | sweep_gen | 1 | 16,048 | 576 |
+| donvec.sim.phase | phase | 2 | 1,162 to 1,163 | 86 |
+| donvec/faults/output_shaping_cap/run | phase | 1 | 1,156 | 32 |
+| donvec/faults/quad_narrow_switches/run | quad | 1 | not printed | 40 |
+| donvec/faults/quadgen_loop_sign/run | quadgen | 10 | 28,035 to 28,036 | 219 |
+| donvec/faults/squelch_switches_not_native/run | squelch | 5 | 1,446 to 1,450 | 26 |
+| donvec_core | core | 5 | 2,689 to 2,701 | 94 |
 | donvec_dac | dac_dc | 4 | not printed | not printed |
-| all | | 166 | | 7935 |
+| all | | 166 | | 7114 |
 
 The whole-circuit decks are cheap in three ways. The netlist writer folds
 the identical parallel fingers of every kit cell into one device, so the
