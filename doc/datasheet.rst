@@ -7,13 +7,12 @@ trim. Two arrays of 13 identical cascoded NMOS unit current sources build
 the I and Q components as whole numbers of units (13, 12, 9, 5 or 0), so the
 weights rest on equal units. Three-way data switches steer every unit into
 the positive tail, the negative tail or a dump at vdd, which sets the sign
-and keeps the supply current constant. Two NMOS switching quads commutate
+and keeps the arrays' current constant. Two NMOS switching quads commutate
 the tails with the quadrature LO, res_high_po loads sum both quads, and
 NMOS source followers drive the next stage. The steering logic registers
 the symbol on the symbol clock. The same sixteen steering states also serve
 8-PSK, QPSK and BPSK, and a squelch dumps every unit and ties each quad's
-tails, so that the output falls more than 100 dB without a change in the
-supply current.
+tails, so that the output falls more than 100 dB.
 
 Block diagram
 -------------
@@ -230,18 +229,20 @@ a change of symbol does.
 
 With ``squelch`` high, the next clock edge steers every group to the dump
 and raises the ``tie`` line, which leaves its own flip-flop with the
-steering. The units keep flowing into the dump, so the supply current does
-not change. Dumping the units alone would leave each quad's tails floating
-at their last level, where the quad switch whose LO gate is high goes on
-recharging them in subthreshold and the LO commutates that current into the
-output. ``tie`` therefore closes three native switches in each quad: one
-joins the two tails, and one from each tail to its summing node lifts the
-tails to the summing nodes, which the loads hold at vdd while no unit flows.
-The quad switches then carry no recharge current, and what is left is the
-LO feedthrough through their mismatched capacitance. Native devices are
-needed because the tails rise to within a threshold of vdd, where an
-nfet_01v8 with its gate at vdd no longer conducts. The edge that releases
-squelch lowers ``tie`` and returns the units together.
+steering. The units keep flowing into the dump, so the arrays draw the same
+current, but the output stage draws more, because the output level rises
+while no unit flows through the loads. Dumping the units alone would leave
+each quad's tails floating at their last level, where the quad switch whose
+LO gate is high goes on recharging them in subthreshold and the LO
+commutates that current into the output. ``tie`` therefore closes three
+native switches in each quad: one joins the two tails, and one from each
+tail to its summing node lifts the tails to the summing nodes, which the
+loads hold at vdd while no unit flows. The quad switches then carry no
+recharge current, and what is left is the LO feedthrough through their
+mismatched capacitance. Native devices are needed because the tails rise to
+within a threshold of vdd, where an nfet_01v8 with its gate at vdd no
+longer conducts. The edge that releases squelch lowers ``tie`` and returns
+the units together.
 
 Operating conditions
 --------------------
@@ -425,8 +426,9 @@ sweep at every corner, symbol edges included, read from the sweep's
 waveforms, and the top is at ff, 85 C, 1.98 V (0.912 V at typical). The
 squelch attenuation is 113.4 to 120.6 dB at the five corners and 105.2 to
 135.1 dB over the 30 seeds (mean 116.4 dB). The two times are read from a
-fundamental over one LO cycle that starts at each instant, so a time
-stands for the LO cycle that follows it. The ten crossings of the design
+fundamental over one LO cycle that starts at each instant, so a time stands
+for the LO cycle that follows it. Both times move with the LO's phase at
+the clock edge, and were read at one phase. The ten crossings of the design
 review (``make crossings``, outside CI) were run on commit f1d714f with the
 drawn core, and every row holds at each of them, with the 45 deg
 fundamental at 393 mVpp or more.

@@ -6,7 +6,7 @@ LO. Each of two arrays of 13 identical cascoded NMOS unit current sources
 builds one vector component as a whole number of units (13, 12, 9, 5 or 0),
 so the weights rest on equal units and not on device ratios. Three-way data
 switches steer every unit into the positive tail, the negative tail or a
-dump at vdd, which sets the sign and keeps the supply current constant. Two
+dump at vdd, which sets the sign and keeps the arrays' current constant. Two
 NMOS switching quads commutate the I and Q tail currents with the quadrature
 LO, res_high_po loads sum both quads, and NMOS source followers drive the
 next stage. The same sixteen steering states also serve 8-PSK, QPSK and
