@@ -871,3 +871,15 @@ the integrator's nodes). At typical the same start-up took 1.86 us against
 1.15 us before. The loop went back to the sizes of commit d85641d, and row
 ``quadgen_startup_locked`` now holds the value that D settles to within
 1 deg, so a loop that has not started fails it.
+
+Tap ends of the arrays' rows
+----------------------------
+
+Each unit of donvec_dac draws its part of the row's p+ tap and its psdm from
+edge to edge, so the tap runs unbroken along the row; at the array's two
+sides the tap ended where its psdm did, 10 places in each of donvec_dac and
+donvec_core, against the kit's 0.125 um of rule psd.5a. The sign-off
+command's DRC (the kit's KLayout deck and Magic's full rules) passed both
+cells in the CI run of commit 2e1292f. donvec_dac closes each row with psdm
+0.125 um past both ends, and ``tests/test_implants.py`` checks the implant
+enclosure of every diffusion and tap in both cells.

@@ -168,6 +168,9 @@ def draw():
             rect(top, M1, x - half, min(ys) - 0.16, x + half, max(ys) + 0.16)
     for r in range(rows):
         rect(top, M1, -1.0, r * H + 0.07, span + 1.0, r * H + 0.55)
+        # the row's tap ends at the array's edges: psdm encloses it there by 0.125 um
+        rect(top, PSDM, -0.125, r * H + 0.005, 0, r * H + 0.555)
+        rect(top, PSDM, span, r * H + 0.005, span + 0.125, r * H + 0.555)
 
     for net in PORTS:
         y = 2 * H + 0.3 if net == "vss" else min(ty for r, n, ty in tracks if n == net)
