@@ -667,12 +667,12 @@ and Q point mirrors of each other. The two quads stand beside the arrays'
 bottom row as mirror images about the core's axis, and the output stage is
 centred on that axis below them. donvec_core passes DRC in the kit's
 KLayout deck and in Magic's full rules and matches its schematic in netgen
-(``signoff/donvec_core.toml``). Its psdm and nsdm enclose every diffusion
-and tap that they cover by 0.125 um but at butting junctions, in both it and
-the arrays alone (``tests/test_implants.py``, run by ``make test``; the
+(``signoff/donvec_core.toml``). In it and in the arrays alone, psdm and
+nsdm enclose every diffusion and tap that they cover by 0.125 um but at
+butting junctions (``tests/test_implants.py``, run by ``make test``; the
 kit's KLayout deck that the sign-off command runs has no implant enclosure
-rule). Every bench simulates its extracted netlist, capacitance only. The arrays alone keep their own check
-(``signoff/donvec_dac.toml``). The bias and the logic are not drawn into
+rule). Every bench simulates its extracted netlist, capacitance only. The
+arrays alone keep their own check (``signoff/donvec_dac.toml``). The bias and the logic are not drawn into
 the core, and the wiring between them and the core is estimated from the
 floorplan in the README.
 

@@ -26,17 +26,16 @@ ENCLOSURE = 0.125
 SLIVER_UM2 = 1e-4  # below a 0.01 um square: rounding of the offset's arcs, not a shape
 
 
-def polygons(cell, layer):
-    return [p for p in cell.get_polygons() if (p.layer, p.datatype) == layer]
-
-
 def misses(cell):
     """(layer name, implant, bounding box) of every place where an implant encloses
     its diffusion or tap by less than ENCLOSURE."""
-    diff, tap = polygons(cell, DIFF), polygons(cell, TAP)
+    layers = {}
+    for p in cell.get_polygons():
+        layers.setdefault((p.layer, p.datatype), []).append(p)
+    diff, tap = layers.get(DIFF, []), layers.get(TAP, [])
     found = []
     for implant, other in ((PSDM, NSDM), (NSDM, PSDM)):
-        own, opposite = polygons(cell, implant), polygons(cell, other)
+        own, opposite = layers.get(implant, []), layers.get(other, [])
         butting = gdstk.boolean(diff + tap, opposite, "and")
         exempt = gdstk.boolean(gdstk.offset(butting, ENCLOSURE, join="round", tolerance=1e-3), opposite, "and")
         for name, layer in (("diff", diff), ("tap", tap)):
