@@ -669,12 +669,14 @@ centred on that axis below them. donvec_core passes DRC in the kit's
 KLayout deck and in Magic's full rules and matches its schematic in netgen
 (``signoff/donvec_core.toml``). In it and in the arrays alone, psdm and
 nsdm enclose every diffusion and tap that they cover by 0.125 um but at
-butting junctions (``tests/test_implants.py``, run by ``make test``; the
-kit's KLayout deck that the sign-off command runs has no implant enclosure
-rule). Every bench simulates its extracted netlist, capacitance only. The
-arrays alone keep their own check (``signoff/donvec_dac.toml``). The bias and the logic are not drawn into
-the core, and the wiring between them and the core is estimated from the
-floorplan in the README.
+butting junctions (``tests/test_implants.py``), and no capacitor straddles
+nwell, diff, tap, poly, li1 or met1, the kit's rule capm.10
+(``tests/test_capm.py``); ``make test`` runs both, and the kit's KLayout
+deck that the sign-off command runs has neither rule. Every bench
+simulates its extracted netlist, capacitance only. The arrays alone keep
+their own check (``signoff/donvec_dac.toml``). The bias and the logic are
+not drawn into the core, and the wiring between them and the core is
+estimated from the floorplan in the README.
 
 Extracted wiring on the signal nodes, from ``signoff extract
 signoff/donvec.toml donvec_core`` (the design review gives the totals with
@@ -690,7 +692,7 @@ the devices):
    * - ``qp``, ``qn``
      - 36.59, 32.75
    * - ``outp``, ``outn``
-     - 42.58 each, the output stage's included
+     - 42.60, 42.59, the output stage's included
    * - ``op``, ``on``
      - 32.85, 33.16
 

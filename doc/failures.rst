@@ -883,3 +883,17 @@ command's DRC (the kit's KLayout deck and Magic's full rules) passed both
 cells in the CI run of commit 2e1292f. donvec_dac closes each row with psdm
 0.125 um past both ends, and ``tests/test_implants.py`` checks the implant
 enclosure of every diffusion and tap in both cells.
+
+vss strap under the shaping capacitors
+--------------------------------------
+
+Each half of donvec_output joined the vss rail at the cell's edge to the
+loads' tap with a met1 strap 0.6 um wide that ran under the cap_mim_m3_1
+shaping capacitor and out through both of its sides, so both capacitors
+straddled met1 against the kit's rule capm.10. The sign-off command's DRC
+(the kit's KLayout deck and Magic's full rules) has no such rule and passed
+donvec_core in the CI run of commit f42e54c. The strap now runs on met2
+under the capacitor's bottom plate, which is vss too, and drops to met1
+between the capacitor and the outp riser, so the riser sees the same met1
+below it as before. ``tests/test_capm.py`` checks every capm of the drawn
+cells; it found both capacitors on commit f42e54c.

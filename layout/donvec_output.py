@@ -224,8 +224,13 @@ def draw():
     cuts(half, VIA, edge, plate_y0, edge + 0.8, load_y1, 0.15, 0.32, 0.1)
     tap(half, edge + 0.675, rail_y0, 0, rail_y1)
     rect(half, M2, edge, vdd_y0, 0, vdd_y1)
+    # to the loads' tap: met2 under the bottom plate (vss too), as met1 must not cross a capm's
+    # edge, then met1 from between the capacitor and the riser, as far below the riser as before
     middle = snap(load_y0 + HEAD + LOAD_L / 2)
-    rect(half, M1, edge + 0.8, middle - 0.3, load_tap_x0, middle + 0.3)
+    drop_x = snap((cap_x1 + spine_x - SPINE / 2) / 2)
+    rect(half, M2, edge + 0.8, middle - 0.3, drop_x + 0.3, middle + 0.3)
+    cuts(half, VIA, drop_x - 0.3, middle - 0.3, drop_x + 0.3, middle + 0.3, 0.15, 0.32, 0.085)
+    rect(half, M1, drop_x - 0.3, middle - 0.3, load_tap_x0, middle + 0.3)
     follower_tap_x1 = deep[0] - RING_OUT - 0.5
     tap(half, follower_tap_x1 - 0.5, follower_y0, follower_tap_x1, follower_y0 + finger_w)
     rect(half, M1, edge + 0.8, source_y - 0.3, follower_tap_x1 - 0.5, source_y + 0.3)

@@ -286,5 +286,5 @@ The plots and the layout picture are generated files, made by `make plots`.
 | `donvec/` | phase measurement, the tester routine, the benches' post scripts (the generator's in `quadgen.py`), the line of `make phase`, and the model's fit, runs and yield |
 | `tools/` | the gm/ID table sweep, the kit-cell netlist writer, the plot script and the bench cost table |
 | `signoff/` | the sign-off configurations (the whole modulator, the drawn core alone and the drawn arrays alone), the 30-seed run of the core in `signoff/mismatch/`, the locked limits, the pending list, and the crossed corners for design work |
-| `tests/` | pytest known-answer tests of the measurements, the implant enclosure of the drawn cells' diffusion and tap (`test_implants.py`), and the planted faults in `tests/faults/` |
+| `tests/` | pytest known-answer tests of the measurements, the implant enclosure of the drawn cells' diffusion and tap (`test_implants.py`), the capacitors' capm.10 (`test_capm.py`), and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, design review, design failures, the plots and the layout picture |
