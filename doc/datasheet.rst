@@ -745,8 +745,9 @@ not, and stand in ``signoff/pending`` with their figures:
 - CI takes 1660 s and 138.3 CPU minutes on 8 cores with the quadrature
   generator (commit 5d83712), within the 30 minutes and 150 CPU minutes
   allowed, but over the 15 minutes and 80 CPU minutes sought before the
-  modes, the squelch and the drawn core. The same runs took 2191 s and
-  152.5 CPU minutes on commit e7b7fe9.
+  modes, the squelch and the drawn core. The same runs and time points
+  took 2191 s and 152.5 CPU minutes on commit e7b7fe9 and 2520 s and
+  222.3 CPU minutes on commit e9a25de, over the 150 allowed.
 
 These figures of the quadrature generator are not met:
 

@@ -153,7 +153,8 @@ transition, the match of the two tails of a quad (4.9 and 5.9 % apart
 against 2 %, from the arrays' own wiring), and the CI cost against the
 15 minutes and 80 CPU minutes sought before the modes (1660 s and 138.3
 CPU minutes in this run, within the 30 minutes and 150 CPU minutes
-allowed with the generator).
+allowed with the generator, but 2520 s and 222.3 CPU minutes, over both,
+with the same time points in the run of commit e9a25de).
 
 ### Cost of CI
 
@@ -165,9 +166,10 @@ folders, with each folder named here by what made it. The command benches
 log the CPU time of each simulation they run. Netlist set-up before each
 analysis, the routed flow (run once, by `make logic`), pytest and the
 layout checks make up the rest of the 138.3 CPU minutes. The same benches
-and time points took 152.5 CPU minutes in the run of commit e7b7fe9 and
-130.2 in that of commit 331538e, so the figures move with the machine's
-load by up to 50 % a bench. The generator's benches (quadgen,
+and time points took 152.5 CPU minutes in the run of commit e7b7fe9,
+130.2 in that of commit 331538e and 222.3 in that of commit e9a25de, so
+the figures move with the machine's load, by up to 2.75 times a bench.
+The generator's benches (quadgen,
 quadgen_startup, sweep_gen and the loop-sign fault) took 1960 of the 7114
 transient CPU seconds, 32.7 CPU minutes against the 50 allowed. The rows
 of the sweep on donvec_top_gen stand first among the project's own, so
