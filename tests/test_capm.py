@@ -18,28 +18,24 @@ import donvec_core  # noqa: E402
 import donvec_dac  # noqa: E402
 from donvec_dac import DIFF, LI, M1, POLY, TAP  # noqa: E402
 from donvec_output import CAPM, NWELL  # noqa: E402
+from drawn import SLIVER_UM2, box, by_layer  # noqa: E402
 
-SLIVER_UM2 = 1e-4  # below a 0.01 um square: rounding, not a shape
 RULE_LAYERS = {"nwell": NWELL, "diff": DIFF, "tap": TAP, "poly": POLY, "li1": LI, "met1": M1}
 
 
 def straddles(cell):
     """(capm bounding box, layer name, shape's bounding box) for every merged shape
     of the rule's layers that lies partly under a capm and partly outside it."""
-    layers = {}
-    for p in cell.get_polygons():
-        layers.setdefault((p.layer, p.datatype), []).append(p)
+    layers = by_layer(cell)
+    shapes = {name: gdstk.boolean(layers.get(layer, []), [], "or") for name, layer in RULE_LAYERS.items()}
     found = []
     for cap in gdstk.boolean(layers.get(CAPM, []), [], "or"):
-        (cx0, cy0), (cx1, cy1) = cap.bounding_box()
-        cap_box = (round(cx0, 3), round(cy0, 3), round(cx1, 3), round(cy1, 3))
-        for name, layer in RULE_LAYERS.items():
-            for shape in gdstk.boolean(layers.get(layer, []), [], "or"):
+        for name, merged in shapes.items():
+            for shape in merged:
                 under = sum(p.area() for p in gdstk.boolean(shape, cap, "and"))
                 outside = sum(p.area() for p in gdstk.boolean(shape, cap, "not"))
                 if under > SLIVER_UM2 and outside > SLIVER_UM2:
-                    (x0, y0), (x1, y1) = shape.bounding_box()
-                    found.append((cap_box, name, (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))))
+                    found.append((box(cap), name, box(shape)))
     return found
 
 

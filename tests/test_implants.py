@@ -21,17 +21,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import donvec_core  # noqa: E402
 import donvec_dac  # noqa: E402
 from donvec_dac import DIFF, NSDM, PSDM, TAP  # noqa: E402
+from drawn import SLIVER_UM2, box, by_layer  # noqa: E402
 
 ENCLOSURE = 0.125
-SLIVER_UM2 = 1e-4  # below a 0.01 um square: rounding of the offset's arcs, not a shape
 
 
 def misses(cell):
     """(layer name, implant, bounding box) of every place where an implant encloses
     its diffusion or tap by less than ENCLOSURE."""
-    layers = {}
-    for p in cell.get_polygons():
-        layers.setdefault((p.layer, p.datatype), []).append(p)
+    layers = by_layer(cell)
     diff, tap = layers.get(DIFF, []), layers.get(TAP, [])
     found = []
     for implant, other in ((PSDM, NSDM), (NSDM, PSDM)):
@@ -45,8 +43,7 @@ def misses(cell):
             reach = gdstk.offset(covered, ENCLOSURE, join="round", tolerance=1e-3)
             for p in gdstk.boolean(reach, own + exempt, "not"):
                 if p.area() > SLIVER_UM2:
-                    (x0, y0), (x1, y1) = p.bounding_box()
-                    found.append((name, implant, (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))))
+                    found.append((name, implant, box(p)))
     return found
 
 
